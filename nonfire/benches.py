@@ -1,0 +1,122 @@
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from nonfire import ROOT, corners as corners_module, measure, render
+
+TIME_LIMIT = 600    # seconds for one ngspice run; reaching it is a failure
+
+
+def signoff_decks(sizes):
+    """The decks that signoff runs, with {vdd} left for signoff to fill."""
+    return {"spike": render.render("benches/spike.sp.j2", standalone=False, vdd="{vdd}", **sizes)}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise RuntimeError("PDK_ROOT does not hold sky130A")
+    return root
+
+
+def ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{folder}: ngspice ran past {TIME_LIMIT} s") from None
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{folder}: ngspice exited {result.returncode}; see ngspice.log")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()]
+    if errors:
+        raise RuntimeError(f"{folder}: ngspice reported {errors[0]!r}")
+    return result.stdout
+
+
+def echoed(stdout, name):
+    for line in stdout.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            return float(parts[1])
+    raise RuntimeError(f"ngspice printed no {name}")
+
+
+def spike_deck(sizes, corner, folder, cell):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "models.spice"
+    header.write_text(corners_module.header(corner, pdk_root()))
+    text = render.render("benches/spike.sp.j2", standalone=True, corner=corner, header=header.name,
+                         cell=str(Path(cell).resolve()), vdd=corner["vdd"], **sizes)
+    deck = folder / "spike.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run_spike(sizes, corner, folder, cell=None):
+    """Spike bench at one corner on the schematic; returns the figures."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
+    deck = spike_deck(sizes, corner, folder, cell)
+    stdout = ngspice(deck, folder)
+    figures = measure.spike_report(folder)
+    figures["rs_mohm"] = echoed(stdout, "rs_ohm") / 1e6
+    return figures
+
+
+def run_corners(sizes, chosen, workdir, workers=None):
+    workers = workers or max(1, min(len(chosen), os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {corner["name"]: pool.submit(run_spike, sizes, corner, Path(workdir) / corner["name"])
+                for corner in chosen}
+        results = {}
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except (RuntimeError, measure.MeasureError) as error:
+                results[name] = {"error": str(error)}
+    return results
+
+
+COLUMNS = ("swing_v", "vth_v", "cycles", "cycles_from_zero", "interval_us", "energy_pj",
+           "out_peak_ratio", "im5_before_fold_na", "im5_discharge_peak_na", "rs_mohm")
+
+
+def table(results):
+    lines = ["| corner | " + " | ".join(COLUMNS) + " |", "|---" * (len(COLUMNS) + 1) + "|"]
+    for name, figures in results.items():
+        if "error" in figures:
+            lines.append(f"| {name} | failed: {figures['error']} |")
+            continue
+        cells = []
+        for column in COLUMNS:
+            value = figures.get(column)
+            cells.append("-" if value is None else (str(value) if isinstance(value, int) else f"{value:.4g}"))
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def run_spike_command(sizes, names, workdir):
+    chosen = corners_module.select(corners_module.load(sizes["block"]), names)
+    results = run_corners(sizes, chosen, workdir)
+    print(table(results))
+    return 1 if any("error" in figures for figures in results.values()) else 0
+
+
+def resistance(sizes, corner, folder):
+    """rS in ohm at one corner, as the kit's models give it in ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "models.spice"
+    header.write_text(corners_module.header(corner, pdk_root()))
+    deck = folder / "rs.sp"
+    deck.write_text(render.render("benches/rs.sp.j2", corner=corner, header=header.name, **sizes))
+    return echoed(ngspice(deck, folder), "rs_ohm")

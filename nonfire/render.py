@@ -1,0 +1,35 @@
+from pathlib import Path
+
+import jinja2
+
+from nonfire import ROOT, sizes as sizes_module
+
+TEMPLATES = ROOT / "templates"
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render(template, **values):
+    return environment().get_template(template).render(**values)
+
+
+def sizes_for(block, sizes_path=None):
+    return sizes_module.load(sizes_path or ROOT / "designs" / f"{block}.sizes.toml")
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".part")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+def cell_netlist(sizes):
+    return render(f"cells/{sizes['block']}.spice.j2", **sizes)

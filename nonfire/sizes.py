@@ -1,0 +1,89 @@
+import tomllib
+from pathlib import Path
+
+
+class SizesError(Exception):
+    pass
+
+
+# SCHEMA
+# Each entry maps a key to (type, lowest allowed value). A value below the
+# lowest is refused because the kit cannot draw it or the circuit has no
+# meaning there.
+LIF_SCHEMA = {
+    "c1": {"w": (float, 2.0), "l": (float, 2.0)},
+    "mirror": {"k": (int, 1), "w": (float, 0.42), "l": (float, 0.15)},
+    "m1": {"w": (float, 0.42), "l": (float, 0.15)},
+    "m4": {"w": (float, 0.42), "l": (float, 0.15)},
+    "rs": {"segments": (int, 1), "l": (float, 1.0)},
+    "bias": {
+        "w": (float, 0.42),
+        "l": (float, 0.15),
+        "i2_units": (int, 1),
+        "hysteresis_units": (int, 0),
+        "starve_units": (int, 1),
+        "ibias_na": (float, 1.0),
+    },
+    "buffer": {
+        "l": (float, 0.15),
+        "n1_wn": (float, 0.42),
+        "n1_wp": (float, 0.42),
+        "n2_wn": (float, 0.42),
+        "n2_wp": (float, 0.42),
+        "out_wn": (float, 0.42),
+        "out_wp": (float, 0.42),
+        "switch_w": (float, 0.42),
+    },
+}
+
+SCHEMAS = {"lif": LIF_SCHEMA}
+
+GRID = 0.005
+
+
+def _check_value(where, value, kind, lowest):
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizesError(f"{where}: expected a whole number, got {value!r}")
+    else:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizesError(f"{where}: expected a number, got {value!r}")
+        value = float(value)
+        if abs(round(value / GRID) * GRID - value) > 1e-9:
+            raise SizesError(f"{where}: {value} is off the {GRID} um grid")
+    if value < lowest:
+        raise SizesError(f"{where}: {value} is below the lowest allowed {lowest}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: sizes file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    block = data.get("block")
+    if block not in SCHEMAS:
+        raise SizesError(f"{path}: unknown or missing block {block!r}")
+    schema = SCHEMAS[block]
+    extra = set(data) - set(schema) - {"block", "search"}
+    if extra:
+        raise SizesError(f"{path}: unknown sections {sorted(extra)}")
+    sizes = {"block": block}
+    for section, fields in schema.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: missing section [{section}]")
+        unknown = set(table) - set(fields)
+        if unknown:
+            raise SizesError(f"{path}: [{section}] has unknown keys {sorted(unknown)}")
+        sizes[section] = {}
+        for key, (kind, lowest) in fields.items():
+            if key not in table:
+                raise SizesError(f"{path}: [{section}] is missing {key}")
+            sizes[section][key] = _check_value(f"{path}: {section}.{key}", table[key], kind, lowest)
+    if "search" in data:
+        sizes["search"] = data["search"]
+    return sizes

@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from nonfire import measure
+from tests import synthetic
+
+
+def figures(**kwargs):
+    return measure.spike_figures(synthetic.neuron(**kwargs))
+
+
+# SWING
+def test_swing_just_below_row():
+    assert figures(vrest=0.8, vth=0.949)["swing_v"] == pytest.approx(0.149, abs=2e-3)
+    assert figures(vrest=0.8, vth=0.949)["swing_v"] < 0.15
+
+
+def test_swing_just_above_row():
+    assert 0.15 < figures(vrest=0.8, vth=0.952)["swing_v"] < 0.155
+
+
+def test_vth_is_the_peak():
+    assert figures(vrest=0.7, vth=1.2)["vth_v"] == pytest.approx(1.2, abs=2e-3)
+
+
+# CYCLES
+def test_cycles_count_whole_pulses_in_last_window():
+    # 5 us / 1.6 us: three whole pulses, and two at 2.6 us
+    assert figures(period=1.6e-6)["cycles"] == 3
+    assert figures(period=2.6e-6)["cycles"] in (1, 2)
+    assert figures(period=1.0e-6)["cycles"] == 5
+
+
+def test_silent_neuron_gives_zero():
+    result = measure.spike_figures(synthetic.silent())
+    assert result["cycles"] == 0
+    assert result["swing_v"] == pytest.approx(0.0)
+    assert result["out_peak_ratio"] == 0.0
+    assert "energy_pj" not in result
+
+
+def test_latched_high_gives_zero_cycles():
+    table = synthetic.silent()
+    table["v(out)"] = np.full_like(table["time"], 1.8)
+    assert measure.spike_figures(table)["cycles"] == 0
+
+
+# OUTPUT PEAK
+def test_lowest_peak_either_order():
+    low_first = figures(peaks=[1.6, 1.8])
+    low_second = figures(peaks=[1.8, 1.6])
+    assert low_first["out_peak_ratio"] == pytest.approx(1.6 / 1.8)
+    assert low_second["out_peak_ratio"] == pytest.approx(1.6 / 1.8)
+
+
+def test_peak_just_past_row():
+    assert figures(peaks=[0.9 * 1.8 - 0.002])["out_peak_ratio"] < 0.9
+    assert figures(peaks=[0.9 * 1.8 + 0.002])["out_peak_ratio"] > 0.9
+
+
+# ENERGY
+def test_energy_is_supply_charge_per_interval():
+    # 1 uA from 1.8 V over 0.7 us is 1.26 pJ per spike
+    assert figures(supply=1e-6, period=0.7e-6)["energy_pj"] == pytest.approx(1.26, rel=1e-3)
+
+
+def test_energy_just_past_row():
+    # 1 pJ per spike at 0.7 us and 1.8 V needs 0.7937 uA
+    assert figures(supply=0.80e-6)["energy_pj"] > 1.0
+    assert figures(supply=0.79e-6)["energy_pj"] < 1.0
+
+
+def test_interval():
+    assert figures(period=0.7e-6)["interval_us"] == pytest.approx(0.7, rel=1e-3)
+
+
+# DETECTOR CURRENT
+def test_detector_current_at_the_fold():
+    # the synthetic ramp slows at 0.9 of its length, where the current is 0.9 of its top
+    result = figures(before=20e-9, during=1e-6)
+    assert result["im5_before_fold_na"] == pytest.approx(18, rel=0.02)
+    assert result["im5_discharge_peak_na"] == pytest.approx(1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_detector_window_picks_worst_cycles_either_order(order):
+    result = figures(before=[20e-9, 40e-9][::order], during=[1e-6, 0.5e-6][::order])
+    assert result["im5_before_fold_na"] == pytest.approx(36, rel=0.02)
+    assert result["im5_discharge_peak_na"] == pytest.approx(500, rel=1e-3)
+
+
+# GARBLED INPUT
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.read_table(tmp_path / "none.txt", measure.SPIKE_COLUMNS)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "spike.txt"
+    synthetic.write(path, synthetic.neuron(), columns=measure.SPIKE_COLUMNS[:-1])
+    with pytest.raises(measure.MeasureError, match="missing columns"):
+        measure.read_table(path, measure.SPIKE_COLUMNS)
+
+
+def test_unparsed_line_fails(tmp_path):
+    path = tmp_path / "spike.txt"
+    synthetic.write(path, synthetic.neuron())
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.read_table(path, measure.SPIKE_COLUMNS)
+
+
+def test_short_run_fails():
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.spike_figures(synthetic.neuron(stop=4e-6))
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "spike.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.read_table(path, measure.SPIKE_COLUMNS)
+
+
+def test_command_fails_without_files(tmp_path, capsys):
+    assert measure.main(["spike", str(tmp_path)]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_command_prints_both_runs(tmp_path, capsys):
+    synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
+    synthetic.write(tmp_path / "spike_zero.txt", synthetic.silent())
+    assert measure.main(["spike", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "cycles = 7" in printed
+    assert "cycles_from_zero = 0" in printed
