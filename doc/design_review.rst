@@ -1,0 +1,147 @@
+Design review of the plan
+=========================
+
+The plan was read once before design work by three readers, each hunting one
+kind of fault (normal operation; limits and mode changes; budgets). Findings
+that could be checked quickly were rerun in scratch decks outside the
+project; those scratch runs only decided which findings stood. The table
+gives each finding that stood, what fixed it, and the test or run of this
+project that covers it. Where the covering part belongs to a later issue,
+its ``plan:`` row stays in ``signoff/pending``.
+
+Run ``runs/2026-12-25-lif-first`` is the spike bench at the seven sign-off
+corners, on the schematic (``nonfire spike lif --corner all``) and after
+extraction (``signoff run signoff/lif.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The rheobase left out the fold current that the M3/M4 stack takes
+       from vmem, so it read about 25 percent low at the slow cold corner.
+     - serious
+     - The rheobase keeps both terms, and sizing aims at the onset rather
+       than the fold.
+     - Not built yet: the equation against a bisected ngspice rheobase at
+       tt and ss_cold belongs to the hand-equation issue
+       (``plan:lif:equations``).
+   * - R2
+     - The operating point stays stable past the fold, so a neuron started
+       from it can sit silent under 100 nA although a start from vmem = 0
+       fires.
+     - serious
+     - Row 2 starts from the DC operating point, and the cycles of a second
+       run from vmem = 0 are printed beside it.
+     - The spike bench at every corner (``cycles`` and
+       ``cycles_from_zero``), run ``runs/2026-12-25-lif-first``. The input
+       sweep of 60 to 150 nA against the equation is ``plan:lif:bench``.
+   * - R3
+     - Hot corners with a long rS or a small k lower the holding current
+       until the neuron latches at 100 nA.
+     - serious
+     - The budgets bound both edges (onset at most 70 nA, holding current at
+       least 130 nA) at every corner.
+     - The spike bench at every corner shows a latch as 0 cycles (run
+       ``runs/2026-12-25-lif-first``). The holding-current bisection is
+       ``plan:lif:bench`` and ``plan:lif:size``.
+   * - R4
+     - The kit's process sections load nominal resistors, and the xhigh_po
+       temperature coefficient cancels the sheet corner when the low sheet
+       is cold.
+     - serious
+     - Seven sign-off corners include the slow nfet hot on the low sheet and
+       the fast nfet cold on the high sheet. nonfire decks set the sheet
+       explicitly and print the rS they used.
+     - Every nonfire spike deck prints ``rs_ohm``; ``tests/test_spike_sim.py``
+       checks rS against a hand calculation at tt and the sheet ratios. The
+       case of 0.74 of nominal at 85 C on the low sheet does not reproduce
+       in ngspice, which drops the temperature coefficient of the kit's
+       bias-dependent xhigh_po body (0.85 is printed). That test is a listed
+       miss in ``tests/misses.md``.
+   * - R5
+     - The kit's sf and fs labels are the reverse of what their parameter
+       files load.
+     - minor
+     - The corner table names what is loaded.
+     - Nothing beyond the corner table.
+   * - R6
+     - Narrowing M4 raises the holding current and moves the onset by only a
+       few nA, so the planned narrow_m4 fault could not fail row 2.
+     - serious
+     - The fault goes below the W/L bound from the equations, lengthening L
+       at the minimum width. The minimum-width patch stays as a listed case.
+     - Not built yet (``plan:lif:fault-narrow-m4``).
+   * - R7
+     - The detector current I2 sat at the pre-fire M5 current when hot, so
+       ndet could fall before firing.
+     - serious
+     - I2 is placed at least 2.5 times above the largest M5 current before
+       the fold and 2.5 times below the smallest discharge peak, both
+       measured at every corner.
+     - The spike bench prints ``im5_before_fold_na`` and
+       ``im5_discharge_peak_na`` at every corner (run
+       ``runs/2026-12-25-lif-first``). The i2_twenty fault is
+       ``plan:lif:fault-i2-twenty``.
+   * - R8
+     - ndet rises slowly at the end of a spike, and the crowbar current of the
+       first buffer stage alone exceeds its 0.2 pJ share at ff, 85 C.
+     - moderate
+     - The first stage is starved from the bias mirror, and a hysteresis
+       source switched by its output makes ndet regenerative. Energy per
+       spike is row 5 at every corner.
+     - Row 5 in the spike bench (run ``runs/2026-12-25-lif-first``). The
+       characterisation deck that integrates the first-stage supply alone is
+       not built yet (``plan:lif:bench``).
+   * - R9
+     - Without M1 the NDR sweep cannot switch inside VS = 0.15 to 0.35 V at tt.
+     - serious
+     - The ndr bench is the firing stage as used in the neuron, M1 included.
+     - Not built yet (``plan:lif:ndr``).
+   * - R10
+     - A pad held above vdd forward-biases the off pfet of the mux.
+     - moderate
+     - The pad range is 0 to vdd and benches tie the clamps to vdd; the 3.3 V
+       case is an abuse case.
+     - Not built yet (``amux4:*``).
+   * - R11
+     - A T-switch with its middle node at vss does not lower the worst
+       leakage.
+     - minor
+     - The fallback is a longer membrane-side device.
+     - Not built yet (``amux4:*``).
+   * - R12
+     - The 5 kohm on-resistance stretch row cannot be met at ss, -40 C,
+       1.62 V.
+     - minor
+     - Measured and printed as out of reach.
+     - Not built yet (``amux4:*``).
+   * - R13
+     - VTH - VREST is marginal at the slow cold corner.
+     - serious
+     - A swing budget of 180 mV at every corner.
+     - The spike bench at every corner (``swing_v``, run
+       ``runs/2026-12-25-lif-first``).
+   * - R14
+     - The 750 nA pulse train may not fire at all.
+     - minor
+     - The Verilog model is compared on the 1.25 uA train.
+     - Not built yet (``plan:lif:views``).
+   * - R15
+     - rS alone needs about 1360 um of strip, so the 500 um2 area row is out
+       of reach.
+     - minor (stretch)
+     - rS is drawn as straight segments and C1 may sit over it.
+     - The area figure of signoff's LVS (``lif.area_um2``).
+   * - R16
+     - Seven corners, 40 mismatch samples and the faults may not fit the CI
+       time on two cores.
+     - moderate
+     - Runs start from the operating point and last 15 us, one thread per
+       run.
+     - ``.ci/run`` prints its own time.

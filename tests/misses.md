@@ -1,0 +1,10 @@
+# Listed misses
+
+Test cases that fail on the current design or kit and stay in the suite. Each is
+marked `xfail(strict=True)` in its test file, so it fails CI the day it starts
+to pass and must then leave this list.
+
+| Test | What it checks | What happens | Why |
+|---|---|---|---|
+| `tests/test_spike_sim.py::test_interval_against_hand_formula` | the spike interval at tt against C1 (VTH - VREST) / I_in within 25 percent | the bench's interval is about 2.2 times the formula | the seed sizes hold the neuron high for about 330 ns after each firing (the collapse of ng through rS), and M1's gate and the membrane well add roughly 40 percent to C1 |
+| `tests/test_spike_sim.py::test_rs_hot_low_sheet` | rS at 85 C on the low sheet is 0.74 of nominal | ngspice gives 0.85 | ngspice drops the temperature coefficient of a resistor whose value depends on its own voltage, which is how the kit writes the xhigh_po body; only the sheet corner reaches the simulation |
