@@ -10,1038 +10,1068 @@ proc place {name gencell x y orient args} {
 }
 drc off
 load lif
-place rs sky130_fd_pr__res_xhigh_po_0p35 10.550 31.160 0 l 56.5 nx 24
-box 19.140um 0.860um 20.220um 2.965um
+place rs sky130_fd_pr__res_xhigh_po_0p35 10.550 36.510 0 l 56.5 nx 24
+box 19.140um 6.210um 20.220um 8.315um
 paint metal1
-box 18.310um 59.355um 19.390um 61.460um
+box 18.310um 64.705um 19.390um 66.810um
 paint metal1
-box 17.480um 0.860um 18.560um 2.965um
+box 17.480um 6.210um 18.560um 8.315um
 paint metal1
-box 16.650um 59.355um 17.730um 61.460um
+box 16.650um 64.705um 17.730um 66.810um
 paint metal1
-box 15.820um 0.860um 16.900um 2.965um
+box 15.820um 6.210um 16.900um 8.315um
 paint metal1
-box 14.990um 59.355um 16.070um 61.460um
+box 14.990um 64.705um 16.070um 66.810um
 paint metal1
-box 14.160um 0.860um 15.240um 2.965um
+box 14.160um 6.210um 15.240um 8.315um
 paint metal1
-box 13.330um 59.355um 14.410um 61.460um
+box 13.330um 64.705um 14.410um 66.810um
 paint metal1
-box 12.500um 0.860um 13.580um 2.965um
+box 12.500um 6.210um 13.580um 8.315um
 paint metal1
-box 11.670um 59.355um 12.750um 61.460um
+box 11.670um 64.705um 12.750um 66.810um
 paint metal1
-box 10.840um 0.860um 11.920um 2.965um
+box 10.840um 6.210um 11.920um 8.315um
 paint metal1
-box 10.010um 59.355um 11.090um 61.460um
+box 10.010um 64.705um 11.090um 66.810um
 paint metal1
-box 9.180um 0.860um 10.260um 2.965um
+box 9.180um 6.210um 10.260um 8.315um
 paint metal1
-box 8.350um 59.355um 9.430um 61.460um
+box 8.350um 64.705um 9.430um 66.810um
 paint metal1
-box 7.520um 0.860um 8.600um 2.965um
+box 7.520um 6.210um 8.600um 8.315um
 paint metal1
-box 6.690um 59.355um 7.770um 61.460um
+box 6.690um 64.705um 7.770um 66.810um
 paint metal1
-box 5.860um 0.860um 6.940um 2.965um
+box 5.860um 6.210um 6.940um 8.315um
 paint metal1
-box 5.030um 59.355um 6.110um 61.460um
+box 5.030um 64.705um 6.110um 66.810um
 paint metal1
-box 4.200um 0.860um 5.280um 2.965um
+box 4.200um 6.210um 5.280um 8.315um
 paint metal1
-box 3.370um 59.355um 4.450um 61.460um
+box 3.370um 64.705um 4.450um 66.810um
 paint metal1
-box 2.540um 0.860um 3.620um 2.965um
+box 2.540um 6.210um 3.620um 8.315um
 paint metal1
-box 1.710um 59.355um 2.790um 61.460um
+box 1.710um 64.705um 2.790um 66.810um
 paint metal1
-box 0.880um 0.860um 1.960um 2.965um
+box 0.880um 6.210um 1.960um 8.315um
 paint metal1
-box 0.860um 59.355um 1.150um 62.055um
+box 0.860um 64.705um 1.150um 67.405um
 paint metal1
-box 0.920um 61.970um 1.090um 62.140um
+box 0.920um 67.320um 1.090um 67.490um
 paint mcon
-box 0.860um 61.910um 1.150um 62.200um
+box 0.860um 67.260um 1.150um 67.550um
 paint metal1
-box 22.600um 51.415um 37.155um 62.320um
+box 22.600um 56.765um 37.155um 67.670um
 paint nwell
-box 22.780um 51.595um 36.975um 51.965um
+box 22.780um 56.945um 36.975um 57.315um
 paint nsd
-box 22.880um 51.695um 36.875um 51.865um
+box 22.880um 57.045um 36.875um 57.215um
 paint locali
-box 23.180um 51.695um 36.575um 51.865um
+box 23.180um 57.045um 36.575um 57.215um
 paint nsc
-box 22.780um 61.770um 36.975um 62.140um
+box 22.780um 67.120um 36.975um 67.490um
 paint nsd
-box 22.880um 61.870um 36.875um 62.040um
+box 22.880um 67.220um 36.875um 67.390um
 paint locali
-box 23.180um 61.870um 36.575um 62.040um
+box 23.180um 67.220um 36.575um 67.390um
 paint nsc
-box 22.780um 51.595um 23.150um 62.140um
+box 22.780um 56.945um 23.150um 67.490um
 paint nsd
-box 22.880um 51.695um 23.050um 62.040um
+box 22.880um 57.045um 23.050um 67.390um
 paint locali
-box 22.880um 51.995um 23.050um 61.740um
+box 22.880um 57.345um 23.050um 67.090um
 paint nsc
-box 36.605um 51.595um 36.975um 62.140um
+box 36.605um 56.945um 36.975um 67.490um
 paint nsd
-box 36.705um 51.695um 36.875um 62.040um
+box 36.705um 57.045um 36.875um 67.390um
 paint locali
-box 36.705um 51.995um 36.875um 61.740um
+box 36.705um 57.345um 36.875um 67.090um
 paint nsc
-place M1 sky130_fd_pr__pfet_01v8 29.810 52.835 0 w 0.42 l 12.0 nf 1 guard 0 topc 0 botc 1
-place M2_M3 sky130_fd_pr__pfet_01v8 26.580 57.830 0 w 6.67 l 0.5 nf 4 guard 0 topc 1 botc 0
-box 25.165um 61.190um 28.275um 61.420um
+place M1 sky130_fd_pr__pfet_01v8 29.810 58.185 0 w 0.42 l 12.0 nf 1 guard 0 topc 0 botc 1
+place M2_M3 sky130_fd_pr__pfet_01v8 26.580 63.180 0 w 6.67 l 0.5 nf 4 guard 0 topc 1 botc 0
+box 25.165um 66.540um 28.275um 66.770um
 paint metal1
-box 26.465um 60.985um 26.695um 61.305um
+box 26.465um 66.335um 26.695um 66.700um
 paint metal1
-box 28.045um 60.985um 28.275um 61.305um
+box 28.045um 66.335um 28.275um 66.700um
 paint metal1
-box 24.885um 53.615um 25.115um 54.315um
+box 24.885um 58.965um 25.115um 59.665um
 paint metal1
-box 25.675um 53.615um 25.905um 54.315um
+box 25.675um 58.965um 25.905um 59.665um
 paint metal1
-box 27.255um 53.615um 27.485um 54.315um
+box 27.255um 58.965um 27.485um 59.665um
 paint metal1
-box 23.550um 53.225um 23.780um 53.915um
+box 23.550um 58.575um 23.780um 59.265um
 paint metal1
-box 35.840um 53.225um 36.070um 53.915um
+box 35.840um 58.575um 36.070um 59.265um
 paint metal1
-box 23.515um 53.615um 25.150um 53.915um
+box 23.515um 58.965um 25.150um 59.265um
 paint metal1
-box 25.640um 53.615um 36.940um 53.915um
+box 25.640um 58.965um 36.940um 59.265um
 paint metal1
-box 36.705um 53.680um 36.875um 53.850um
+box 36.705um 59.030um 36.875um 59.200um
 paint mcon
-box 36.645um 53.620um 36.935um 53.910um
+box 36.645um 58.970um 36.935um 59.260um
 paint metal1
-box 24.175um 53.605um 24.495um 53.925um
+box 24.175um 58.955um 24.495um 59.275um
 paint metal1
-box 24.175um 53.605um 24.495um 53.925um
+box 24.175um 58.955um 24.495um 59.275um
 paint metal2
-box 24.205um 53.635um 24.460um 53.895um
+box 24.205um 58.985um 24.465um 59.245um
 paint via1
-box 31.710um 53.665um 31.910um 53.865um
+box 31.710um 59.015um 31.910um 59.215um
 paint metal1
 label vmem c metal1
 port make
-place C1 sky130_fd_pr__cap_mim_m3_1 14.370 54.765 180 w 10.0 l 10.0
-box 30.650um 53.605um 30.970um 53.925um
+place C1 sky130_fd_pr__cap_mim_m3_1 14.370 60.315 180 w 10.0 l 10.0
+box 30.650um 58.955um 30.970um 59.275um
 paint metal1
-box 30.650um 53.605um 30.970um 53.925um
+box 30.650um 58.955um 30.970um 59.275um
 paint metal2
-box 30.680um 53.635um 30.940um 53.895um
+box 30.680um 58.985um 30.940um 59.245um
 paint via1
-box 30.625um 53.580um 30.995um 53.950um
+box 30.625um 58.930um 30.995um 59.300um
 paint metal2
-box 30.625um 53.580um 30.995um 53.950um
+box 30.625um 58.930um 30.995um 59.300um
 paint metal3
-box 30.670um 53.625um 30.950um 53.905um
+box 30.670um 58.975um 30.950um 59.255um
 paint via2
-box 30.560um 53.515um 31.060um 54.015um
+box 30.560um 58.865um 31.060um 59.365um
 paint metal3
-box 30.620um 53.575um 31.000um 53.955um
+box 30.620um 58.925um 31.000um 59.305um
 paint metal4
-box 30.650um 53.605um 30.970um 53.925um
+box 30.650um 58.955um 30.970um 59.275um
 paint via3
-box 14.800um 53.465um 31.110um 54.065um
+box 14.800um 58.815um 31.110um 59.415um
 paint metal4
-box 29.660um 49.065um 29.960um 52.635um
+box 14.800um 58.815um 15.400um 60.615um
+paint metal4
+box 29.660um 54.415um 29.960um 57.985um
 paint metal1
-box 25.500um 49.115um 25.700um 49.315um
+box 25.500um 54.465um 25.700um 54.665um
 paint metal1
 label vss c metal1
 port make
-box 14.600um 48.915um 15.600um 49.575um
+box 14.600um 54.265um 15.600um 55.125um
 paint metal3
-box 14.915um 49.030um 15.285um 49.400um
+box 14.915um 54.380um 15.285um 54.750um
 paint metal2
-box 14.915um 49.030um 15.285um 49.400um
+box 14.915um 54.380um 15.285um 54.750um
 paint metal3
-box 14.960um 49.075um 15.240um 49.355um
+box 14.960um 54.425um 15.240um 54.705um
 paint via2
-box 15.540um 49.055um 15.860um 49.375um
+box 15.540um 54.405um 15.860um 54.725um
 paint metal1
-box 15.540um 49.055um 15.860um 49.375um
+box 15.540um 54.405um 15.860um 54.725um
 paint metal2
-box 15.570um 49.085um 15.830um 49.345um
+box 15.570um 54.435um 15.830um 54.695um
 paint via1
-box 14.915um 49.030um 15.885um 49.400um
+box 14.915um 54.380um 15.885um 54.750um
 paint metal2
-box 24.605um 40.815um 36.885um 46.815um
+box 24.605um 46.165um 36.885um 52.165um
 paint dnwell
-box 25.765um 41.975um 35.725um 42.345um
+box 25.765um 47.325um 35.725um 47.695um
 paint psd
-box 25.865um 42.075um 35.625um 42.245um
+box 25.865um 47.425um 35.625um 47.595um
 paint locali
-box 26.165um 42.075um 35.325um 42.245um
+box 26.165um 47.425um 35.325um 47.595um
 paint psc
-box 25.765um 45.285um 35.725um 45.655um
+box 25.765um 50.635um 35.725um 51.005um
 paint psd
-box 25.865um 45.385um 35.625um 45.555um
+box 25.865um 50.735um 35.625um 50.905um
 paint locali
-box 26.165um 45.385um 35.325um 45.555um
+box 26.165um 50.735um 35.325um 50.905um
 paint psc
-box 25.765um 41.975um 26.135um 45.655um
+box 25.765um 47.325um 26.135um 51.005um
 paint psd
-box 25.865um 42.075um 26.035um 45.555um
+box 25.865um 47.425um 26.035um 50.905um
 paint locali
-box 25.865um 42.375um 26.035um 45.255um
+box 25.865um 47.725um 26.035um 50.605um
 paint psc
-box 35.355um 41.975um 35.725um 45.655um
+box 35.355um 47.325um 35.725um 51.005um
 paint psd
-box 35.455um 42.075um 35.625um 45.555um
+box 35.455um 47.425um 35.625um 50.905um
 paint locali
-box 35.455um 42.375um 35.625um 45.255um
+box 35.455um 47.725um 35.625um 50.605um
 paint psc
-box 24.390um 40.600um 37.100um 40.970um
+box 24.390um 45.950um 37.100um 46.320um
 paint nsd
-box 24.490um 40.700um 37.000um 40.870um
+box 24.490um 46.050um 37.000um 46.220um
 paint locali
-box 24.790um 40.700um 36.700um 40.870um
+box 24.790um 46.050um 36.700um 46.220um
 paint nsc
-box 24.390um 46.660um 37.100um 47.030um
+box 24.390um 52.010um 37.100um 52.380um
 paint nsd
-box 24.490um 46.760um 37.000um 46.930um
+box 24.490um 52.110um 37.000um 52.280um
 paint locali
-box 24.790um 46.760um 36.700um 46.930um
+box 24.790um 52.110um 36.700um 52.280um
 paint nsc
-box 24.390um 40.600um 24.760um 47.030um
+box 24.390um 45.950um 24.760um 52.380um
 paint nsd
-box 24.490um 40.700um 24.660um 46.930um
+box 24.490um 46.050um 24.660um 52.280um
 paint locali
-box 24.490um 41.000um 24.660um 46.630um
+box 24.490um 46.350um 24.660um 51.980um
 paint nsc
-box 36.730um 40.600um 37.100um 47.030um
+box 36.730um 45.950um 37.100um 52.380um
 paint nsd
-box 36.830um 40.700um 37.000um 46.930um
+box 36.830um 46.050um 37.000um 52.280um
 paint locali
-box 36.830um 41.000um 37.000um 46.630um
+box 36.830um 46.350um 37.000um 51.980um
 paint nsc
-box 25.805um 45.325um 35.685um 45.615um
+box 25.805um 50.675um 35.685um 50.965um
 paint metal1
-box 26.165um 45.385um 26.335um 45.555um
+box 26.165um 50.735um 26.335um 50.905um
 paint mcon
-box 26.105um 45.325um 26.395um 45.615um
+box 26.105um 50.675um 26.395um 50.965um
 paint metal1
-box 26.765um 45.385um 26.935um 45.555um
+box 26.765um 50.735um 26.935um 50.905um
 paint mcon
-box 26.705um 45.325um 26.995um 45.615um
+box 26.705um 50.675um 26.995um 50.965um
 paint metal1
-box 27.365um 45.385um 27.535um 45.555um
+box 27.365um 50.735um 27.535um 50.905um
 paint mcon
-box 27.305um 45.325um 27.595um 45.615um
+box 27.305um 50.675um 27.595um 50.965um
 paint metal1
-box 27.965um 45.385um 28.135um 45.555um
+box 27.965um 50.735um 28.135um 50.905um
 paint mcon
-box 27.905um 45.325um 28.195um 45.615um
+box 27.905um 50.675um 28.195um 50.965um
 paint metal1
-box 28.565um 45.385um 28.735um 45.555um
+box 28.565um 50.735um 28.735um 50.905um
 paint mcon
-box 28.505um 45.325um 28.795um 45.615um
+box 28.505um 50.675um 28.795um 50.965um
 paint metal1
-box 29.165um 45.385um 29.335um 45.555um
+box 29.165um 50.735um 29.335um 50.905um
 paint mcon
-box 29.105um 45.325um 29.395um 45.615um
+box 29.105um 50.675um 29.395um 50.965um
 paint metal1
-box 29.765um 45.385um 29.935um 45.555um
+box 29.765um 50.735um 29.935um 50.905um
 paint mcon
-box 29.705um 45.325um 29.995um 45.615um
+box 29.705um 50.675um 29.995um 50.965um
 paint metal1
-box 30.365um 45.385um 30.535um 45.555um
+box 30.365um 50.735um 30.535um 50.905um
 paint mcon
-box 30.305um 45.325um 30.595um 45.615um
+box 30.305um 50.675um 30.595um 50.965um
 paint metal1
-box 30.965um 45.385um 31.135um 45.555um
+box 30.965um 50.735um 31.135um 50.905um
 paint mcon
-box 30.905um 45.325um 31.195um 45.615um
+box 30.905um 50.675um 31.195um 50.965um
 paint metal1
-box 31.565um 45.385um 31.735um 45.555um
+box 31.565um 50.735um 31.735um 50.905um
 paint mcon
-box 31.505um 45.325um 31.795um 45.615um
+box 31.505um 50.675um 31.795um 50.965um
 paint metal1
-box 32.165um 45.385um 32.335um 45.555um
+box 32.165um 50.735um 32.335um 50.905um
 paint mcon
-box 32.105um 45.325um 32.395um 45.615um
+box 32.105um 50.675um 32.395um 50.965um
 paint metal1
-box 32.765um 45.385um 32.935um 45.555um
+box 32.765um 50.735um 32.935um 50.905um
 paint mcon
-box 32.705um 45.325um 32.995um 45.615um
+box 32.705um 50.675um 32.995um 50.965um
 paint metal1
-box 33.365um 45.385um 33.535um 45.555um
+box 33.365um 50.735um 33.535um 50.905um
 paint mcon
-box 33.305um 45.325um 33.595um 45.615um
+box 33.305um 50.675um 33.595um 50.965um
 paint metal1
-box 33.965um 45.385um 34.135um 45.555um
+box 33.965um 50.735um 34.135um 50.905um
 paint mcon
-box 33.905um 45.325um 34.195um 45.615um
+box 33.905um 50.675um 34.195um 50.965um
 paint metal1
-box 34.565um 45.385um 34.735um 45.555um
+box 34.565um 50.735um 34.735um 50.905um
 paint mcon
-box 34.505um 45.325um 34.795um 45.615um
+box 34.505um 50.675um 34.795um 50.965um
 paint metal1
-box 35.395um 45.325um 35.685um 49.360um
+box 35.395um 50.675um 35.685um 54.710um
 paint metal1
-place M4_M5 sky130_fd_pr__nfet_01v8 27.370 43.800 0 w 2.0 l 0.5 nf 2 guard 0 topc 1 botc 0
-box 26.745um 44.805um 27.995um 45.035um
+place M4_M5 sky130_fd_pr__nfet_01v8 27.370 49.150 0 w 2.0 l 0.5 nf 2 guard 0 topc 1 botc 0
+box 26.745um 50.155um 27.995um 50.385um
 paint metal1
-box 26.815um 44.760um 27.135um 45.080um
+box 26.815um 50.155um 27.135um 50.475um
 paint metal1
-box 26.815um 44.760um 27.135um 45.080um
+box 26.815um 50.155um 27.135um 50.475um
 paint metal2
-box 26.845um 44.790um 27.105um 45.050um
+box 26.845um 50.185um 27.105um 50.445um
 paint via1
-box 21.700um 53.665um 24.435um 53.865um
+box 21.700um 59.015um 24.435um 59.215um
 paint metal2
-box 21.700um 53.665um 21.900um 60.510um
+box 21.700um 59.015um 21.900um 65.860um
 paint metal2
-box 19.995um 60.310um 21.900um 60.510um
+box 19.995um 65.660um 21.900um 65.860um
 paint metal2
-box 21.700um 44.820um 21.900um 53.865um
+box 21.700um 50.215um 21.900um 59.215um
 paint metal2
-box 21.700um 44.820um 27.075um 45.020um
+box 21.700um 50.215um 27.075um 50.415um
 paint metal2
-box 19.935um 60.250um 20.255um 60.570um
+box 19.935um 65.600um 20.255um 65.920um
 paint metal1
-box 19.935um 60.250um 20.255um 60.570um
+box 19.935um 65.600um 20.255um 65.920um
 paint metal2
-box 19.965um 60.280um 20.225um 60.540um
+box 19.965um 65.630um 20.225um 65.890um
 paint via1
-box 28.000um 61.145um 28.320um 61.465um
+box 28.000um 66.540um 28.320um 66.860um
 paint metal1
-box 28.000um 61.145um 28.320um 61.465um
+box 28.000um 66.540um 28.320um 66.860um
 paint metal2
-box 28.030um 61.175um 28.290um 61.435um
+box 28.030um 66.570um 28.290um 66.830um
 paint via1
-box 28.000um 43.185um 28.320um 43.505um
+box 28.000um 48.535um 28.320um 48.855um
 paint metal1
-box 28.000um 43.185um 28.320um 43.505um
+box 28.000um 48.535um 28.320um 48.855um
 paint metal2
-box 28.030um 43.215um 28.290um 43.475um
+box 28.030um 48.565um 28.290um 48.825um
 paint via1
-box 28.060um 43.245um 28.260um 61.405um
+box 28.060um 48.595um 28.260um 66.800um
 paint metal2
-box 27.255um 42.160um 27.485um 42.645um
+box 27.255um 47.510um 27.485um 47.995um
 paint metal1
-box 27.285um 42.075um 27.455um 42.245um
+box 27.285um 47.425um 27.455um 47.595um
 paint mcon
-box 27.225um 42.015um 27.515um 42.305um
+box 27.225um 47.365um 27.515um 47.655um
 paint metal1
-place MN1 sky130_fd_pr__nfet_01v8 29.445 44.280 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
-box 28.935um 44.645um 29.165um 45.470um
+place MN1 sky130_fd_pr__nfet_01v8 29.445 49.630 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+box 28.935um 49.995um 29.165um 50.820um
 paint metal1
-place MN2 sky130_fd_pr__nfet_01v8 32.825 44.280 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
-box 32.315um 44.645um 32.545um 45.470um
+place MN2 sky130_fd_pr__nfet_01v8 32.825 49.630 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+box 32.315um 49.995um 32.545um 50.820um
 paint metal1
-place MN3 sky130_fd_pr__nfet_01v8 34.515 43.990 0 w 1.0 l 0.5 nf 1 guard 0 topc 0 botc 1
-box 34.005um 44.645um 34.235um 45.470um
+place MN3 sky130_fd_pr__nfet_01v8 34.515 49.340 0 w 1.0 l 0.5 nf 1 guard 0 topc 0 botc 1
+box 34.005um 49.995um 34.235um 50.820um
 paint metal1
-box 22.600um 33.615um 25.635um 47.215um
+box 22.600um 41.165um 25.635um 52.565um
 paint nwell
-box 35.855um 33.615um 57.190um 47.215um
+box 35.855um 41.165um 37.885um 52.565um
 paint nwell
-box 25.635um 33.615um 35.855um 41.845um
+box 25.635um 41.165um 35.855um 47.195um
 paint nwell
-box 25.635um 45.785um 35.855um 47.215um
+box 25.635um 51.135um 35.855um 52.565um
 paint nwell
-box 21.915um 49.030um 57.375um 49.400um
+box 0.000um 0.000um 34.590um 3.800um
+paint nwell
+box 21.915um 54.380um 38.070um 54.750um
 paint psd
-box 22.015um 49.130um 57.275um 49.300um
+box 22.015um 54.480um 37.970um 54.650um
 paint locali
-box 22.315um 49.130um 56.975um 49.300um
+box 22.315um 54.480um 37.670um 54.650um
 paint psc
-box 20.690um 49.070um 57.335um 49.360um
+box 14.955um 54.420um 38.030um 54.710um
 paint metal1
-box 20.750um 49.130um 20.920um 49.300um
+box 20.750um 54.480um 20.920um 54.650um
 paint mcon
-box 20.690um 49.070um 20.980um 49.360um
+box 20.690um 54.420um 20.980um 54.710um
 paint metal1
-box 22.315um 49.130um 22.485um 49.300um
+box 22.315um 54.480um 22.485um 54.650um
 paint mcon
-box 22.255um 49.070um 22.545um 49.360um
+box 22.255um 54.420um 22.545um 54.710um
 paint metal1
-box 22.915um 49.130um 23.085um 49.300um
+box 22.915um 54.480um 23.085um 54.650um
 paint mcon
-box 22.855um 49.070um 23.145um 49.360um
+box 22.855um 54.420um 23.145um 54.710um
 paint metal1
-box 23.515um 49.130um 23.685um 49.300um
+box 23.515um 54.480um 23.685um 54.650um
 paint mcon
-box 23.455um 49.070um 23.745um 49.360um
+box 23.455um 54.420um 23.745um 54.710um
 paint metal1
-box 24.115um 49.130um 24.285um 49.300um
+box 24.115um 54.480um 24.285um 54.650um
 paint mcon
-box 24.055um 49.070um 24.345um 49.360um
+box 24.055um 54.420um 24.345um 54.710um
 paint metal1
-box 24.715um 49.130um 24.885um 49.300um
+box 24.715um 54.480um 24.885um 54.650um
 paint mcon
-box 24.655um 49.070um 24.945um 49.360um
+box 24.655um 54.420um 24.945um 54.710um
 paint metal1
-box 25.315um 49.130um 25.485um 49.300um
+box 25.315um 54.480um 25.485um 54.650um
 paint mcon
-box 25.255um 49.070um 25.545um 49.360um
+box 25.255um 54.420um 25.545um 54.710um
 paint metal1
-box 25.915um 49.130um 26.085um 49.300um
+box 25.915um 54.480um 26.085um 54.650um
 paint mcon
-box 25.855um 49.070um 26.145um 49.360um
+box 25.855um 54.420um 26.145um 54.710um
 paint metal1
-box 26.515um 49.130um 26.685um 49.300um
+box 26.515um 54.480um 26.685um 54.650um
 paint mcon
-box 26.455um 49.070um 26.745um 49.360um
+box 26.455um 54.420um 26.745um 54.710um
 paint metal1
-box 27.115um 49.130um 27.285um 49.300um
+box 27.115um 54.480um 27.285um 54.650um
 paint mcon
-box 27.055um 49.070um 27.345um 49.360um
+box 27.055um 54.420um 27.345um 54.710um
 paint metal1
-box 27.715um 49.130um 27.885um 49.300um
+box 27.715um 54.480um 27.885um 54.650um
 paint mcon
-box 27.655um 49.070um 27.945um 49.360um
+box 27.655um 54.420um 27.945um 54.710um
 paint metal1
-box 28.315um 49.130um 28.485um 49.300um
+box 28.315um 54.480um 28.485um 54.650um
 paint mcon
-box 28.255um 49.070um 28.545um 49.360um
+box 28.255um 54.420um 28.545um 54.710um
 paint metal1
-box 28.915um 49.130um 29.085um 49.300um
+box 28.915um 54.480um 29.085um 54.650um
 paint mcon
-box 28.855um 49.070um 29.145um 49.360um
+box 28.855um 54.420um 29.145um 54.710um
 paint metal1
-box 29.515um 49.130um 29.685um 49.300um
+box 29.515um 54.480um 29.685um 54.650um
 paint mcon
-box 29.455um 49.070um 29.745um 49.360um
+box 29.455um 54.420um 29.745um 54.710um
 paint metal1
-box 30.115um 49.130um 30.285um 49.300um
+box 30.115um 54.480um 30.285um 54.650um
 paint mcon
-box 30.055um 49.070um 30.345um 49.360um
+box 30.055um 54.420um 30.345um 54.710um
 paint metal1
-box 30.715um 49.130um 30.885um 49.300um
+box 30.715um 54.480um 30.885um 54.650um
 paint mcon
-box 30.655um 49.070um 30.945um 49.360um
+box 30.655um 54.420um 30.945um 54.710um
 paint metal1
-box 31.315um 49.130um 31.485um 49.300um
+box 31.315um 54.480um 31.485um 54.650um
 paint mcon
-box 31.255um 49.070um 31.545um 49.360um
+box 31.255um 54.420um 31.545um 54.710um
 paint metal1
-box 31.915um 49.130um 32.085um 49.300um
+box 31.915um 54.480um 32.085um 54.650um
 paint mcon
-box 31.855um 49.070um 32.145um 49.360um
+box 31.855um 54.420um 32.145um 54.710um
 paint metal1
-box 32.515um 49.130um 32.685um 49.300um
+box 32.515um 54.480um 32.685um 54.650um
 paint mcon
-box 32.455um 49.070um 32.745um 49.360um
+box 32.455um 54.420um 32.745um 54.710um
 paint metal1
-box 33.115um 49.130um 33.285um 49.300um
+box 33.115um 54.480um 33.285um 54.650um
 paint mcon
-box 33.055um 49.070um 33.345um 49.360um
+box 33.055um 54.420um 33.345um 54.710um
 paint metal1
-box 33.715um 49.130um 33.885um 49.300um
+box 33.715um 54.480um 33.885um 54.650um
 paint mcon
-box 33.655um 49.070um 33.945um 49.360um
+box 33.655um 54.420um 33.945um 54.710um
 paint metal1
-box 34.315um 49.130um 34.485um 49.300um
+box 34.315um 54.480um 34.485um 54.650um
 paint mcon
-box 34.255um 49.070um 34.545um 49.360um
+box 34.255um 54.420um 34.545um 54.710um
 paint metal1
-box 34.915um 49.130um 35.085um 49.300um
+box 34.915um 54.480um 35.085um 54.650um
 paint mcon
-box 34.855um 49.070um 35.145um 49.360um
+box 34.855um 54.420um 35.145um 54.710um
 paint metal1
-box 35.515um 49.130um 35.685um 49.300um
+box 35.515um 54.480um 35.685um 54.650um
 paint mcon
-box 35.455um 49.070um 35.745um 49.360um
+box 35.455um 54.420um 35.745um 54.710um
 paint metal1
-box 36.115um 49.130um 36.285um 49.300um
+box 36.115um 54.480um 36.285um 54.650um
 paint mcon
-box 36.055um 49.070um 36.345um 49.360um
+box 36.055um 54.420um 36.345um 54.710um
 paint metal1
-box 36.715um 49.130um 36.885um 49.300um
+box 36.715um 54.480um 36.885um 54.650um
 paint mcon
-box 36.655um 49.070um 36.945um 49.360um
+box 36.655um 54.420um 36.945um 54.710um
 paint metal1
-box 37.315um 49.130um 37.485um 49.300um
-paint mcon
-box 37.255um 49.070um 37.545um 49.360um
-paint metal1
-box 37.915um 49.130um 38.085um 49.300um
-paint mcon
-box 37.855um 49.070um 38.145um 49.360um
-paint metal1
-box 38.515um 49.130um 38.685um 49.300um
-paint mcon
-box 38.455um 49.070um 38.745um 49.360um
-paint metal1
-box 39.115um 49.130um 39.285um 49.300um
-paint mcon
-box 39.055um 49.070um 39.345um 49.360um
-paint metal1
-box 39.715um 49.130um 39.885um 49.300um
-paint mcon
-box 39.655um 49.070um 39.945um 49.360um
-paint metal1
-box 40.315um 49.130um 40.485um 49.300um
-paint mcon
-box 40.255um 49.070um 40.545um 49.360um
-paint metal1
-box 40.915um 49.130um 41.085um 49.300um
-paint mcon
-box 40.855um 49.070um 41.145um 49.360um
-paint metal1
-box 41.515um 49.130um 41.685um 49.300um
-paint mcon
-box 41.455um 49.070um 41.745um 49.360um
-paint metal1
-box 42.115um 49.130um 42.285um 49.300um
-paint mcon
-box 42.055um 49.070um 42.345um 49.360um
-paint metal1
-box 42.715um 49.130um 42.885um 49.300um
-paint mcon
-box 42.655um 49.070um 42.945um 49.360um
-paint metal1
-box 43.315um 49.130um 43.485um 49.300um
-paint mcon
-box 43.255um 49.070um 43.545um 49.360um
-paint metal1
-box 43.915um 49.130um 44.085um 49.300um
-paint mcon
-box 43.855um 49.070um 44.145um 49.360um
-paint metal1
-box 44.515um 49.130um 44.685um 49.300um
-paint mcon
-box 44.455um 49.070um 44.745um 49.360um
-paint metal1
-box 45.115um 49.130um 45.285um 49.300um
-paint mcon
-box 45.055um 49.070um 45.345um 49.360um
-paint metal1
-box 45.715um 49.130um 45.885um 49.300um
-paint mcon
-box 45.655um 49.070um 45.945um 49.360um
-paint metal1
-box 46.315um 49.130um 46.485um 49.300um
-paint mcon
-box 46.255um 49.070um 46.545um 49.360um
-paint metal1
-box 46.915um 49.130um 47.085um 49.300um
-paint mcon
-box 46.855um 49.070um 47.145um 49.360um
-paint metal1
-box 47.515um 49.130um 47.685um 49.300um
-paint mcon
-box 47.455um 49.070um 47.745um 49.360um
-paint metal1
-box 48.115um 49.130um 48.285um 49.300um
-paint mcon
-box 48.055um 49.070um 48.345um 49.360um
-paint metal1
-box 48.715um 49.130um 48.885um 49.300um
-paint mcon
-box 48.655um 49.070um 48.945um 49.360um
-paint metal1
-box 49.315um 49.130um 49.485um 49.300um
-paint mcon
-box 49.255um 49.070um 49.545um 49.360um
-paint metal1
-box 49.915um 49.130um 50.085um 49.300um
-paint mcon
-box 49.855um 49.070um 50.145um 49.360um
-paint metal1
-box 50.515um 49.130um 50.685um 49.300um
-paint mcon
-box 50.455um 49.070um 50.745um 49.360um
-paint metal1
-box 51.115um 49.130um 51.285um 49.300um
-paint mcon
-box 51.055um 49.070um 51.345um 49.360um
-paint metal1
-box 51.715um 49.130um 51.885um 49.300um
-paint mcon
-box 51.655um 49.070um 51.945um 49.360um
-paint metal1
-box 52.315um 49.130um 52.485um 49.300um
-paint mcon
-box 52.255um 49.070um 52.545um 49.360um
-paint metal1
-box 52.915um 49.130um 53.085um 49.300um
-paint mcon
-box 52.855um 49.070um 53.145um 49.360um
-paint metal1
-box 53.515um 49.130um 53.685um 49.300um
-paint mcon
-box 53.455um 49.070um 53.745um 49.360um
-paint metal1
-box 54.115um 49.130um 54.285um 49.300um
-paint mcon
-box 54.055um 49.070um 54.345um 49.360um
-paint metal1
-box 54.715um 49.130um 54.885um 49.300um
-paint mcon
-box 54.655um 49.070um 54.945um 49.360um
-paint metal1
-box 55.315um 49.130um 55.485um 49.300um
-paint mcon
-box 55.255um 49.070um 55.545um 49.360um
-paint metal1
-box 55.915um 49.130um 56.085um 49.300um
-paint mcon
-box 55.855um 49.070um 56.145um 49.360um
-paint metal1
-box 22.915um 37.030um 56.875um 37.400um
+box 22.915um 41.580um 37.570um 41.950um
 paint nsd
-box 23.015um 37.130um 56.775um 37.300um
+box 23.015um 41.680um 37.470um 41.850um
 paint locali
-box 23.315um 37.130um 56.475um 37.300um
+box 23.315um 41.680um 37.170um 41.850um
 paint nsc
-box 22.955um 37.070um 56.835um 37.360um
+box 23.315um 41.680um 23.485um 41.850um
+paint mcon
+box 23.255um 41.620um 23.545um 41.910um
+paint metal1
+box 23.915um 41.680um 24.085um 41.850um
+paint mcon
+box 23.855um 41.620um 24.145um 41.910um
+paint metal1
+box 24.515um 41.680um 24.685um 41.850um
+paint mcon
+box 24.455um 41.620um 24.745um 41.910um
+paint metal1
+box 25.115um 41.680um 25.285um 41.850um
+paint mcon
+box 25.055um 41.620um 25.345um 41.910um
+paint metal1
+box 25.715um 41.680um 25.885um 41.850um
+paint mcon
+box 25.655um 41.620um 25.945um 41.910um
+paint metal1
+box 26.315um 41.680um 26.485um 41.850um
+paint mcon
+box 26.255um 41.620um 26.545um 41.910um
+paint metal1
+box 26.915um 41.680um 27.085um 41.850um
+paint mcon
+box 26.855um 41.620um 27.145um 41.910um
+paint metal1
+box 27.515um 41.680um 27.685um 41.850um
+paint mcon
+box 27.455um 41.620um 27.745um 41.910um
+paint metal1
+box 28.115um 41.680um 28.285um 41.850um
+paint mcon
+box 28.055um 41.620um 28.345um 41.910um
+paint metal1
+box 28.715um 41.680um 28.885um 41.850um
+paint mcon
+box 28.655um 41.620um 28.945um 41.910um
+paint metal1
+box 29.315um 41.680um 29.485um 41.850um
+paint mcon
+box 29.255um 41.620um 29.545um 41.910um
+paint metal1
+box 29.915um 41.680um 30.085um 41.850um
+paint mcon
+box 29.855um 41.620um 30.145um 41.910um
+paint metal1
+box 30.515um 41.680um 30.685um 41.850um
+paint mcon
+box 30.455um 41.620um 30.745um 41.910um
+paint metal1
+box 31.115um 41.680um 31.285um 41.850um
+paint mcon
+box 31.055um 41.620um 31.345um 41.910um
+paint metal1
+box 31.715um 41.680um 31.885um 41.850um
+paint mcon
+box 31.655um 41.620um 31.945um 41.910um
+paint metal1
+box 32.315um 41.680um 32.485um 41.850um
+paint mcon
+box 32.255um 41.620um 32.545um 41.910um
+paint metal1
+box 32.915um 41.680um 33.085um 41.850um
+paint mcon
+box 32.855um 41.620um 33.145um 41.910um
+paint metal1
+box 33.515um 41.680um 33.685um 41.850um
+paint mcon
+box 33.455um 41.620um 33.745um 41.910um
+paint metal1
+box 34.115um 41.680um 34.285um 41.850um
+paint mcon
+box 34.055um 41.620um 34.345um 41.910um
+paint metal1
+box 34.715um 41.680um 34.885um 41.850um
+paint mcon
+box 34.655um 41.620um 34.945um 41.910um
+paint metal1
+box 35.315um 41.680um 35.485um 41.850um
+paint mcon
+box 35.255um 41.620um 35.545um 41.910um
+paint metal1
+box 35.915um 41.680um 36.085um 41.850um
+paint mcon
+box 35.855um 41.620um 36.145um 41.910um
+paint metal1
+box 36.515um 41.680um 36.685um 41.850um
+paint mcon
+box 36.455um 41.620um 36.745um 41.910um
 paint metal1
-box 23.315um 37.130um 23.485um 37.300um
+box 22.955um 41.620um 37.430um 41.910um
+paint metal1
+box 0.315um 3.215um 34.275um 3.585um
+paint nsd
+box 0.415um 3.315um 34.175um 3.485um
+paint locali
+box 0.715um 3.315um 33.875um 3.485um
+paint nsc
+box 0.715um 3.315um 0.885um 3.485um
 paint mcon
-box 23.255um 37.070um 23.545um 37.360um
+box 0.655um 3.255um 0.945um 3.545um
 paint metal1
-box 23.915um 37.130um 24.085um 37.300um
+box 1.315um 3.315um 1.485um 3.485um
 paint mcon
-box 23.855um 37.070um 24.145um 37.360um
+box 1.255um 3.255um 1.545um 3.545um
 paint metal1
-box 24.515um 37.130um 24.685um 37.300um
+box 1.915um 3.315um 2.085um 3.485um
 paint mcon
-box 24.455um 37.070um 24.745um 37.360um
+box 1.855um 3.255um 2.145um 3.545um
 paint metal1
-box 25.115um 37.130um 25.285um 37.300um
+box 2.515um 3.315um 2.685um 3.485um
 paint mcon
-box 25.055um 37.070um 25.345um 37.360um
+box 2.455um 3.255um 2.745um 3.545um
 paint metal1
-box 25.715um 37.130um 25.885um 37.300um
+box 3.115um 3.315um 3.285um 3.485um
 paint mcon
-box 25.655um 37.070um 25.945um 37.360um
+box 3.055um 3.255um 3.345um 3.545um
 paint metal1
-box 26.315um 37.130um 26.485um 37.300um
+box 3.715um 3.315um 3.885um 3.485um
 paint mcon
-box 26.255um 37.070um 26.545um 37.360um
+box 3.655um 3.255um 3.945um 3.545um
 paint metal1
-box 26.915um 37.130um 27.085um 37.300um
+box 4.315um 3.315um 4.485um 3.485um
 paint mcon
-box 26.855um 37.070um 27.145um 37.360um
+box 4.255um 3.255um 4.545um 3.545um
 paint metal1
-box 27.515um 37.130um 27.685um 37.300um
+box 4.915um 3.315um 5.085um 3.485um
 paint mcon
-box 27.455um 37.070um 27.745um 37.360um
+box 4.855um 3.255um 5.145um 3.545um
 paint metal1
-box 28.115um 37.130um 28.285um 37.300um
+box 5.515um 3.315um 5.685um 3.485um
 paint mcon
-box 28.055um 37.070um 28.345um 37.360um
+box 5.455um 3.255um 5.745um 3.545um
 paint metal1
-box 28.715um 37.130um 28.885um 37.300um
+box 6.115um 3.315um 6.285um 3.485um
 paint mcon
-box 28.655um 37.070um 28.945um 37.360um
+box 6.055um 3.255um 6.345um 3.545um
 paint metal1
-box 29.315um 37.130um 29.485um 37.300um
+box 6.715um 3.315um 6.885um 3.485um
 paint mcon
-box 29.255um 37.070um 29.545um 37.360um
+box 6.655um 3.255um 6.945um 3.545um
 paint metal1
-box 29.915um 37.130um 30.085um 37.300um
+box 7.315um 3.315um 7.485um 3.485um
 paint mcon
-box 29.855um 37.070um 30.145um 37.360um
+box 7.255um 3.255um 7.545um 3.545um
 paint metal1
-box 30.515um 37.130um 30.685um 37.300um
+box 7.915um 3.315um 8.085um 3.485um
 paint mcon
-box 30.455um 37.070um 30.745um 37.360um
+box 7.855um 3.255um 8.145um 3.545um
 paint metal1
-box 31.115um 37.130um 31.285um 37.300um
+box 8.515um 3.315um 8.685um 3.485um
 paint mcon
-box 31.055um 37.070um 31.345um 37.360um
+box 8.455um 3.255um 8.745um 3.545um
 paint metal1
-box 31.715um 37.130um 31.885um 37.300um
+box 9.115um 3.315um 9.285um 3.485um
 paint mcon
-box 31.655um 37.070um 31.945um 37.360um
+box 9.055um 3.255um 9.345um 3.545um
 paint metal1
-box 32.315um 37.130um 32.485um 37.300um
+box 9.715um 3.315um 9.885um 3.485um
 paint mcon
-box 32.255um 37.070um 32.545um 37.360um
+box 9.655um 3.255um 9.945um 3.545um
 paint metal1
-box 32.915um 37.130um 33.085um 37.300um
+box 10.315um 3.315um 10.485um 3.485um
 paint mcon
-box 32.855um 37.070um 33.145um 37.360um
+box 10.255um 3.255um 10.545um 3.545um
 paint metal1
-box 33.515um 37.130um 33.685um 37.300um
+box 10.915um 3.315um 11.085um 3.485um
 paint mcon
-box 33.455um 37.070um 33.745um 37.360um
+box 10.855um 3.255um 11.145um 3.545um
 paint metal1
-box 34.115um 37.130um 34.285um 37.300um
+box 11.515um 3.315um 11.685um 3.485um
 paint mcon
-box 34.055um 37.070um 34.345um 37.360um
+box 11.455um 3.255um 11.745um 3.545um
 paint metal1
-box 34.715um 37.130um 34.885um 37.300um
+box 12.115um 3.315um 12.285um 3.485um
 paint mcon
-box 34.655um 37.070um 34.945um 37.360um
+box 12.055um 3.255um 12.345um 3.545um
 paint metal1
-box 35.315um 37.130um 35.485um 37.300um
+box 12.715um 3.315um 12.885um 3.485um
 paint mcon
-box 35.255um 37.070um 35.545um 37.360um
+box 12.655um 3.255um 12.945um 3.545um
 paint metal1
-box 35.915um 37.130um 36.085um 37.300um
+box 13.315um 3.315um 13.485um 3.485um
 paint mcon
-box 35.855um 37.070um 36.145um 37.360um
+box 13.255um 3.255um 13.545um 3.545um
 paint metal1
-box 36.515um 37.130um 36.685um 37.300um
+box 13.915um 3.315um 14.085um 3.485um
 paint mcon
-box 36.455um 37.070um 36.745um 37.360um
+box 13.855um 3.255um 14.145um 3.545um
 paint metal1
-box 37.115um 37.130um 37.285um 37.300um
+box 14.515um 3.315um 14.685um 3.485um
 paint mcon
-box 37.055um 37.070um 37.345um 37.360um
+box 14.455um 3.255um 14.745um 3.545um
 paint metal1
-box 37.715um 37.130um 37.885um 37.300um
+box 15.115um 3.315um 15.285um 3.485um
 paint mcon
-box 37.655um 37.070um 37.945um 37.360um
+box 15.055um 3.255um 15.345um 3.545um
 paint metal1
-box 38.315um 37.130um 38.485um 37.300um
+box 15.715um 3.315um 15.885um 3.485um
 paint mcon
-box 38.255um 37.070um 38.545um 37.360um
+box 15.655um 3.255um 15.945um 3.545um
 paint metal1
-box 38.915um 37.130um 39.085um 37.300um
+box 16.315um 3.315um 16.485um 3.485um
 paint mcon
-box 38.855um 37.070um 39.145um 37.360um
+box 16.255um 3.255um 16.545um 3.545um
 paint metal1
-box 39.515um 37.130um 39.685um 37.300um
+box 16.915um 3.315um 17.085um 3.485um
 paint mcon
-box 39.455um 37.070um 39.745um 37.360um
+box 16.855um 3.255um 17.145um 3.545um
 paint metal1
-box 40.115um 37.130um 40.285um 37.300um
+box 17.515um 3.315um 17.685um 3.485um
 paint mcon
-box 40.055um 37.070um 40.345um 37.360um
+box 17.455um 3.255um 17.745um 3.545um
 paint metal1
-box 40.715um 37.130um 40.885um 37.300um
+box 18.115um 3.315um 18.285um 3.485um
 paint mcon
-box 40.655um 37.070um 40.945um 37.360um
+box 18.055um 3.255um 18.345um 3.545um
 paint metal1
-box 41.315um 37.130um 41.485um 37.300um
+box 18.715um 3.315um 18.885um 3.485um
 paint mcon
-box 41.255um 37.070um 41.545um 37.360um
+box 18.655um 3.255um 18.945um 3.545um
 paint metal1
-box 41.915um 37.130um 42.085um 37.300um
+box 19.315um 3.315um 19.485um 3.485um
 paint mcon
-box 41.855um 37.070um 42.145um 37.360um
+box 19.255um 3.255um 19.545um 3.545um
 paint metal1
-box 42.515um 37.130um 42.685um 37.300um
+box 19.915um 3.315um 20.085um 3.485um
 paint mcon
-box 42.455um 37.070um 42.745um 37.360um
+box 19.855um 3.255um 20.145um 3.545um
 paint metal1
-box 43.115um 37.130um 43.285um 37.300um
+box 20.515um 3.315um 20.685um 3.485um
 paint mcon
-box 43.055um 37.070um 43.345um 37.360um
+box 20.455um 3.255um 20.745um 3.545um
 paint metal1
-box 43.715um 37.130um 43.885um 37.300um
+box 21.115um 3.315um 21.285um 3.485um
 paint mcon
-box 43.655um 37.070um 43.945um 37.360um
+box 21.055um 3.255um 21.345um 3.545um
 paint metal1
-box 44.315um 37.130um 44.485um 37.300um
+box 21.715um 3.315um 21.885um 3.485um
 paint mcon
-box 44.255um 37.070um 44.545um 37.360um
+box 21.655um 3.255um 21.945um 3.545um
 paint metal1
-box 44.915um 37.130um 45.085um 37.300um
+box 22.315um 3.315um 22.485um 3.485um
 paint mcon
-box 44.855um 37.070um 45.145um 37.360um
+box 22.255um 3.255um 22.545um 3.545um
 paint metal1
-box 45.515um 37.130um 45.685um 37.300um
+box 22.915um 3.315um 23.085um 3.485um
 paint mcon
-box 45.455um 37.070um 45.745um 37.360um
+box 22.855um 3.255um 23.145um 3.545um
 paint metal1
-box 46.115um 37.130um 46.285um 37.300um
+box 23.515um 3.315um 23.685um 3.485um
 paint mcon
-box 46.055um 37.070um 46.345um 37.360um
+box 23.455um 3.255um 23.745um 3.545um
 paint metal1
-box 46.715um 37.130um 46.885um 37.300um
+box 24.115um 3.315um 24.285um 3.485um
 paint mcon
-box 46.655um 37.070um 46.945um 37.360um
+box 24.055um 3.255um 24.345um 3.545um
 paint metal1
-box 47.315um 37.130um 47.485um 37.300um
+box 24.715um 3.315um 24.885um 3.485um
 paint mcon
-box 47.255um 37.070um 47.545um 37.360um
+box 24.655um 3.255um 24.945um 3.545um
 paint metal1
-box 47.915um 37.130um 48.085um 37.300um
+box 25.315um 3.315um 25.485um 3.485um
 paint mcon
-box 47.855um 37.070um 48.145um 37.360um
+box 25.255um 3.255um 25.545um 3.545um
 paint metal1
-box 48.515um 37.130um 48.685um 37.300um
+box 25.915um 3.315um 26.085um 3.485um
 paint mcon
-box 48.455um 37.070um 48.745um 37.360um
+box 25.855um 3.255um 26.145um 3.545um
 paint metal1
-box 49.115um 37.130um 49.285um 37.300um
+box 26.515um 3.315um 26.685um 3.485um
 paint mcon
-box 49.055um 37.070um 49.345um 37.360um
+box 26.455um 3.255um 26.745um 3.545um
 paint metal1
-box 49.715um 37.130um 49.885um 37.300um
+box 27.115um 3.315um 27.285um 3.485um
 paint mcon
-box 49.655um 37.070um 49.945um 37.360um
+box 27.055um 3.255um 27.345um 3.545um
 paint metal1
-box 50.315um 37.130um 50.485um 37.300um
+box 27.715um 3.315um 27.885um 3.485um
 paint mcon
-box 50.255um 37.070um 50.545um 37.360um
+box 27.655um 3.255um 27.945um 3.545um
 paint metal1
-box 50.915um 37.130um 51.085um 37.300um
+box 28.315um 3.315um 28.485um 3.485um
 paint mcon
-box 50.855um 37.070um 51.145um 37.360um
+box 28.255um 3.255um 28.545um 3.545um
 paint metal1
-box 51.515um 37.130um 51.685um 37.300um
+box 28.915um 3.315um 29.085um 3.485um
 paint mcon
-box 51.455um 37.070um 51.745um 37.360um
+box 28.855um 3.255um 29.145um 3.545um
 paint metal1
-box 52.115um 37.130um 52.285um 37.300um
+box 29.515um 3.315um 29.685um 3.485um
 paint mcon
-box 52.055um 37.070um 52.345um 37.360um
+box 29.455um 3.255um 29.745um 3.545um
 paint metal1
-box 52.715um 37.130um 52.885um 37.300um
+box 30.115um 3.315um 30.285um 3.485um
 paint mcon
-box 52.655um 37.070um 52.945um 37.360um
+box 30.055um 3.255um 30.345um 3.545um
 paint metal1
-box 53.315um 37.130um 53.485um 37.300um
+box 30.715um 3.315um 30.885um 3.485um
 paint mcon
-box 53.255um 37.070um 53.545um 37.360um
+box 30.655um 3.255um 30.945um 3.545um
 paint metal1
-box 53.915um 37.130um 54.085um 37.300um
+box 31.315um 3.315um 31.485um 3.485um
 paint mcon
-box 53.855um 37.070um 54.145um 37.360um
+box 31.255um 3.255um 31.545um 3.545um
 paint metal1
-box 54.515um 37.130um 54.685um 37.300um
+box 31.915um 3.315um 32.085um 3.485um
 paint mcon
-box 54.455um 37.070um 54.745um 37.360um
+box 31.855um 3.255um 32.145um 3.545um
 paint metal1
-box 55.115um 37.130um 55.285um 37.300um
+box 32.515um 3.315um 32.685um 3.485um
 paint mcon
-box 55.055um 37.070um 55.345um 37.360um
+box 32.455um 3.255um 32.745um 3.545um
 paint metal1
-box 55.715um 37.130um 55.885um 37.300um
+box 33.115um 3.315um 33.285um 3.485um
 paint mcon
-box 55.655um 37.070um 55.945um 37.360um
+box 33.055um 3.255um 33.345um 3.545um
+paint metal1
+box 0.355um 3.255um 37.430um 3.545um
+paint metal1
+box 37.140um 3.255um 37.430um 41.910um
 paint metal1
-box 24.430um 37.070um 24.720um 46.990um
+box 24.430um 41.620um 24.720um 52.340um
 paint metal1
-box 24.490um 41.030um 24.660um 41.200um
+box 24.490um 46.380um 24.660um 46.550um
 paint mcon
-box 24.430um 40.970um 24.720um 41.260um
+box 24.430um 46.320um 24.720um 46.610um
 paint metal1
-box 24.490um 41.630um 24.660um 41.800um
+box 24.490um 46.980um 24.660um 47.150um
 paint mcon
-box 24.430um 41.570um 24.720um 41.860um
+box 24.430um 46.920um 24.720um 47.210um
 paint metal1
-box 24.490um 42.230um 24.660um 42.400um
+box 24.490um 47.580um 24.660um 47.750um
 paint mcon
-box 24.430um 42.170um 24.720um 42.460um
+box 24.430um 47.520um 24.720um 47.810um
 paint metal1
-box 24.490um 42.830um 24.660um 43.000um
+box 24.490um 48.180um 24.660um 48.350um
 paint mcon
-box 24.430um 42.770um 24.720um 43.060um
+box 24.430um 48.120um 24.720um 48.410um
 paint metal1
-box 24.490um 43.430um 24.660um 43.600um
+box 24.490um 48.780um 24.660um 48.950um
 paint mcon
-box 24.430um 43.370um 24.720um 43.660um
+box 24.430um 48.720um 24.720um 49.010um
 paint metal1
-box 24.490um 44.030um 24.660um 44.200um
+box 24.490um 49.380um 24.660um 49.550um
 paint mcon
-box 24.430um 43.970um 24.720um 44.260um
+box 24.430um 49.320um 24.720um 49.610um
 paint metal1
-box 24.490um 44.630um 24.660um 44.800um
+box 24.490um 49.980um 24.660um 50.150um
 paint mcon
-box 24.430um 44.570um 24.720um 44.860um
+box 24.430um 49.920um 24.720um 50.210um
 paint metal1
-box 24.490um 45.230um 24.660um 45.400um
+box 24.490um 50.580um 24.660um 50.750um
 paint mcon
-box 24.430um 45.170um 24.720um 45.460um
+box 24.430um 50.520um 24.720um 50.810um
 paint metal1
-box 24.490um 45.830um 24.660um 46.000um
+box 24.490um 51.180um 24.660um 51.350um
 paint mcon
-box 24.430um 45.770um 24.720um 46.060um
+box 24.430um 51.120um 24.720um 51.410um
 paint metal1
-box 24.490um 46.430um 24.660um 46.600um
+box 24.490um 51.780um 24.660um 51.950um
 paint mcon
-box 24.430um 46.370um 24.720um 46.660um
+box 24.430um 51.720um 24.720um 52.010um
 paint metal1
-box 24.500um 37.115um 24.700um 37.315um
+box 24.500um 41.665um 24.700um 41.865um
 paint metal1
 label vdd c metal1
 port make
-place MP1 sky130_fd_pr__pfet_01v8 29.445 39.785 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
-place MP2 sky130_fd_pr__pfet_01v8 32.825 39.575 0 w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0
-box 32.315um 37.215um 32.545um 38.975um
+place MP1 sky130_fd_pr__pfet_01v8 29.445 45.135 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+place MP2 sky130_fd_pr__pfet_01v8 32.825 44.925 0 w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0
+box 32.315um 41.765um 32.545um 44.325um
 paint metal1
-place MP3 sky130_fd_pr__pfet_01v8 34.515 38.995 0 w 2.0 l 0.5 nf 1 guard 0 topc 1 botc 0
-box 34.005um 37.215um 34.235um 37.815um
+place MP3 sky130_fd_pr__pfet_01v8 34.515 44.345 0 w 2.0 l 0.5 nf 1 guard 0 topc 1 botc 0
+box 34.005um 41.765um 34.235um 43.165um
 paint metal1
-place MSW sky130_fd_pr__pfet_01v8 31.435 39.785 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
-box 26.480um 41.645um 26.680um 43.745um
+place MSW sky130_fd_pr__pfet_01v8 31.435 45.135 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+box 26.480um 46.995um 26.680um 49.095um
 paint metal1
-box 26.480um 41.645um 31.140um 41.845um
+box 26.480um 46.995um 31.140um 47.195um
 paint metal1
-box 29.360um 40.050um 29.530um 44.035um
+box 29.360um 45.400um 29.530um 49.385um
 paint metal1
-box 29.680um 44.275um 30.000um 44.595um
+box 29.680um 49.625um 30.000um 49.945um
 paint metal1
-box 29.680um 44.275um 30.000um 44.595um
+box 29.680um 49.625um 30.000um 49.945um
 paint metal2
-box 29.710um 44.305um 29.970um 44.565um
+box 29.710um 49.655um 29.970um 49.915um
 paint via1
-box 29.680um 39.445um 30.000um 39.765um
+box 29.680um 44.795um 30.000um 45.115um
 paint metal1
-box 29.680um 39.445um 30.000um 39.765um
+box 29.680um 44.795um 30.000um 45.115um
 paint metal2
-box 29.710um 39.475um 29.970um 39.735um
+box 29.710um 44.825um 29.970um 45.085um
 paint via1
-box 29.740um 39.505um 29.940um 44.535um
+box 29.740um 44.855um 29.940um 49.885um
 paint metal2
-box 29.740um 40.815um 30.420um 41.015um
+box 29.740um 46.165um 30.420um 46.365um
 paint metal2
-box 30.160um 40.755um 30.480um 41.075um
+box 30.160um 46.105um 30.480um 46.425um
 paint metal1
-box 30.160um 40.755um 30.480um 41.075um
+box 30.160um 46.105um 30.480um 46.425um
 paint metal2
-box 30.190um 40.785um 30.450um 41.045um
+box 30.190um 46.135um 30.450um 46.395um
 paint via1
-box 30.220um 40.815um 32.925um 41.015um
+box 30.220um 46.165um 32.925um 46.365um
 paint metal1
-box 32.740um 40.050um 32.910um 44.035um
+box 32.740um 45.400um 32.910um 49.385um
 paint metal1
-box 33.060um 44.275um 33.380um 44.595um
+box 33.060um 49.625um 33.380um 49.945um
 paint metal1
-box 33.060um 44.275um 33.380um 44.595um
+box 33.060um 49.625um 33.380um 49.945um
 paint metal2
-box 33.090um 44.305um 33.350um 44.565um
+box 33.090um 49.655um 33.350um 49.915um
 paint via1
-box 33.060um 39.235um 33.380um 39.555um
+box 33.060um 44.585um 33.380um 44.905um
 paint metal1
-box 33.060um 39.235um 33.380um 39.555um
+box 33.060um 44.585um 33.380um 44.905um
 paint metal2
-box 33.090um 39.265um 33.350um 39.525um
+box 33.090um 44.615um 33.350um 44.875um
 paint via1
-box 33.120um 39.295um 33.320um 44.535um
+box 33.120um 44.645um 33.320um 49.885um
 paint metal2
-box 33.120um 40.815um 33.800um 41.015um
+box 33.120um 46.165um 33.800um 46.365um
 paint metal2
-box 33.540um 40.755um 33.860um 41.075um
+box 33.540um 46.105um 33.860um 46.425um
 paint metal1
-box 33.540um 40.755um 33.860um 41.075um
+box 33.540um 46.105um 33.860um 46.425um
 paint metal2
-box 33.570um 40.785um 33.830um 41.045um
+box 33.570um 46.135um 33.830um 46.395um
 paint via1
-box 33.600um 40.815um 34.615um 41.015um
+box 33.600um 46.165um 34.615um 46.365um
 paint metal1
-box 34.430um 40.050um 34.600um 43.455um
+box 34.430um 45.400um 34.600um 48.805um
 paint metal1
-box 34.750um 43.985um 35.070um 44.305um
+box 34.750um 49.335um 35.070um 49.655um
 paint metal1
-box 34.750um 43.985um 35.070um 44.305um
+box 34.750um 49.335um 35.070um 49.655um
 paint metal2
-box 34.780um 44.015um 35.040um 44.275um
+box 34.780um 49.365um 35.040um 49.625um
 paint via1
-box 34.750um 38.655um 35.070um 38.975um
+box 34.750um 44.005um 35.070um 44.325um
 paint metal1
-box 34.750um 38.655um 35.070um 38.975um
+box 34.750um 44.005um 35.070um 44.325um
 paint metal2
-box 34.780um 38.685um 35.040um 38.945um
+box 34.780um 44.035um 35.040um 44.295um
 paint via1
-box 34.810um 38.715um 35.010um 44.245um
+box 34.810um 44.065um 35.010um 49.595um
 paint metal2
-box 34.810um 44.045um 35.010um 44.245um
+box 34.810um 49.395um 35.010um 49.595um
 paint metal1
 label out c metal1
 port make
-box 31.350um 40.050um 31.520um 41.000um
+box 31.350um 45.400um 31.520um 46.350um
 paint metal1
-box 30.880um 41.585um 31.200um 41.905um
+box 30.880um 46.935um 31.200um 47.255um
 paint metal1
-box 30.880um 41.585um 31.200um 41.905um
+box 30.880um 46.935um 31.200um 47.255um
 paint metal2
-box 30.910um 41.615um 31.170um 41.875um
+box 30.910um 46.965um 31.170um 47.225um
 paint via1
-box 28.890um 39.445um 29.210um 39.765um
-paint metal1
-box 28.890um 39.445um 29.210um 39.765um
+box 30.940um 44.345um 31.140um 47.195um
 paint metal2
-box 28.920um 39.475um 29.180um 39.735um
+place MI1 sky130_fd_pr__pfet_01v8 17.395 1.620 0 w 2.0 l 3.0 nf 10 guard 0 topc 0 botc 1
+box 0.785um 2.340um 1.105um 2.660um
+paint metal1
+box 0.785um 2.340um 1.105um 2.660um
+paint metal2
+box 0.815um 2.370um 1.075um 2.630um
 paint via1
-box 30.880um 41.585um 31.200um 41.905um
+box 4.120um 2.800um 4.350um 3.400um
 paint metal1
-box 30.880um 41.585um 31.200um 41.905um
+box 7.365um 2.340um 7.685um 2.660um
+paint metal1
+box 7.365um 2.340um 7.685um 2.660um
 paint metal2
-box 30.910um 41.615um 31.170um 41.875um
+box 7.395um 2.370um 7.655um 2.630um
 paint via1
-box 31.670um 39.445um 31.990um 39.765um
+box 10.700um 2.800um 10.930um 3.400um
 paint metal1
-box 31.670um 39.445um 31.990um 39.765um
+box 13.945um 2.340um 14.265um 2.660um
+paint metal1
+box 13.945um 2.340um 14.265um 2.660um
 paint metal2
-box 31.700um 39.475um 31.960um 39.735um
+box 13.975um 2.370um 14.235um 2.630um
 paint via1
-box 30.880um 39.445um 31.200um 39.765um
+box 17.280um 2.800um 17.510um 3.400um
 paint metal1
-box 30.880um 39.445um 31.200um 39.765um
+box 20.525um 2.340um 20.845um 2.660um
+paint metal1
+box 20.525um 2.340um 20.845um 2.660um
 paint metal2
-box 30.910um 39.475um 31.170um 39.735um
+box 20.555um 2.370um 20.815um 2.630um
 paint via1
-place MI1 sky130_fd_pr__pfet_01v8 39.995 35.435 0 w 2.0 l 3.0 nf 10 guard 0 topc 0 botc 1
-box 26.720um 36.615um 26.950um 37.215um
+box 23.860um 2.800um 24.090um 3.400um
 paint metal1
-box 29.965um 36.155um 30.285um 36.475um
+box 27.105um 2.340um 27.425um 2.660um
 paint metal1
-box 29.965um 36.155um 30.285um 36.475um
+box 27.105um 2.340um 27.425um 2.660um
 paint metal2
-box 29.995um 36.185um 30.255um 36.445um
+box 27.135um 2.370um 27.395um 2.630um
 paint via1
-box 33.300um 36.615um 33.530um 37.215um
+box 30.440um 2.800um 30.670um 3.400um
 paint metal1
-box 36.545um 36.155um 36.865um 36.475um
+box 1.110um 0.365um 33.960um 0.595um
 paint metal1
-box 36.545um 36.155um 36.865um 36.475um
+box 33.730um 0.480um 33.960um 0.800um
+paint metal1
+box 31.715um 43.945um 31.945um 44.745um
+paint metal1
+box 31.670um 43.785um 31.990um 44.105um
+paint metal1
+box 31.670um 43.785um 31.990um 44.105um
 paint metal2
-box 36.575um 36.185um 36.835um 36.445um
+box 31.700um 43.815um 31.960um 44.075um
 paint via1
-box 39.880um 36.615um 40.110um 37.215um
-paint metal1
-box 43.125um 36.155um 43.445um 36.475um
-paint metal1
-box 43.125um 36.155um 43.445um 36.475um
+box 31.730um 41.165um 31.930um 44.045um
 paint metal2
-box 43.155um 36.185um 43.415um 36.445um
+box 31.730um 41.165um 32.730um 41.365um
+paint metal2
+box 32.445um 41.080um 32.815um 41.450um
+paint metal2
+box 32.445um 41.080um 32.815um 41.450um
+paint metal3
+box 32.490um 41.125um 32.770um 41.405um
+paint via2
+box 32.480um 4.600um 32.780um 41.415um
+paint metal3
+box 32.445um 4.565um 32.815um 4.935um
+paint metal2
+box 32.445um 4.565um 32.815um 4.935um
+paint metal3
+box 32.490um 4.610um 32.770um 4.890um
+paint via2
+box 0.845um 4.650um 32.730um 4.850um
+paint metal2
+box 0.845um 2.400um 1.045um 4.850um
+paint metal2
+box 30.925um 44.445um 31.155um 44.745um
+paint metal1
+box 30.880um 44.285um 31.200um 44.605um
+paint metal1
+box 30.880um 44.285um 31.200um 44.605um
+paint metal2
+box 30.910um 44.315um 31.170um 44.575um
 paint via1
-box 46.460um 36.615um 46.690um 37.215um
-paint metal1
-box 49.705um 36.155um 50.025um 36.475um
-paint metal1
-box 49.705um 36.155um 50.025um 36.475um
+box 30.940um 40.715um 31.140um 44.545um
 paint metal2
-box 49.735um 36.185um 49.995um 36.445um
+box 30.940um 40.715um 33.530um 40.915um
+paint metal2
+box 33.245um 40.630um 33.615um 41.000um
+paint metal2
+box 33.245um 40.630um 33.615um 41.000um
+paint metal3
+box 33.290um 40.675um 33.570um 40.955um
+paint via2
+box 33.280um 4.150um 33.580um 40.965um
+paint metal3
+box 33.245um 4.115um 33.615um 4.485um
+paint metal2
+box 33.245um 4.115um 33.615um 4.485um
+paint metal3
+box 33.290um 4.160um 33.570um 4.440um
+paint via2
+box 7.425um 4.200um 33.530um 4.400um
+paint metal2
+box 7.425um 2.400um 7.625um 4.400um
+paint metal2
+box 14.005um 2.400um 14.205um 4.400um
+paint metal2
+box 28.935um 44.445um 29.165um 44.745um
+paint metal1
+box 28.890um 44.285um 29.210um 44.605um
+paint metal1
+box 28.890um 44.285um 29.210um 44.605um
+paint metal2
+box 28.920um 44.315um 29.180um 44.575um
 paint via1
-box 53.040um 36.615um 53.270um 37.215um
+box 28.950um 40.265um 29.150um 44.545um
+paint metal2
+box 28.950um 40.265um 34.330um 40.465um
+paint metal2
+box 34.045um 40.180um 34.415um 40.550um
+paint metal2
+box 34.045um 40.180um 34.415um 40.550um
+paint metal3
+box 34.090um 40.225um 34.370um 40.505um
+paint via2
+box 34.080um 3.700um 34.380um 40.515um
+paint metal3
+box 34.045um 3.665um 34.415um 4.035um
+paint metal2
+box 34.045um 3.665um 34.415um 4.035um
+paint metal3
+box 34.090um 3.710um 34.370um 3.990um
+paint via2
+box 20.585um 3.750um 34.330um 3.950um
+paint metal2
+box 20.585um 2.400um 20.785um 3.950um
+paint metal2
+box 27.165um 2.400um 27.365um 3.950um
+paint metal2
+box 1.110um 0.365um 33.680um 0.595um
 paint metal1
-box 56.285um 36.155um 56.605um 36.475um
-paint metal1
-box 56.285um 36.155um 56.605um 36.475um
-paint metal2
-box 56.315um 36.185um 56.575um 36.445um
-paint via1
-box 23.430um 34.180um 56.280um 34.410um
-paint metal1
-box 23.430um 34.295um 23.660um 34.615um
-paint metal1
-box 28.950um 36.665um 29.150um 39.705um
-paint metal2
-box 28.950um 36.665um 36.805um 36.865um
-paint metal2
-box 30.025um 36.215um 30.225um 36.865um
-paint metal2
-box 36.605um 36.215um 36.805um 36.865um
-paint metal2
-box 30.940um 37.115um 31.140um 41.845um
-paint metal2
-box 30.940um 37.115um 49.965um 37.315um
-paint metal2
-box 43.185um 36.215um 43.385um 37.315um
-paint metal2
-box 49.765um 36.215um 49.965um 37.315um
-paint metal2
-box 31.730um 37.565um 31.930um 39.705um
-paint metal2
-box 31.730um 37.565um 56.545um 37.765um
-paint metal2
-box 56.345um 36.215um 56.545um 37.765um
-paint metal2
-box 25.090um 34.195um 25.290um 34.395um
+box 32.100um 0.380um 32.300um 0.580um
 paint metal1
 label ibias c metal1
 port make

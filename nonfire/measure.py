@@ -115,11 +115,13 @@ def spike_figures(table, input_current=100e-9):
         figures["vth_v"] = float(vmem[window].max())
 
     # OUTPUT
-    if found:
-        tops = [out[(time >= rise) & (time <= fall)].max() for rise, fall in found]
-        figures["out_peak_ratio"] = float(min(tops) / vdd_pin)
-    else:
-        figures["out_peak_ratio"] = 0.0
+    # every pulse of the run counts here, each against vdd at its own peak
+    ratios = []
+    for rise, fall in pulses(time, out, vdd_pin, time[0]):
+        inside = np.where((time >= rise) & (time <= fall))[0]
+        top = inside[np.argmax(out[inside])]
+        ratios.append(out[top] / table["v(vdd)"][top])
+    figures["out_peak_ratio"] = float(min(ratios)) if ratios else 0.0
 
     # INTERVAL AND ENERGY
     if len(rises) >= 2:
@@ -148,7 +150,11 @@ def spike_figures(table, input_current=100e-9):
 
 
 def fold_time(time, vmem, im5):
-    """First time after the detector current's low where vmem rises at under half its median slope."""
+    """First time on the way up to the vmem peak where vmem rises at under half its median slope.
+
+    The search starts at the detector current's low, which ends the tail of
+    the previous discharge.
+    """
     if time.size < 5:
         return None
     low = int(np.argmin(im5))
@@ -157,16 +163,11 @@ def fold_time(time, vmem, im5):
     if rising.size == 0:
         return None
     median = float(np.median(rising))
-    slow = np.where(slope[low:] < 0.5 * median)[0]
-    if slow.size == 0:
-        return None
     peak = low + int(np.argmax(vmem[low:]))
-    index = low + int(slow[0])
-    # the slowdown must come on the way up to the peak, not in the ramp's first samples
-    candidates = [low + int(i) for i in slow if low + int(i) <= peak and low + int(i) > low + 2]
-    if not candidates:
-        return None
-    return float(time[candidates[0]])
+    for index in range(low + 3, peak + 1):
+        if slope[index] < 0.5 * median:
+            return float(time[index])
+    return None
 
 
 def format_figures(figures, prefix=""):

@@ -53,6 +53,14 @@ def test_lowest_peak_either_order():
     assert low_second["out_peak_ratio"] == pytest.approx(1.6 / 1.8)
 
 
+def test_lowest_peak_counts_the_whole_run():
+    # a low first pulse, before the last 5 us, still sets the figure
+    table = synthetic.neuron(peaks=[1.8])
+    first = (table["time"] > 0.6e-6) & (table["time"] < 0.7e-6) & (table["v(out)"] > 0)
+    table["v(out)"][first] = 1.5
+    assert measure.spike_figures(table)["out_peak_ratio"] == pytest.approx(1.5 / 1.8)
+
+
 def test_peak_just_past_row():
     assert figures(peaks=[0.9 * 1.8 - 0.002])["out_peak_ratio"] < 0.9
     assert figures(peaks=[0.9 * 1.8 + 0.002])["out_peak_ratio"] > 0.9
