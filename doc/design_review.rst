@@ -145,3 +145,43 @@ extraction (``signoff run signoff/lif.toml``).
      - Runs start from the operating point and last 15 us, one thread per
        run.
      - ``.ci/run`` prints its own time.
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. None of them had been
+simulated. Each was checked with the shortest run that could show it, where
+its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - Case
+     - Failing case
+     - Result
+     - Where it stands
+   * - S1
+     - Selecting vmem connects the pad and probe capacitance to the membrane,
+       so the probed neuron runs far slower than the real one. Selecting
+       out loads the buffer with the pad.
+     - Holds: with 5 pF on vmem the tt interval grows from 1.62 to 20.3 us
+       (run ``runs/2026-12-25-lif-first``, second review section).
+     - The mux is not built. Its pending row (``amux4:*``) carries the rule
+       that each probed node gets its own high-impedance buffer, checked on
+       a lif + buffer + amux4 + pad bench.
+   * - S2
+     - Row 2 is signed off without mismatch, although the holding current and
+       the onset shift with the offsets of the subthreshold mirror.
+     - Holds: 78 of 80 mismatch samples at ff_hot and ss_cold give fewer
+       than 3 cycles (run ``runs/2026-12-25-lif-first``).
+     - A binding project row ``reset_mismatch`` (40 samples at ff_hot and at
+       ss_cold, every sample at least 3 cycles) is in ``signoff/lif.toml``.
+       It is open in ``signoff/pending`` until the sizes are searched.
+   * - S3
+     - The event-level Verilog model has no leak, so it fires on sparse inputs
+       that leave the circuit silent.
+     - Holds by reading the plan; nothing to simulate yet.
+     - The views are not built. Their pending row (``plan:lif:views``)
+       carries the rule: a vmem-dependent leak between events, compared
+       with ngspice on the 750 nA train as well as the 1.25 uA train.

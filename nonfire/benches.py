@@ -86,7 +86,7 @@ def run_corners(sizes, chosen, workdir, workers=None):
     return results
 
 
-COLUMNS = ("swing_v", "vth_v", "cycles", "cycles_from_zero", "interval_us", "energy_pj",
+COLUMNS = ("swing_v", "vth_v", "cycles", "cycles_from_zero", "first_spike_us", "interval_us", "energy_pj",
            "out_peak_ratio", "im5_before_fold_na", "im5_discharge_peak_na", "rs_mohm")
 
 

@@ -96,6 +96,9 @@ def spike_figures(table, input_current=100e-9):
     rises = np.array([rise for rise, _ in found])
     falls = np.array([fall for _, fall in found])
     figures = {"cycles": len(found), "vdd_pin_v": vdd_pin}
+    first = pulses(time, out, vdd_pin, time[0])
+    if first:
+        figures["first_spike_us"] = float((first[0][0] - time[0]) * 1e6)
 
     # THRESHOLD AND REST
     # VTH is the vmem peak between two resets, VREST the vmem low between two firings.

@@ -78,6 +78,12 @@ def test_energy_just_past_row():
     assert figures(supply=0.79e-6)["energy_pj"] < 1.0
 
 
+def test_first_spike():
+    # the first pulse starts at the top of the first ramp
+    assert figures(period=0.7e-6)["first_spike_us"] == pytest.approx(0.65, abs=0.01)
+    assert "first_spike_us" not in measure.spike_figures(synthetic.silent())
+
+
 def test_interval():
     assert figures(period=0.7e-6)["interval_us"] == pytest.approx(0.7, rel=1e-3)
 
