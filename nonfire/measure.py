@@ -81,7 +81,7 @@ def pulses(time, out, vdd_level, start):
     return found
 
 
-def spike_figures(table, input_current=100e-9):
+def spike_figures(table):
     time = table["time"]
     vmem, out = table["v(vmem)"], table["v(out)"]
     stop = time[-1]
@@ -94,7 +94,6 @@ def spike_figures(table, input_current=100e-9):
         raise MeasureError(f"vdd at the pin is {vdd_pin} V")
     found = pulses(time, out, vdd_pin, start)
     rises = np.array([rise for rise, _ in found])
-    falls = np.array([fall for _, fall in found])
     figures = {"cycles": len(found), "vdd_pin_v": vdd_pin}
     first = pulses(time, out, vdd_pin, time[0])
     if first:
@@ -136,9 +135,15 @@ def spike_figures(table, input_current=100e-9):
     # DETECTOR CURRENT
     im5 = table["i(vm5)"]
     before, during = [], []
-    for fall, (rise, end) in zip(all_falls[:-1], zip(all_rises[1:], all_falls[1:])):
-        if fall < start or end > stop:
+    for fall in all_falls[all_falls >= start]:
+        next_rises = all_rises[all_rises > fall]
+        if not next_rises.size:
             continue
+        rise = next_rises[0]
+        next_falls = all_falls[all_falls > rise]
+        if not next_falls.size:
+            continue
+        end = next_falls[0]
         segment = (time > fall) & (time <= rise)
         fold = fold_time(time[segment], vmem[segment], im5[segment])
         if fold is None:

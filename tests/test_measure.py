@@ -103,6 +103,15 @@ def test_detector_window_picks_worst_cycles_either_order(order):
     assert result["im5_discharge_peak_na"] == pytest.approx(500, rel=1e-3)
 
 
+def test_detector_current_when_the_run_starts_high():
+    # out high at the start puts a fall before the first rise
+    table = synthetic.neuron(before=20e-9, during=1e-6)
+    table["v(out)"][table["time"] < 0.2e-6] = 1.8
+    result = measure.spike_figures(table)
+    assert result["im5_before_fold_na"] == pytest.approx(18, rel=0.02)
+    assert result["im5_discharge_peak_na"] == pytest.approx(1000, rel=1e-3)
+
+
 # GARBLED INPUT
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="not found"):

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from nonfire import benches, corners, measure, render
@@ -17,6 +18,13 @@ def tt_run(tmp_path_factory):
     text = text.replace("wrdata spike_op.txt v(vmem)",
                         "wrdata direct.txt @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] i(vm5) v(xdut.ndet)\n"
                         "wrdata spike_op.txt v(vmem)", 1)
+    # ngspice's own integral of the supply power, 1 V per pJ on a 1 pF capacitor
+    text = text.replace("Cload out 0 20f", "Cload out 0 20f\nBpower 0 energy I = -i(Vdd) * v(vdd)\n"
+                        "Cpower energy 0 1p\nRpower energy 0 1e15\n.ic v(energy)=0", 1)
+    text = text.replace("wrdata direct.txt @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] i(vm5) v(xdut.ndet)",
+                        "wrdata direct.txt @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] i(vm5) v(xdut.ndet)"
+                        " v(energy) v(out)", 1)
+    text = text.replace("v(xdut.ndet) v(vmem)", "v(xdut.ndet) v(energy) v(vmem)", 1)
     deck.write_text(text)
     benches.ngspice(deck, folder)
     return folder, measure.spike_report(folder)
@@ -47,6 +55,16 @@ def test_replica_current_equals_m5(tt_run):
     error = abs(replica[near_vdd] - direct[near_vdd])
     assert error.max() < 0.05 * direct[near_vdd].max()
     assert figures["im5_discharge_peak_na"] > 2.5 * 200 > figures["im5_before_fold_na"] * 2.5
+
+
+def test_energy_against_ngspice_integral(tt_run):
+    folder, figures = tt_run
+    table = measure.read_table(folder / "direct.txt", ("time", "v(energy)", "v(out)"))
+    rises = [rise for rise, _ in measure.pulses(table["time"], table["v(out)"], 1.8,
+                                                table["time"][-1] - measure.WINDOW)]
+    stored = np.interp(rises, table["time"], table["v(energy)"])
+    assert len(rises) >= 2
+    assert (stored[-1] - stored[0]) / (len(rises) - 1) == pytest.approx(figures["energy_pj"], rel=0.05)
 
 
 def rs_hand_ohm(sizes):
