@@ -92,12 +92,12 @@ def spike_figures(table):
     vdd_pin = float(np.mean(table["v(vdd)"][window]))
     if vdd_pin <= 0:
         raise MeasureError(f"vdd at the pin is {vdd_pin} V")
-    found = pulses(time, out, vdd_pin, start)
+    every = pulses(time, out, vdd_pin, time[0])
+    found = [(rise, fall) for rise, fall in every if rise >= start]
     rises = np.array([rise for rise, _ in found])
     figures = {"cycles": len(found), "vdd_pin_v": vdd_pin}
-    first = pulses(time, out, vdd_pin, time[0])
-    if first:
-        figures["first_spike_us"] = float((first[0][0] - time[0]) * 1e6)
+    if every:
+        figures["first_spike_us"] = float((every[0][0] - time[0]) * 1e6)
 
     # THRESHOLD AND REST
     # VTH is the vmem peak between two resets, VREST the vmem low between two firings.
@@ -119,7 +119,7 @@ def spike_figures(table):
     # OUTPUT
     # every pulse of the run counts here, each against vdd at its own peak
     ratios = []
-    for rise, fall in pulses(time, out, vdd_pin, time[0]):
+    for rise, fall in every:
         inside = np.where((time >= rise) & (time <= fall))[0]
         top = inside[np.argmax(out[inside])]
         ratios.append(out[top] / table["v(vdd)"][top])

@@ -14,17 +14,13 @@ def tt_run(tmp_path_factory):
     deck = benches.spike_deck(SIZES, CORNERS["tt"], folder, cell)
     # the device's own current beside the replica's, first run only
     text = deck.read_text()
-    text = text.replace("save v(vmem)", "save @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] v(xdut.ndet) v(vmem)", 1)
+    extra = "@m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] v(xdut.ndet) v(energy)"
+    text = text.replace("save v(vmem)", f"save {extra} v(vmem)", 1)
     text = text.replace("wrdata spike_op.txt v(vmem)",
-                        "wrdata direct.txt @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] i(vm5) v(xdut.ndet)\n"
-                        "wrdata spike_op.txt v(vmem)", 1)
+                        f"wrdata direct.txt {extra} i(vm5) v(out)\nwrdata spike_op.txt v(vmem)", 1)
     # ngspice's own integral of the supply power, 1 V per pJ on a 1 pF capacitor
     text = text.replace("Cload out 0 20f", "Cload out 0 20f\nBpower 0 energy I = -i(Vdd) * v(vdd)\n"
                         "Cpower energy 0 1p\nRpower energy 0 1e15\n.ic v(energy)=0", 1)
-    text = text.replace("wrdata direct.txt @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] i(vm5) v(xdut.ndet)",
-                        "wrdata direct.txt @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] i(vm5) v(xdut.ndet)"
-                        " v(energy) v(out)", 1)
-    text = text.replace("v(xdut.ndet) v(vmem)", "v(xdut.ndet) v(energy) v(vmem)", 1)
     deck.write_text(text)
     benches.ngspice(deck, folder)
     return folder, measure.spike_report(folder)
