@@ -15,7 +15,7 @@ build/installed: pyproject.toml
 
 netlists: build/installed cells/lif.spice benches/spike.sp
 
-cells/lif.spice benches/spike.sp &: $(SIZES) templates/cells/lif.spice.j2 templates/benches/spike.sp.j2 nonfire/render.py nonfire/benches.py
+cells/lif.spice benches/spike.sp &: $(SIZES) templates/cells/lif.spice.j2 templates/cells/stage.j2 templates/benches/spike.sp.j2 nonfire/render.py nonfire/benches.py
 	$(PYTHON) -m nonfire.cli render lif
 
 layout: build/installed layout/lif.tcl

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -120,3 +121,39 @@ def resistance(sizes, corner, folder):
     deck = folder / "rs.sp"
     deck.write_text(render.render("benches/rs.sp.j2", corner=corner, header=header.name, **sizes))
     return echoed(ngspice(deck, folder), "rs_ohm")
+
+
+THRESHOLDS = {"rest": "rheobase", "op": "onset"}
+
+
+def run_threshold(sizes, corner, folder, start="rest", low=20e-9, high=200e-9, steps=7, stop="20u", cell=None):
+    """Bisect the smallest DC input that fires from rest or from the operating point.
+
+    Returns the last (low, high) bracket in A.
+    """
+    if start not in THRESHOLDS:
+        raise ValueError(f"start must be one of {sorted(THRESHOLDS)}, not {start!r}")
+    name = THRESHOLDS[start]
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    header = folder / "models.spice"
+    header.write_text(corners_module.header(corner, pdk_root()))
+    cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
+    deck = folder / f"{name}.sp"
+    deck.write_text(render.render("benches/threshold.sp.j2", corner=corner, header=header.name, name=name,
+                                  start=start, cell=str(Path(cell).resolve()), low=f"{low:g}", high=f"{high:g}",
+                                  steps=steps, stop=stop, **sizes))
+    return bracket(ngspice(deck, folder), name, steps, low, high)
+
+
+def bracket(stdout, name, steps, low, high):
+    """The last (low, high) of a bisection printed by ngspice; a bracket still at an end is undecided."""
+    probes = [line for line in stdout.splitlines() if line.startswith(f"probe {name} ")]
+    if len(probes) != steps:
+        raise RuntimeError(f"{len(probes)} of {steps} bisection runs of {name} printed")
+    found = echoed(stdout, f"{name}_low"), echoed(stdout, f"{name}_high")
+    if math.isclose(found[0], low, rel_tol=1e-6, abs_tol=0.0) or math.isclose(found[1], high, rel_tol=1e-6):
+        raise RuntimeError(f"{name} is not inside {low:g} to {high:g} A: the bisection ended at {found}")
+    return found

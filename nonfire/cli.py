@@ -31,6 +31,17 @@ def command_spike(args):
     return benches.run_spike_command(sizes, args.corner, args.workdir)
 
 
+def command_ndr(args):
+    from nonfire import ndr
+    return ndr.command(args.block, args.vs, args.corner, args.out, with_m1=not args.without_m1,
+                       sizes_path=args.sizes)
+
+
+def command_equations(args):
+    from nonfire import equations
+    return equations.command(args.block, args.corner, args.workdir, args.sizes)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="nonfire", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -56,15 +67,33 @@ def parser():
     one.add_argument("--sizes")
     one.add_argument("--workdir", default=str(ROOT / "build" / "spike"))
     one.set_defaults(run=command_spike)
+
+    one = commands.add_parser("ndr", help="IA-VA curves of the firing stage with rS returned to VS")
+    one.add_argument("--block", required=True)
+    one.add_argument("--vs", required=True, help="START:STOP:STEP in volts, or one value")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--without-m1", action="store_true", help="leave M1 out of the stage")
+    one.add_argument("--sizes")
+    one.add_argument("--out", default=str(ROOT / "build" / "ndr"), help="folder for the PNG")
+    one.set_defaults(run=command_ndr)
+
+    one = commands.add_parser("equations", help="hand figures beside the stage's DC sweep at sign-off corners")
+    one.add_argument("block")
+    one.add_argument("--corner", default="all", help="a corner name, a comma list, or all")
+    one.add_argument("--sizes")
+    one.add_argument("--workdir", default=str(ROOT / "build" / "equations"))
+    one.set_defaults(run=command_equations)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     from nonfire.sizes import SizesError
+    from nonfire.ndr import NdrError
+    from nonfire.devices import DeviceError
     try:
         return args.run(args)
-    except (SizesError, RuntimeError, ValueError) as error:
+    except (SizesError, NdrError, DeviceError, RuntimeError, ValueError) as error:
         print(f"nonfire: {error}", file=sys.stderr)
         return 2
 

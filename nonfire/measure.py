@@ -14,8 +14,11 @@ SPIKE_FILES = ("spike_op.txt", "spike_zero.txt")
 SPIKE_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)", "i(vdd)", "i(vm5)")
 
 
-def read_table(path, columns):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns, axis="time", direction=1):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The axis column must move in the given direction (1 up, -1 down) at every row.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: waveform file not found")
@@ -44,8 +47,8 @@ def read_table(path, columns):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite samples")
     table = {name: data[:, names.index(name)] for name in columns}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(direction * np.diff(table[axis]) <= 0):
+        raise MeasureError(f"{path}: {axis} does not {'increase' if direction > 0 else 'decrease'}")
     return table
 
 

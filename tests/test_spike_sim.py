@@ -7,25 +7,6 @@ SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
 
 
-@pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("spike_tt")
-    cell = render.ROOT / "cells" / "lif.spice"
-    deck = benches.spike_deck(SIZES, CORNERS["tt"], folder, cell)
-    # the device's own current beside the replica's, first run only
-    text = deck.read_text()
-    extra = "@m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] v(xdut.ndet) v(energy)"
-    text = text.replace("save v(vmem)", f"save {extra} v(vmem)", 1)
-    text = text.replace("wrdata spike_op.txt v(vmem)",
-                        f"wrdata direct.txt {extra} i(vm5) v(out)\nwrdata spike_op.txt v(vmem)", 1)
-    # ngspice's own integral of the supply power, 1 V per pJ on a 1 pF capacitor
-    text = text.replace("Cload out 0 20f", "Cload out 0 20f\nBpower 0 energy I = -i(Vdd) * v(vdd)\n"
-                        "Cpower energy 0 1p\nRpower energy 0 1e15\n.ic v(energy)=0", 1)
-    deck.write_text(text)
-    benches.ngspice(deck, folder)
-    return folder, measure.spike_report(folder)
-
-
 def test_tt_fires(tt_run):
     _, figures = tt_run
     assert figures["cycles"] >= 3
@@ -98,3 +79,4 @@ def test_failed_simulation_is_an_error(tmp_path):
     deck.write_text("* broken\nXnone a b nosuchsubckt\n.control\nop\n.endc\n.end\n")
     with pytest.raises(RuntimeError):
         benches.ngspice(deck, tmp_path)
+

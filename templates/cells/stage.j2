@@ -1,0 +1,52 @@
+{% macro firing_stage(mirror, m1, m4, m4_drain="nd", m5_drain="ndet", with_m1=True) -%}
+{% for i in range(1, mirror.k + 1) -%}
+XM3_{{ i }} nd nd vmem vmem sky130_fd_pr__pfet_01v8 w={{ mirror.w }} l={{ mirror.l }}
+{% endfor -%}
+XM2 ng nd vmem vmem sky130_fd_pr__pfet_01v8 w={{ mirror.w }} l={{ mirror.l }}
+{% if with_m1 -%}
+XM1 ng vss vmem vmem sky130_fd_pr__pfet_01v8 w={{ m1.w }} l={{ m1.l }}
+{% endif -%}
+XM4 {{ m4_drain }} ng vss vss sky130_fd_pr__nfet_01v8 w={{ m4.w }} l={{ m4.l }}
+XM5 {{ m5_drain }} ng vss vss sky130_fd_pr__nfet_01v8 w={{ m4.w }} l={{ m4.l }}
+{%- endmacro %}
+
+{% macro source_resistor(rs, top="ng", bottom="vss", prefix="XR", inner="rs", substrate="vss") -%}
+{% for i in range(1, rs.segments + 1) -%}
+{{ prefix }}{{ i }} {{ top if i == 1 else "%s%d" % (inner, i - 1) }} {{ bottom if i == rs.segments else "%s%d" % (inner, i) }} {{ substrate }} sky130_fd_pr__res_xhigh_po_0p35 l={{ rs.l }}
+{% endfor -%}
+{%- endmacro %}
+
+{% macro stage_subckt(name, mirror, m1, m4, rs, with_m1=True) -%}
+.subckt {{ name }} vmem ng nd nd4 ngr vs ndet vss
+{{ firing_stage(mirror, m1, m4, m4_drain="nd4", with_m1=with_m1) }}
+{{ source_resistor(rs, top="ngr", bottom="vs") }}.ends {{ name }}
+{%- endmacro %}
+
+{% macro sheet_probe(rs, prefix) -%}
+Vrs rsa 0 0.3
+{{ source_resistor(rs, top="rsa", bottom="0", prefix=prefix, inner="rsc", substrate="0") }}
+{%- endmacro %}
+
+{% macro bias_sources(bias, buffer) -%}
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% for i in range(1, bias.i2_units + 1) -%}
+XMI2_{{ i }} ndet ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% endfor -%}
+{% for i in range(1, bias.hysteresis_units + 1) -%}
+XMI3_{{ i }} nh ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% endfor -%}
+{% if bias.hysteresis_units %}XMSW ndet n1 nh vdd sky130_fd_pr__pfet_01v8 w={{ buffer.switch_w }} l={{ buffer.l }}
+{% endif -%}
+{%- endmacro %}
+
+{% macro output_buffer(bias, buffer) -%}
+{% for i in range(1, bias.starve_units + 1) -%}
+XMIS_{{ i }} ns ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% endfor -%}
+XMP1 n1 ndet ns vdd sky130_fd_pr__pfet_01v8 w={{ buffer.n1_wp }} l={{ buffer.l }}
+XMN1 n1 ndet vss vss sky130_fd_pr__nfet_01v8 w={{ buffer.n1_wn }} l={{ buffer.l }}
+XMP2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w={{ buffer.n2_wp }} l={{ buffer.l }}
+XMN2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w={{ buffer.n2_wn }} l={{ buffer.l }}
+XMP3 out n2 vdd vdd sky130_fd_pr__pfet_01v8 w={{ buffer.out_wp }} l={{ buffer.l }}
+XMN3 out n2 vss vss sky130_fd_pr__nfet_01v8 w={{ buffer.out_wn }} l={{ buffer.l }}
+{%- endmacro %}
