@@ -42,6 +42,11 @@ def command_equations(args):
     return equations.command(args.block, args.corner, args.workdir, args.sizes)
 
 
+def command_threshold(args):
+    from nonfire import equations
+    return equations.threshold_command(args.block, args.start, args.corner, args.workdir, args.sizes)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="nonfire", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -83,6 +88,15 @@ def parser():
     one.add_argument("--sizes")
     one.add_argument("--workdir", default=str(ROOT / "build" / "equations"))
     one.set_defaults(run=command_equations)
+
+    one = commands.add_parser("threshold", help="bisect the smallest DC input that fires, beside the hand figure")
+    one.add_argument("block")
+    one.add_argument("--start", choices=["rest", "op"], default="rest",
+                     help="from vmem = 0 (rheobase) or from the DC operating point (onset)")
+    one.add_argument("--corner", default="tt", help="a corner name, a comma list, or all")
+    one.add_argument("--sizes")
+    one.add_argument("--workdir", default=str(ROOT / "build" / "threshold"))
+    one.set_defaults(run=command_threshold)
     return top
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from nonfire import corners as corners_module, devices as devices_module, render
+from nonfire import benches, corners as corners_module, devices as devices_module, render
 from nonfire.devices import DeviceError
 
 # SYMBOLS
@@ -263,4 +263,30 @@ def command(block, names, workdir, sizes_path=None):
         jobs = [pool.submit(figures_at, sizes, corner, Path(workdir) / corner["name"]) for corner in chosen]
         results = [job.result() for job in jobs]
     print(table({corner["name"]: result for corner, result in zip(chosen, results)}))
+    return 0
+
+
+def threshold_at(sizes, corner, workdir, start):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bracket = pool.submit(benches.run_threshold, sizes, corner, Path(workdir) / "bisection", start)
+        found = pool.submit(devices_module.run, sizes, corner, Path(workdir) / "devices")
+        return bracket.result(), predict(found.result(), sizes)
+
+
+def threshold_command(block, start, names, workdir, sizes_path=None):
+    if block != "lif":
+        raise DeviceError(f"unknown block {block!r}; the equations know lif")
+    chosen = corners_module.select(corners_module.load(block), names)
+    sizes = render.sizes_for(block, sizes_path)
+    figure = "rheobase_na" if start == "rest" else "onset_na"
+    with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), (os.cpu_count() or 2) // 2))) as pool:
+        jobs = [pool.submit(threshold_at, sizes, corner, Path(workdir) / corner["name"], start) for corner in chosen]
+        results = [job.result() for job in jobs]
+    label = "rheobase, from vmem = 0" if start == "rest" else "onset, from the operating point"
+    lines = [f"| corner | {label}: bisected nA | hand nA | hand / bisected |", "|---|---|---|---|"]
+    for corner, ((low, high), prediction) in zip(chosen, results):
+        middle = (low + high) / 2 * 1e9
+        lines.append(f"| {corner['name']} | {low * 1e9:.1f} to {high * 1e9:.1f} | {prediction[figure]:.1f} | "
+                     f"{prediction[figure] / middle:.3f} |")
+    print("\n".join(lines))
     return 0
