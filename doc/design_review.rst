@@ -28,9 +28,11 @@ extraction (``signoff run signoff/lif.toml``).
      - serious
      - The rheobase keeps both terms, and sizing aims at the onset rather
        than the fold.
-     - Not built yet: the equation against a bisected ngspice rheobase at
-       tt and ss_cold belongs to the hand-equation issue
-       (``plan:lif:equations``).
+     - ``tests/test_equations_sim.py``: the equation against a bisection
+       of the DC input from vmem = 0 at tt and ss_cold within 20 percent
+       (``test_rheobase_against_bisection_from_rest``), and against the
+       fold of the stage's DC sweep within 5 percent. All seven corners
+       are in run ``runs/2026-12-25-lif-ndr``.
    * - R2
      - The operating point stays stable past the fold, so a neuron started
        from it can sit silent under 100 nA although a start from vmem = 0
@@ -39,8 +41,13 @@ extraction (``signoff run signoff/lif.toml``).
      - Row 2 starts from the DC operating point, and the cycles of a second
        run from vmem = 0 are printed beside it.
      - The spike bench at every corner (``cycles`` and
-       ``cycles_from_zero``), run ``runs/2026-12-25-lif-first``. The input
-       sweep of 60 to 150 nA against the equation is ``plan:lif:bench``.
+       ``cycles_from_zero``), run ``runs/2026-12-25-lif-first``. The onset
+       condition against a bisection from the operating point at tt
+       within 20 percent
+       (``test_onset_against_bisection_from_the_operating_point``), and
+       ``nonfire threshold --start op`` at all seven corners in run
+       ``runs/2026-12-25-lif-ndr``. The input sweep of 60 to 150 nA is
+       ``plan:lif:bench``.
    * - R3
      - Hot corners with a long rS or a small k lower the holding current
        until the neuron latches at 100 nA.
@@ -76,7 +83,11 @@ extraction (``signoff run signoff/lif.toml``).
      - serious
      - The fault goes below the W/L bound from the equations, lengthening L
        at the minimum width. The minimum-width patch stays as a listed case.
-     - Not built yet (``plan:lif:fault-narrow-m4``).
+     - The equations give the bound (``nonfire equations``, column
+       ``M4 bound L um``). At tt the neuron is already silent at half the
+       bound's length, so the bound is not conservative; that test is a
+       listed miss in ``tests/misses.md``. The fault itself is
+       ``plan:lif:fault-narrow-m4``.
    * - R7
      - The detector current I2 sat at the pre-fire M5 current when hot, so
        ndet could fall before firing.
@@ -96,13 +107,21 @@ extraction (``signoff run signoff/lif.toml``).
        source switched by its output makes ndet regenerative. Energy per
        spike is row 5 at every corner.
      - Row 5 in the spike bench (run ``runs/2026-12-25-lif-first``). The
-       characterisation deck that integrates the first-stage supply alone is
-       not built yet (``plan:lif:bench``).
+       crowbar equation against the current that passes through both
+       first-stage devices at once in the tt spike bench, within 30 percent
+       (``test_crowbar_energy_against_the_spike_bench``). The deck at
+       ff_hot that integrates the first-stage supply alone is
+       ``plan:lif:bench``.
    * - R9
      - Without M1 the NDR sweep cannot switch inside VS = 0.15 to 0.35 V at tt.
      - serious
      - The ndr bench is the firing stage as used in the neuron, M1 included.
-     - Not built yet (``plan:lif:ndr``).
+     - ``nonfire ndr`` at tt with and without M1 in
+       ``tests/test_equations_sim.py``: switching points with and without
+       M1 (``test_m1_makes_the_stage_switch``), the switching vmem falling
+       with VS, the switching condition within 10 mV, and the verdicts on
+       either side of the critical VS. Tables in run
+       ``runs/2026-12-25-lif-ndr``.
    * - R10
      - A pad held above vdd forward-biases the off pfet of the mux.
      - moderate

@@ -166,12 +166,15 @@ def table(result, corner_name, with_m1=True):
         "|---|---|---|---|---|---|---|",
     ]
 
-    def cell(number, scale=1.0, digits=4):
-        return "-" if number is None else f"{number * scale:.{digits}g}"
+    def volts(number):
+        return "-" if number is None else f"{number:.3f}"
+
+    def nanoamps(number):
+        return "-" if number is None else f"{number * 1e9:.4g}"
 
     for row in result["rows"]:
-        lines.append(f"| {row['vs']:.3f} | {cell(row['switch_v'])} | {cell(row['predicted_v'])} | "
-                     f"{cell(row['return_v'])} | {cell(row['ia_before'], 1e9)} | {cell(row['ia_after'], 1e9)} | "
+        lines.append(f"| {row['vs']:.3f} | {volts(row['switch_v'])} | {volts(row['predicted_v'])} | "
+                     f"{volts(row['return_v'])} | {nanoamps(row['ia_before'])} | {nanoamps(row['ia_after'])} | "
                      f"{row['verdict']} |")
     return "\n".join(lines)
 

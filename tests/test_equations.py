@@ -1,8 +1,11 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 import sympy as sp
 
-from nonfire import devices, equations as eq
+from nonfire import ROOT, devices, equations as eq
 
 
 # SYMBOLIC FORMS
@@ -194,3 +197,18 @@ def test_negative_capacitance_fails(tmp_path):
     write_tables(tmp_path)
     with pytest.raises(devices.DeviceError, match="not positive"):
         devices.read(tmp_path, STDOUT.replace("c_ng_f = 3e-14", "c_ng_f = -3e-14"), "tt", 1.8)
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("args, message", [
+    (["equations", "nokit"], "unknown block"),
+    (["equations", "lif", "--corner", "nokit"], "unknown corner"),
+    (["threshold", "nokit"], "unknown block"),
+    (["threshold", "lif", "--corner", "tt,nokit"], "unknown corner"),
+])
+def test_commands_refuse_unknown_names(tmp_path, args, message):
+    result = subprocess.run([sys.executable, "-m", "nonfire.cli", *args, "--workdir", str(tmp_path / "work")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "work").exists()

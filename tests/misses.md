@@ -8,3 +8,4 @@ to pass and must then leave this list.
 |---|---|---|---|
 | `tests/test_spike_sim.py::test_interval_against_hand_formula` | the spike interval at tt against C1 (VTH - VREST) / I_in within 25 percent | the bench's interval is about 2.2 times the formula | the seed sizes hold the neuron high for about 330 ns after each firing (the collapse of ng through rS), and M1's gate and the membrane well add roughly 40 percent to C1 |
 | `tests/test_spike_sim.py::test_rs_hot_low_sheet` | rS at 85 C on the low sheet is 0.74 of nominal | ngspice gives 0.85 | ngspice drops the temperature coefficient of a resistor whose value depends on its own voltage, which is how the kit writes the xhigh_po body; only the sheet corner reaches the simulation |
+| `tests/test_equations_sim.py::test_m4_bound_half_length_still_fires` | at tt, M4 and M5 at the minimum width and half the length at which the equations put the onset at 100 nA still give at least 3 cycles | the spike bench gives 0 cycles from the operating point | the bound scales VG_trig with W/L and adds the gate area to C_ng, but a long M4 leaves weak inversion near the fold, so its gm falls below I/nUT and the loop needs more current than the equation allows; the bound is not conservative, and the narrow_m4 fault must not be placed from it alone |
