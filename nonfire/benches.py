@@ -73,10 +73,29 @@ def run_spike(sizes, corner, folder, cell=None):
     return figures
 
 
+def run_spike_with_hand_interval(sizes, corner, folder):
+    """The spike bench and, where the neuron fires, the interval of the hand equation beside it."""
+    from nonfire import devices, equations
+    figures = run_spike(sizes, corner, Path(folder) / "spike")
+    if "interval_us" in figures and "vrest_v" in figures:
+        try:
+            found = devices.run(sizes, corner, Path(folder) / "devices")
+        except devices.DeviceError as error:
+            raise RuntimeError(f"device deck at {corner['name']}: {error}") from None
+        try:
+            hand, _ = equations.interval_value(found, 100e-9, figures["vth_v"], figures["vrest_v"])
+            figures["interval_hand_us"] = hand * 1e6
+        except devices.DeviceError:
+            # 100 nA below the stage's rheobase has no finite hand interval; the column prints "-"
+            pass
+    return figures
+
+
 def run_corners(sizes, chosen, workdir, workers=None):
     workers = workers or max(1, min(len(chosen), os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {corner["name"]: pool.submit(run_spike, sizes, corner, Path(workdir) / corner["name"])
+        jobs = {corner["name"]: pool.submit(run_spike_with_hand_interval, sizes, corner,
+                                            Path(workdir) / corner["name"])
                 for corner in chosen}
         results = {}
         for name, job in jobs.items():
@@ -87,8 +106,8 @@ def run_corners(sizes, chosen, workdir, workers=None):
     return results
 
 
-COLUMNS = ("swing_v", "vth_v", "cycles", "cycles_from_zero", "first_spike_us", "interval_us", "energy_pj",
-           "out_peak_ratio", "im5_before_fold_na", "im5_discharge_peak_na", "rs_mohm")
+COLUMNS = ("swing_v", "vth_v", "cycles", "cycles_from_zero", "first_spike_us", "interval_us", "interval_hand_us",
+           "energy_pj", "out_peak_ratio", "im5_before_fold_na", "im5_discharge_peak_na", "rs_mohm")
 
 
 def table(results):

@@ -114,6 +114,28 @@ def test_interval_against_the_spike_bench(runs, tt_run):
     assert ramp < hand
 
 
+def test_membrane_capacitance_against_the_spike_ramp(runs, tt_run):
+    # on the way up at 0.85 V the input less the stage's leak charges the membrane
+    folder, _ = tt_run
+    table = measure.read_table(folder / "spike_op.txt", measure.SPIKE_COLUMNS)
+    slope = np.gradient(table["v(vmem)"], table["time"])
+    near = (np.abs(table["v(vmem)"] - 0.85) < 0.01) & (slope > 0)
+    assert near.sum() > 20
+    found = runs["devices_tt"]
+    leak = found.stage.leak_against_vmem().current_at(0.85)
+    assert found.c_vmem == pytest.approx((100e-9 - leak) / np.median(slope[near]), rel=0.15)
+
+
+def test_ng_capacitance_against_the_hold(runs, tt_run):
+    # the output stays high while ng falls back through rS, about one rS C_ng
+    folder, _ = tt_run
+    table = measure.read_table(folder / "spike_op.txt", measure.SPIKE_COLUMNS)
+    widths = [fall - rise for rise, fall in measure.pulses(table["time"], table["v(out)"], 1.8,
+                                                           table["time"][-1] - measure.WINDOW)]
+    found = runs["devices_tt"]
+    assert found.rs_ohm * found.c_ng == pytest.approx(float(np.mean(widths)), rel=0.30)
+
+
 def test_crowbar_energy_against_the_spike_bench(runs, tt_run):
     # the current that passes through both devices of the first stage at once
     folder, figures = tt_run

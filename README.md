@@ -33,17 +33,40 @@ Other commands:
 nonfire render lif                 # cells/lif.spice and benches/spike.sp from the sizes
 nonfire layout lif                 # layout/lif.tcl from the sizes
 nonfire spike lif --corner tt      # the spike bench on the schematic at sign-off corners (or all)
+nonfire equations lif --corner all # the hand equations per corner, beside the firing stage's DC sweep
+nonfire threshold lif --start rest # bisected rheobase from vmem = 0 (--start op: onset) beside the equation
+nonfire ndr --block lif --vs 0.15:0.35:0.01 [--corner tt] [--without-m1]
+                                   # IA-VA curves of the firing stage with rS returned to VS
 make gds                           # build/gds/lif.gds
 ```
 
-`nonfire spike` prints one row per corner: swing, VTH, cycles from the operating point and from vmem = 0, mean interval, energy per spike, lowest output peak, the detector current before the fold and its smallest discharge peak, and the rS that the corner gave.
+`nonfire spike` prints one row per corner: swing, VTH, cycles from the operating point and from vmem = 0, mean interval and the interval of the hand equation at the bench's VTH and VREST, energy per spike, lowest output peak, the detector current before the fold and its smallest discharge peak, and the rS that the corner gave.
+
+### Hand equations and the NDR check
+
+`nonfire/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
+
+`nonfire ndr` holds vmem with a source and sweeps it up and then down at each VS, with rS returned to VS instead of vss, and prints a row per VS. A jump is one sweep step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up sweep jumps and the down sweep drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). The first rows at tt, from run `runs/2026-12-25-lif-ndr`:
+
+```
+$ nonfire ndr --block lif --vs 0.15:0.35:0.01
+corner tt, rS 9.996 Mohm, M1 in, predicted critical VS 0.391 V
+
+| VS (V) | switching vmem (V) | predicted (V) | return vmem (V) | IA before (nA) | IA after (nA) | verdict |
+|---|---|---|---|---|---|---|
+| 0.150 | 1.020 | 1.019 | 0.790 | 39.05 | 7911 | switches |
+| 0.160 | 1.015 | 1.016 | 0.785 | 33.3 | 7435 | switches |
+| 0.170 | 1.010 | 1.012 | 0.785 | 30.3 | 6980 | switches |
+```
+
+A garbled or empty `--vs` range, an unknown block or corner, or a failed simulation exits with status 2 and one line on stderr, and writes no picture.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `nonfire/` | the package: sizes, rendering, corners, benches, measurements, layout writer |
-| `templates/` | Jinja2 sources of the cells, benches and layout |
+| `nonfire/` | the package: sizes, rendering, corners, benches, measurements, device decks, hand equations, the NDR check, layout writer |
+| `templates/` | Jinja2 sources of the cells and benches; `cells/stage.j2` holds the firing stage, rS and the detector as macros, so the cell and every bench share one copy |
 | `designs/` | sizes files |
 | `cells/`, `benches/`, `layout/` | generated views, committed |
 | `signoff/` | configurations, the locked limits (`*.limits.toml`, never edited) and `pending` |
