@@ -148,7 +148,7 @@ THRESHOLDS = {"rest": "rheobase", "op": "onset"}
 def run_threshold(sizes, corner, folder, start="rest", low=20e-9, high=200e-9, steps=7, stop="20u", cell=None):
     """Bisect the smallest DC input that fires from rest or from the operating point.
 
-    Returns the last (low, high) bracket in A.
+    Returns the last (low, high) bracket in A and the rS of the corner in ohm.
     """
     if start not in THRESHOLDS:
         raise ValueError(f"start must be one of {sorted(THRESHOLDS)}, not {start!r}")
@@ -164,7 +164,8 @@ def run_threshold(sizes, corner, folder, start="rest", low=20e-9, high=200e-9, s
     deck.write_text(render.render("benches/threshold.sp.j2", corner=corner, header=header.name, name=name,
                                   start=start, cell=str(Path(cell).resolve()), low=f"{low:g}", high=f"{high:g}",
                                   steps=steps, stop=stop, **sizes))
-    return bracket(ngspice(deck, folder), name, steps, low, high)
+    stdout = ngspice(deck, folder)
+    return bracket(stdout, name, steps, low, high), echoed(stdout, "rs_ohm")
 
 
 def bracket(stdout, name, steps, low, high):

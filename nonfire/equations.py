@@ -283,10 +283,10 @@ def threshold_command(block, start, names, workdir, sizes_path=None):
         jobs = [pool.submit(threshold_at, sizes, corner, Path(workdir) / corner["name"], start) for corner in chosen]
         results = [job.result() for job in jobs]
     label = "rheobase, from vmem = 0" if start == "rest" else "onset, from the operating point"
-    lines = [f"| corner | {label}: bisected nA | hand nA | hand / bisected |", "|---|---|---|---|"]
-    for corner, ((low, high), prediction) in zip(chosen, results):
+    lines = [f"| corner | rS Mohm | {label}: bisected nA | hand nA | hand / bisected |", "|---|---|---|---|---|"]
+    for corner, (((low, high), rs_ohm), prediction) in zip(chosen, results):
         middle = (low + high) / 2 * 1e9
-        lines.append(f"| {corner['name']} | {low * 1e9:.1f} to {high * 1e9:.1f} | {prediction[figure]:.1f} | "
-                     f"{prediction[figure] / middle:.3f} |")
+        lines.append(f"| {corner['name']} | {rs_ohm / 1e6:.4g} | {low * 1e9:.1f} to {high * 1e9:.1f} | "
+                     f"{prediction[figure]:.1f} | {prediction[figure] / middle:.3f} |")
     print("\n".join(lines))
     return 0

@@ -8,15 +8,16 @@ Iin 0 a 0
 R1 a 0 1k
 C1 a 0 1p
 .control
+{{ before }}
 {{ bisect("trip", "iin", low, high, 12, "tran 1n 20n", "v(a)", 0.3) }}
 .endc
 .end
 """
 
 
-def run(tmp_path, low, high):
+def run(tmp_path, low, high, before=""):
     deck = tmp_path / "trivial.sp"
-    deck.write_text(render.environment().from_string(TRIVIAL).render(low=low, high=high))
+    deck.write_text(render.environment().from_string(TRIVIAL).render(low=low, high=high, before=before))
     return benches.ngspice(deck, tmp_path)
 
 
@@ -25,6 +26,12 @@ def test_bisection_brackets_the_hand_threshold(tmp_path):
     low, high = benches.bracket(run(tmp_path, "0", "1m"), "trip", 12, 0.0, 1e-3)
     assert low < 0.3e-3 < high
     assert high - low == pytest.approx(1e-3 / 2 ** 12, rel=1e-3)
+
+
+def test_bisection_after_another_analysis(tmp_path):
+    # an analysis before the loop leaves its own plot current
+    low, high = benches.bracket(run(tmp_path, "0", "1m", before="op"), "trip", 12, 0.0, 1e-3)
+    assert low < 0.3e-3 < high
 
 
 def test_threshold_above_the_range_is_undecided(tmp_path):

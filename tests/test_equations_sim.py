@@ -65,7 +65,8 @@ def test_switching_condition_gives_the_fold_vmem(runs, corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold"])
 def test_rheobase_against_bisection_from_rest(runs, corner):
-    low, high = runs[f"rheobase_{corner}"]
+    (low, high), rs_ohm = runs[f"rheobase_{corner}"]
+    assert rs_ohm == pytest.approx(runs[f"devices_{corner}"].rs_ohm, rel=1e-6)
     assert high - low < 2e-9
     assert prediction(runs, corner)["rheobase_na"] * 1e-9 == pytest.approx((low + high) / 2, rel=0.20)
 
@@ -77,7 +78,7 @@ def test_rheobase_against_the_fold_of_the_stage_sweep(runs, corner):
 
 
 def test_onset_against_bisection_from_the_operating_point(runs):
-    low, high = runs["onset_tt"]
+    (low, high), _ = runs["onset_tt"]
     assert prediction(runs, "tt")["onset_na"] * 1e-9 == pytest.approx((low + high) / 2, rel=0.20)
     # the onset lies above the rheobase, in the equation as in the runs
     assert prediction(runs, "tt")["onset_na"] > prediction(runs, "tt")["rheobase_na"]

@@ -1,7 +1,9 @@
 {% macro bisect(name, source, low, high, steps, analysis, probe, level) -%}
 * BISECTION OF {{ name | upper }}
 * The input is halved {{ steps }} times between {{ low }} and {{ high }}; a run
-* whose peak {{ probe }} passes {{ level }} counts as a firing.
+* whose peak {{ probe }} passes {{ level }} counts as a firing. Its vectors
+* live in the const plot, which every later analysis still sees.
+setplot const
 let low = {{ low }}
 let high = {{ high }}
 let count = 0

@@ -128,7 +128,7 @@ Each figure is the equation's value, followed by the figure of the stage's DC sw
 
 ## Rheobase and onset, bisected
 
-`nonfire threshold` bisects the DC input of the whole neuron (seven runs of 20 us, 20 to 200 nA, a bracket of 1.4 nA), with an output pulse above vdd / 2 counting as a firing.
+`nonfire threshold` bisects the DC input of the whole neuron (seven runs of 20 us, 20 to 200 nA, a bracket of 1.4 nA), with an output pulse above vdd / 2 counting as a firing. Later commits add an rS column to this table and print rS from the threshold deck. The tt row was run again on the later code (`nonfire threshold lif --corner tt`) and gave the same bracket, 63.6 to 65.0 nA at 9.996 Mohm.
 
 From vmem = 0 (the rheobase):
 
