@@ -128,7 +128,7 @@ Each figure is the equation's value, followed by the figure of the stage's DC sw
 
 ## Rheobase and onset, bisected
 
-`nonfire threshold` bisects the DC input of the whole neuron (seven runs of 20 us, 20 to 200 nA, a bracket of 1.4 nA), with an output pulse above vdd / 2 counting as a firing. Later commits add an rS column to this table and print rS from the threshold deck. The tt row was run again on the later code (`nonfire threshold lif --corner tt`) and gave the same bracket, 63.6 to 65.0 nA at 9.996 Mohm.
+`nonfire threshold` bisects the DC input of the whole neuron (seven runs of 20 us, 20 to 200 nA, a bracket of 1.4 nA), with an output pulse above vdd / 2 counting as a firing. Later commits add an rS column to this table and print rS from the threshold deck. The tt row was run again on commit ebe9b69 (`nonfire threshold lif --corner tt`) and gave the same bracket, 63.6 to 65.0 nA at 9.996 Mohm.
 
 From vmem = 0 (the rheobase):
 
@@ -181,3 +181,7 @@ The hand interval is the ramp from VREST to VTH, C_vmem dV / (I_in - I_stage(V))
 - Nothing here ran on the extracted netlist. The layout adds about 35 fF to vmem (run `runs/2026-12-25-lif-first`), which raises the onset gain through C_m.
 - The crossings, the silicon rS range (ngspice drops the xhigh_po temperature coefficient) and the full grid were not run.
 - The crowbar energy is compared with the tt spike bench only. The deck at ff_hot that integrates the first-stage supply is part of `nonfire bench`.
+
+## CI time
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 3962c86, with a copy of shared/ beside it and an empty HOME, took 1434 s and passed. pytest took 206 s of that (147 passed, 3 listed misses), and `signoff run signoff/lif.toml` ended `SIGNOFF OPEN`, with spec the only open group (1220 s). The new simulation tests (device decks, the three bisections, four ndr runs and the half-bound spike run) run in parallel in one module fixture. Commit ebe9b69 adds the rS probe to the threshold deck, one more op per bisection, and was not timed on two cores.
