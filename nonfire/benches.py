@@ -22,6 +22,13 @@ def pdk_root():
     return root
 
 
+def model_header(corner, folder):
+    """Write the corner's model header into a run folder; returns its file name for .include."""
+    header = Path(folder) / "models.spice"
+    header.write_text(corners_module.header(corner, pdk_root()))
+    return header.name
+
+
 def ngspice(deck, folder):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
@@ -51,9 +58,8 @@ def echoed(stdout, name):
 def spike_deck(sizes, corner, folder, cell):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "models.spice"
-    header.write_text(corners_module.header(corner, pdk_root()))
-    text = render.render("benches/spike.sp.j2", standalone=True, corner=corner, header=header.name,
+    text = render.render("benches/spike.sp.j2", standalone=True, corner=corner,
+                         header=model_header(corner, folder),
                          cell=str(Path(cell).resolve()), vdd=corner["vdd"], **sizes)
     deck = folder / "spike.sp"
     deck.write_text(text)
@@ -135,10 +141,9 @@ def resistance(sizes, corner, folder):
     """rS in ohm at one corner, as the kit's models give it in ngspice."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "models.spice"
-    header.write_text(corners_module.header(corner, pdk_root()))
     deck = folder / "rs.sp"
-    deck.write_text(render.render("benches/rs.sp.j2", corner=corner, header=header.name, **sizes))
+    deck.write_text(render.render("benches/rs.sp.j2", corner=corner, header=model_header(corner, folder),
+                                  **sizes))
     return echoed(ngspice(deck, folder), "rs_ohm")
 
 
@@ -157,11 +162,10 @@ def run_threshold(sizes, corner, folder, start="rest", low=20e-9, high=200e-9, s
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    header = folder / "models.spice"
-    header.write_text(corners_module.header(corner, pdk_root()))
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
     deck = folder / f"{name}.sp"
-    deck.write_text(render.render("benches/threshold.sp.j2", corner=corner, header=header.name, name=name,
+    deck.write_text(render.render("benches/threshold.sp.j2", corner=corner, header=model_header(corner, folder),
+                                  name=name,
                                   start=start, cell=str(Path(cell).resolve()), low=f"{low:g}", high=f"{high:g}",
                                   steps=steps, stop=stop, **sizes))
     stdout = ngspice(deck, folder)

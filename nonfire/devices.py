@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nonfire import benches, corners as corners_module, measure, render
+from nonfire import benches, measure, render
 
 # BIAS OF THE DEVICE DECK
 # The small-signal copy and M1 alone sit near the fold of the seed at tt;
@@ -107,9 +107,7 @@ class Devices:
 def deck(sizes, corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "models.spice"
-    header.write_text(corners_module.header(corner, benches.pdk_root()))
-    text = render.render("benches/devices.sp.j2", corner=corner, header=header.name,
+    text = render.render("benches/devices.sp.j2", corner=corner, header=benches.model_header(corner, folder),
                          vmem_bias=VMEM_BIAS, ng_bias=NG_BIAS, m4_drain=M4_DRAIN,
                          i_stop=f"{I_STOP:g}", i_step=f"{I_STEP:g}", **sizes)
     path = folder / "devices.sp"

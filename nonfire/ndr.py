@@ -112,10 +112,9 @@ def read_sweeps(folder, count):
 
 
 def sweep_deck(sizes, corner, points, folder, with_m1=True, step=0.005):
-    header = folder / "models.spice"
-    header.write_text(corners_module.header(corner, benches.pdk_root()))
     deck = folder / "ndr.sp"
-    deck.write_text(render.render("benches/ndr.sp.j2", corner=corner, header=header.name, points=points,
+    deck.write_text(render.render("benches/ndr.sp.j2", corner=corner, header=benches.model_header(corner, folder),
+                                  points=points,
                                   with_m1=with_m1, step=f"{step:g}", **sizes))
     return deck
 
