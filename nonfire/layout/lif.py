@@ -19,6 +19,7 @@ RES_PITCH = 0.83            # res_xhigh_po_0p35 w plus 0.48
 RES_GUARD = 1.13            # guard ring centre lines beyond the strips
 CAP_OFFSET = 0.73           # cap centre from cell origin, turned 180
 PAD_HALF = 0.115            # contact pad half width on metal1
+SHORT = 0.26                # fingers below this length get stretched
 
 
 def grid(value):
@@ -104,7 +105,10 @@ class Mos:
     def __init__(self, kind, x, y, w, l, nf=1, top=1, bottom=1):
         self.kind, self.x, self.y, self.w, self.l, self.nf = kind, x, y, w, l, nf
         self.top, self.bottom = top, bottom
-        self.pitch = l + 0.29
+        # The kit's generator alternates the gate contacts of fingers shorter than
+        # SHORT, so such fingers are drawn at its pitch with every contact in place.
+        self.stretch = nf > 1 and l < SHORT
+        self.pitch = (SHORT if self.stretch else l) + 0.29
         self.pad = w / 2 + (0.32 if kind == "pfet" else 0.275)
         self.reach = max(l / 2 - 0.02, 0.145)
         self.shift = 0.18 if kind == "pfet" else 0.155
@@ -120,8 +124,10 @@ class Mos:
 
     def place(self, script, name):
         origin = self.y + self.shift * (self.top - self.bottom)
+        stretch = f" min_effl {SHORT} min_allc 0" if self.stretch else ""
         script.say(f"place {name} sky130_fd_pr__{self.kind}_01v8 {snap(self.x)} {snap(origin)} 0"
-                   f" w {self.w} l {self.l} nf {self.nf} guard 0 topc {self.top} botc {self.bottom}")
+                   f" w {self.w} l {self.l} nf {self.nf} guard 0 topc {self.top} botc {self.bottom}"
+                   f"{stretch}")
 
     def strip(self, script, side, extra=()):
         y = self.y + side * self.pad
