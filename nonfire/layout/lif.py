@@ -30,6 +30,11 @@ def snap(value):
     return f"{grid(value):.3f}"
 
 
+def halve(value):
+    """Half a drawn size, rounded up to the grid as the kit's generators do."""
+    return math.ceil(value / 2 / GRID - 1e-6) * GRID
+
+
 class Script:
     def __init__(self):
         self.lines = [HEADER]
@@ -108,9 +113,9 @@ class Mos:
         # The kit's generator alternates the gate contacts of fingers shorter than
         # SHORT, so such fingers are drawn at its pitch with every contact in place.
         self.stretch = nf > 1 and l < SHORT
-        self.pitch = (SHORT if self.stretch else l) + 0.29
-        self.pad = w / 2 + (0.32 if kind == "pfet" else 0.275)
-        self.reach = max(l / 2 - 0.02, 0.145)
+        self.pitch = (SHORT if self.stretch else 2 * halve(l)) + 0.29
+        self.pad = halve(w) + (0.32 if kind == "pfet" else 0.275)
+        self.reach = max(halve(l) - 0.02, 0.145)
         self.shift = 0.18 if kind == "pfet" else 0.155
 
     def contact(self, j):
@@ -138,7 +143,7 @@ class Mos:
 
     def extend(self, script, j, y):
         x = self.contact(j)
-        edge = self.y + (self.w / 2 if y > self.y else -self.w / 2)
+        edge = self.y + (halve(self.w) if y > self.y else -halve(self.w))
         script.paint("metal1", x - PAD_HALF, edge, x + PAD_HALF, y)
 
 
@@ -197,8 +202,8 @@ def tcl(sizes):
     well_low = height - 4.235 - mw
     y_m1 = well_low + 1.6
     y_jog = y_m1 + 0.75
-    y_mir = y_m1 + 1.3 + mw / 2
-    x_m1 = left + 0.82 + m1["l"] / 2 + 0.39
+    y_mir = y_m1 + 1.3 + halve(mw)
+    x_m1 = left + 0.82 + halve(m1["l"]) + 0.39
     trigger = Mos("pfet", x_m1, y_m1, m1["w"], m1["l"], top=0)
     mir = Mos("pfet", 0, y_mir, mw, ml, nf=mirror["k"] + 1, bottom=0)
     mir.x = left + 2.4 + mir.nf / 2 * mir.pitch
@@ -250,7 +255,7 @@ def tcl(sizes):
 
     # ISOLATED NFETS
     wa = m4["w"]
-    y_a = dnw_top - 2.17 - wa / 2
+    y_a = dnw_top - 2.17 - halve(wa)
     pair = Mos("nfet", 0, y_a, wa, m4["l"], nf=2, bottom=0)
     x_a = pair.x = mir.contact(drains[-1]) - pair.pitch
     stages = [(buffer["n1_wn"], buffer["n1_wp"]), (buffer["n2_wn"], buffer["n2_wp"]),
@@ -261,10 +266,10 @@ def tcl(sizes):
     x_switch = x_stage[0] + 2 * off + 1.2
     x_stage.append(x_switch + 2 * off + 0.6)
     x_stage.append(x_stage[1] + 2 * off + 0.9)
-    top_diff = y_a + wa / 2
-    nfets = [Mos("nfet", x, top_diff - wn / 2, wn, buffer["l"], top=0)
+    top_diff = y_a + halve(wa)
+    nfets = [Mos("nfet", x, top_diff - halve(wn), wn, buffer["l"], top=0)
              for x, (wn, _) in zip(x_stage, stages)]
-    row_low = min([y_a - wa / 2] + [f.y - f.pad - 0.165 for f in nfets])
+    row_low = min([y_a - halve(wa)] + [f.y - f.pad - 0.165 for f in nfets])
     dnw_low = row_low - 0.3 - 1.53
     hole = (x_a - pair.half() - 0.8, dnw_low + 1.03, x_stage[-1] + nfets[-1].half() + 0.8,
             dnw_top - 1.03)
@@ -298,11 +303,11 @@ def tcl(sizes):
     y_ndet = dnw_low + 0.93
     y_jump = dnw_low + 0.1
     top_p = dnw_low - 1.0
-    pfets = [Mos("pfet", x, top_p - wp / 2, wp, buffer["l"], bottom=0)
+    pfets = [Mos("pfet", x, top_p - halve(wp), wp, buffer["l"], bottom=0)
              for x, (_, wp) in zip(x_stage, stages)]
-    switch = Mos("pfet", x_switch, top_p - buffer["switch_w"] / 2, buffer["switch_w"],
+    switch = Mos("pfet", x_switch, top_p - halve(buffer["switch_w"]), buffer["switch_w"],
                  buffer["l"], bottom=0)
-    y_rail = min(f.y - f.w / 2 for f in pfets + [switch]) - 1.4
+    y_rail = min(f.y - halve(f.w) for f in pfets + [switch]) - 1.4
     # odd counts at the ends
     counts = {"nh": bias["hysteresis_units"], "ndet": bias["i2_units"],
               "ns": bias["starve_units"], "ibias": 1}
@@ -370,9 +375,9 @@ def tcl(sizes):
 
     # BIAS WIRING
     x_ndet = switch.contact(0)
-    low_switch = switch.y - switch.w / 2
+    low_switch = switch.y - halve(switch.w)
     upper = {"nh": (switch, 1, low_switch - 0.8), "ndet": (switch, 0, low_switch - 0.3),
-             "ns": (pfets[0], 0, pfets[0].y - pfets[0].w / 2 - 0.3)}
+             "ns": (pfets[0], 0, pfets[0].y - halve(pfets[0].w) - 0.3)}
     d.via1(x_ndet, y_ndet)
     d.wire("metal2", [(x_ndet, y_ndet), (x_ndet, low_switch - 0.3)])
     lower = {net: [] for net in upper}
@@ -391,7 +396,7 @@ def tcl(sizes):
                 lower[net].append(fet.contact(j))
         gate_y = fet.strip(d, -1, ibias)
         for x in ibias:
-            d.paint("metal1", x - PAD_HALF, gate_y, x + PAD_HALF, fet.y - fet.w / 2)
+            d.paint("metal1", x - PAD_HALF, gate_y, x + PAD_HALF, fet.y - halve(fet.w))
     # levels over the bias row
     used = sorted((net for net in upper if lower[net]), key=lambda net: min(lower[net]))
     fanned = sorted(used, key=lambda net: -upper[net][0].contact(upper[net][1]))
