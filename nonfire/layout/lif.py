@@ -199,21 +199,25 @@ def tcl(sizes):
     left = 2 * rx + 1.5
     track_ng = left - 0.8
     mw, ml = mirror["w"], mirror["l"]
-    well_low = height - 4.235 - mw
-    y_m1 = well_low + 1.6
-    y_jog = y_m1 + 0.75
-    y_mir = y_m1 + 1.3 + halve(mw)
-    x_m1 = left + 0.82 + halve(m1["l"]) + 0.39
-    trigger = Mos("pfet", x_m1, y_m1, m1["w"], m1["l"], top=0)
+    well_low = height - 3.815 - mw - m1["w"]
+    y_m1 = well_low + 1.39 + halve(m1["w"])
+    y_jog = y_m1 + halve(m1["w"]) + 0.54
+    y_mir = y_jog + 0.55 + halve(mw)
     mir = Mos("pfet", 0, y_mir, mw, ml, nf=mirror["k"] + 1, bottom=0)
+    pair = Mos("nfet", 0, 0, m4["w"], m4["l"], nf=2, bottom=0)
+    drains = [j for j in range(2, mir.nf + 1, 2)]
+    sources = [j for j in range(1, mir.nf + 1, 2)]
     mir.x = left + 2.4 + mir.nf / 2 * mir.pitch
+    # the isolated pair hangs under the last drain, clear of the resistor
+    shift = max(0, left + 2.23 + pair.pitch + pair.half() - mir.contact(drains[-1]))
+    mir.x += shift
+    x_m1 = left + 0.82 + halve(m1["l"]) + 0.39 + shift
+    trigger = Mos("pfet", x_m1, y_m1, m1["w"], m1["l"], top=0)
     well_right = max(trigger.contact(1) + 1.2, mir.contact(mir.nf) + 1.2)
     d.paint("nwell", left, well_low, well_right, height)
     d.ring("n", left + 0.365, well_low + 0.365, well_right - 0.365, height - 0.365)
     trigger.place(d, "M1")
     mir.place(d, "M2_M3")
-    drains = [j for j in range(2, mir.nf + 1, 2)]
-    sources = [j for j in range(1, mir.nf + 1, 2)]
     y_nd = mir.strip(d, 1, [mir.contact(j) for j in drains]) + 0.045
     for j in drains:
         mir.extend(d, j, y_nd)
@@ -223,7 +227,8 @@ def tcl(sizes):
     trigger.extend(d, 1, y_jog + 0.15)
     # ng and vmem jogs
     d.wire("metal1", [(trigger.contact(0), y_jog), (mir.contact(0), y_jog)], 0.3)
-    d.wire("metal1", [(mir.contact(1), y_jog), (well_right - 0.365, y_jog)], 0.3)
+    x_vmem = min(mir.contact(1), trigger.contact(1))
+    d.wire("metal1", [(x_vmem, y_jog), (well_right - 0.365, y_jog)], 0.3)
     d.mcon(well_right - 0.365, y_jog)
     x_ngvia = (trigger.contact(0) + mir.contact(0)) / 2
     d.via1(x_ngvia, y_jog)
@@ -236,7 +241,7 @@ def tcl(sizes):
     d.say(f"place C1 sky130_fd_pr__cap_mim_m3_1 {snap(cap_x - CAP_OFFSET)} {snap(cap_y)} 180"
           f" w {c1['w']} l {c1['l']}")
     # top plate to vmem
-    x_stack = trigger.x + 1.0
+    x_stack = max(trigger.x + 1.0, mir.contact(mir.nf) + 0.6)
     d.via1(x_stack, y_jog)
     d.via2(x_stack, y_jog)
     d.via3(x_stack, y_jog)
@@ -256,7 +261,7 @@ def tcl(sizes):
     # ISOLATED NFETS
     wa = m4["w"]
     y_a = dnw_top - 2.17 - halve(wa)
-    pair = Mos("nfet", 0, y_a, wa, m4["l"], nf=2, bottom=0)
+    pair.y = y_a
     x_a = pair.x = mir.contact(drains[-1]) - pair.pitch
     stages = [(buffer["n1_wn"], buffer["n1_wp"]), (buffer["n2_wn"], buffer["n2_wp"]),
               (buffer["out_wn"], buffer["out_wp"])]
