@@ -405,7 +405,9 @@ def tcl(sizes):
     # levels over the bias row
     used = sorted((net for net in upper if lower[net]), key=lambda net: min(lower[net]))
     fanned = sorted(used, key=lambda net: -upper[net][0].contact(upper[net][1]))
-    x_fan = max(fet.contact(j) for fet, j, y in upper.values())
+    # the fan stays right of the row's stubs
+    stubs = [x for xs in lower.values() for x in xs]
+    x_fan = max([fet.contact(j) for fet, j, y in upper.values()] + stubs)
     for level, net in enumerate(used):
         fet, j, y = upper[net]
         x = fet.contact(j)
