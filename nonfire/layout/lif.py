@@ -283,11 +283,12 @@ def tcl(sizes):
     d.paint("dnwell", *dnw)
     d.ring("p", *ring)
     d.ring("n", dnw[0] - 0.03, dnw[1] - 0.03, dnw[2] + 0.03, dnw[3] + 0.03)
-    # p+ ring to vss
-    d.wire("metal1", [(ring[0], ring[3]), (ring[2], ring[3])], 0.29)
+    # p+ ring to vss, up M1's gate wire where the two would crowd
+    x_riser = trigger.x if abs(trigger.x - ring[2]) < 0.45 else ring[2]
+    d.wire("metal1", [(ring[0], ring[3]), (max(ring[2], x_riser), ring[3])], 0.29)
     for x in range(int((ring[2] - ring[0]) / 0.6)):
         d.mcon(ring[0] + 0.3 + x * 0.6, ring[3])
-    d.wire("metal1", [(ring[2], ring[3]), (ring[2], y_vss)], 0.29)
+    d.wire("metal1", [(x_riser, ring[3]), (x_riser, y_vss)], 0.29)
     pair.place(d, "M4_M5")
     y_ng = pair.strip(d, 1) + 0.045
     d.via1(pair.gate(0), y_ng)
