@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 from nonfire import ROOT, render
@@ -45,6 +46,16 @@ def command_equations(args):
 def command_threshold(args):
     from nonfire import equations
     return equations.threshold_command(args.block, args.start, args.corner, args.workdir, args.sizes)
+
+
+def command_size(args):
+    from nonfire import search
+    return search.command(args)
+
+
+def command_grid(args):
+    from nonfire import grid
+    return grid.command(args)
 
 
 def parser():
@@ -97,17 +108,50 @@ def parser():
     one.add_argument("--sizes")
     one.add_argument("--workdir", default=str(ROOT / "build" / "threshold"))
     one.set_defaults(run=command_threshold)
+    one = commands.add_parser("size", help="search the sizes that meet the spec's targets at every corner")
+    one.add_argument("--spec", required=True, help="spec file, e.g. specs/lif.toml")
+    one.add_argument("--corners", default="tt,ss,ff,sf,fs", help="process corners, a comma list")
+    one.add_argument("--temps", default="-40,27,85", help="temperatures in C, a comma list")
+    one.add_argument("--budget", type=int, default=40, help="number of evaluations")
+    one.add_argument("--seed", type=int, default=1, help="seed of the sampler")
+    one.add_argument("--compare-unseeded", action="store_true",
+                     help="also run the search from a random start until its first candidate meets every target")
+    one.add_argument("--out", default=str(ROOT / "designs" / "lif.sizes.toml"))
+    one.add_argument("--workdir", default=str(ROOT / "build" / "size"))
+    one.set_defaults(run=command_size)
+
+    one = commands.add_parser("grid", help="onset, hold, swing, energy and output peak over the spec's full grid")
+    one.add_argument("block", choices=["lif"])
+    one.add_argument("--spec", default=str(ROOT / "specs" / "lif.toml"))
+    one.add_argument("--sizes")
+    one.add_argument("--corners", default="tt,ss,ff,sf,fs", help="process corners, a comma list")
+    one.add_argument("--temps", default="-40,27,85", help="temperatures in C, a comma list")
+    one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes side by side")
+    one.add_argument("--workdir", default=str(ROOT / "build" / "grid"))
+    one.set_defaults(run=command_grid)
     return top
 
 
+def joined(argv):
+    """--temps -40,27,85 as one argument; argparse would take the list for an option."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for index, item in enumerate(argv[:-1]):
+        if item == "--temps" and argv[index + 1].startswith("-"):
+            argv[index:index + 2] = [f"--temps={argv[index + 1]}"]
+            break
+    return argv
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    args = parser().parse_args(joined(argv))
     from nonfire.sizes import SizesError
     from nonfire.ndr import NdrError
     from nonfire.devices import DeviceError
+    from nonfire.search import SearchError
+    from nonfire.spec import SpecError
     try:
         return args.run(args)
-    except (SizesError, NdrError, DeviceError, RuntimeError, ValueError) as error:
+    except (SizesError, NdrError, DeviceError, SearchError, SpecError, RuntimeError, ValueError) as error:
         print(f"nonfire: {error}", file=sys.stderr)
         return 2
 

@@ -1,4 +1,7 @@
+import os
+import re
 import tomllib
+from pathlib import Path
 
 from nonfire import ROOT
 
@@ -44,3 +47,51 @@ def header(corner, pdk_root):
         lines.append(f".include {base}/continuous/models_{part}.spice")
     lines.append(f".include {base}/rescap/sky130_fd_pr__model__res.model.spice")
     return "\n".join(lines) + "\n"
+
+
+# SILICON TEMPERATURE FACTOR OF RS
+# ngspice drops the temperature coefficient of the xhigh_po body, so the
+# factor is read from the kit's model card and applied through the length.
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+SHEET_PARAM = re.compile(rf"^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{{({NUMBER})\+corner_factor\*({NUMBER})\}}")
+BODY_CARD = re.compile(rf"^\.model\s+resbody\s+r\s+tc1\s*=\s*\{{({NUMBER})({NUMBER})\*sw_sky130_fd_pr__res_xhigh_po_rs\}}"
+                       rf"\s+tc2\s*=\s*({NUMBER})\s+tnom\s*=\s*({NUMBER})")
+
+
+def kit_file(name):
+    root = os.environ.get("PDK_ROOT")
+    path = Path(root or "", COMBINED, "continuous", name)
+    if not root or not path.is_file():
+        raise ValueError(f"{name} is not in the kit under PDK_ROOT")
+    return path
+
+
+def sheet_ohms(name):
+    """The xhigh_po sheet (ohm per square) of a parameter file: low, nom or high."""
+    for line in kit_file(f"parameters_res_{name}.spice").read_text().splitlines():
+        found = SHEET_PARAM.match(line)
+        if found:
+            return float(found.group(1)) + float(found.group(2))
+    raise ValueError(f"parameters_res_{name}.spice gives no xhigh_po sheet")
+
+
+def body_card():
+    """(tc1 at zero sheet, tc1 per ohm of sheet, tc2, tnom) of the xhigh_po body."""
+    inside = False
+    for line in kit_file("models_resistors.spice").read_text().splitlines():
+        if line.startswith(".subckt") and line.split()[1] == "sky130_fd_pr__res_xhigh_po":
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        elif inside:
+            found = BODY_CARD.match(line)
+            if found:
+                return tuple(float(found.group(index)) for index in range(1, 5))
+    raise ValueError("models_resistors.spice gives no xhigh_po body card")
+
+
+def silicon_factor(sheet, temp):
+    """rS at temp over rS at tnom on silicon, for a sheet in ohm per square."""
+    base, per_ohm, tc2, tnom = body_card()
+    tc1 = base + per_ohm * sheet
+    return 1.0 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2
