@@ -50,8 +50,8 @@ def marked(text, missed):
 def table(grid_cells, results, targets):
     """One row per cell; a figure that misses its target is bold and says so."""
     lines = ["| process | temp C | vdd V | sheet | rS Mohm | onset nA | hold nA | swing V | cycles | energy pJ "
-             "| out peak | I2 window |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| interval us | out peak | I2 window |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     misses = {}
     settings = GRID
     for process, temp, vdd, sheet in grid_cells:
@@ -79,12 +79,14 @@ def table(grid_cells, results, targets):
         row.append(marked(f"{spike['swing_v']:.3f}", found["swing"] < 0))
         row.append(marked(str(spike["cycles"]), found["cycles"] < 0))
         row.append(marked(f"{spike['energy_pj']:.3f}" if "energy_pj" in spike else "-", found["energy"] < 0))
+        row.append(marked(f"{spike['interval_us']:.2f}" if "interval_us" in spike else "-", found["interval"] < 0))
         row.append(marked(f"{spike['out_peak_ratio']:.3f}", found["out_peak"] < 0))
         window = (found["i2_window"] + 1) * targets["i2_window"]
         row.append(marked(f"{window:.2f}" if found["i2_window"] > -1 else "-", found["i2_window"] < 0))
         for name, missed in (("onset", onset[1] > targets["onset_na"]), ("hold", hold[0] < targets["hold_na"]),
                              ("swing", found["swing"] < 0), ("cycles", found["cycles"] < 0),
-                             ("energy", found["energy"] < 0), ("out peak", found["out_peak"] < 0),
+                             ("energy", found["energy"] < 0), ("interval", found["interval"] < 0),
+                             ("out peak", found["out_peak"] < 0),
                              ("I2 window", found["i2_window"] < 0)):
             if missed:
                 misses.setdefault(name, []).append(f"{process} {temp:g} C {vdd:g} V {sheet}")

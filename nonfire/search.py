@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import time
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,7 +53,8 @@ class Point:
     @property
     def label(self):
         temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
-        return f"{self.kind}_{self.process}_{temp}_{self.vdd * 100:.0f}_{self.sheet}"
+        silicon = f"_x{self.silicon * 1000:.0f}" if self.silicon != 1.0 else ""
+        return f"{self.kind}_{self.process}_{temp}_{self.vdd * 100:.0f}_{self.sheet}{silicon}"
 
     def describe(self):
         text = f"{self.process} {self.temp:g} C {self.vdd:g} V {self.sheet}"
@@ -254,6 +256,8 @@ def margins(point, figures, targets):
         found["hold"] = (figures["hold_na"][0] - targets["hold_na"]) / targets["hold_na"]
     else:
         found["cycles"] = (figures["cycles"] - targets["cycles"]) / targets["cycles"]
+        found["interval"] = ((targets["interval_us"] - figures["interval_us"]) / targets["interval_us"]
+                             if "interval_us" in figures else -1.0)
         found["swing"] = ((figures["swing_v"] - targets["swing_v"]) / targets["swing_v"]
                           if "vrest_v" in figures else -1.0)
         found["energy"] = ((targets["energy_pj"] - figures["energy_pj"]) / targets["energy_pj"]
@@ -321,19 +325,42 @@ def suggest(trial, spec):
     return params
 
 
-def run(spec, evaluator, budget, seed, start=None, stop_when_met=False, progress=None, label="search"):
-    """Ask-and-tell search that maximises the worst margin.
+POPULATION = 6             # candidates per CMA-ES generation
 
-    evaluator(params, number) returns (score, worst margin, where) or raises SearchError for
-    a failed candidate, which is told to the sampler as failed. start, when
-    given, is the first candidate (the equation seed).
+
+def random_start(spec, seed):
+    """A start drawn inside the bounds, log-uniform where the bound spans a factor of 4 or more."""
+    import numpy as np
+    generator = np.random.default_rng(seed)
+    params = {}
+    for name, low, high, whole, logarithmic in space(spec):
+        if whole:
+            params[name] = int(generator.integers(low, high + 1))
+        elif logarithmic:
+            params[name] = float(math.exp(generator.uniform(math.log(low), math.log(high))))
+        else:
+            params[name] = float(generator.uniform(low, high))
+    return params
+
+
+def run(spec, evaluator, budget, seed, start=None, stop_when_met=False, progress=None, label="search"):
+    """Ask-and-tell CMA-ES search that maximises the score.
+
+    evaluator(params, number) returns (score, worst margin, where) or raises
+    SearchError for a failed candidate, which is told to the sampler as
+    failed. The first candidate is start (the equation seed) or, without it,
+    a point drawn inside the bounds; the search is centred on it.
     """
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=min(10, budget))
+    start = dict(start) if start is not None else random_start(spec, seed)
+    with warnings.catch_warnings():
+        # x0 still works in optuna 5 and is pinned there; with_margin handles k and I2 units
+        warnings.simplefilter("ignore")
+        sampler = optuna.samplers.CmaEsSampler(x0=start, seed=seed, with_margin=True, popsize=POPULATION,
+                                               warn_independent_sampling=False)
     study = optuna.create_study(direction="maximize", sampler=sampler)
-    if start is not None:
-        study.enqueue_trial(start)
+    study.enqueue_trial(start)
     trials, began, best = [], time.monotonic(), None
     for number in range(budget):
         trial = study.ask()
@@ -407,8 +434,9 @@ def trial_table(trials, spec, segment_ohm):
 
 
 def point_table(results, targets):
-    lines = ["| point | rS Mohm | onset nA | hold nA | swing V | cycles | energy pJ | out peak | I2 window | worst margin |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| point | rS Mohm | onset nA | hold nA | swing V | cycles | interval us | energy pJ | out peak | I2 window "
+             "| worst margin |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for point, figures in results.items():
         found = margins(point, figures, targets)
         onset = figures.get("onset_na")
@@ -422,7 +450,8 @@ def point_table(results, targets):
         lines.append(f"| {point.describe()} | {figures['rs_mohm']:.3g} | "
                      f"{'-' if onset is None else f'{onset[0]:.1f} to {onset[1]:.1f}'} | "
                      f"{'-' if hold is None else f'{hold[0]:.0f} to {hold[1]:.0f}'} | "
-                     f"{shown('swing_v')} | {figures.get('cycles', '-')} | {shown('energy_pj')} | "
+                     f"{shown('swing_v')} | {figures.get('cycles', '-')} | {shown('interval_us')} | "
+                     f"{shown('energy_pj')} | "
                      f"{shown('out_peak_ratio')} | {window} | {min(found.values()):+.3f} |")
     return "\n".join(lines)
 

@@ -17,6 +17,7 @@ TARGETS = {
     "i2_window": float,
     "energy_pj": float,
     "cycles": int,
+    "interval_us": float,
     "out_peak": float,
 }
 

@@ -14,7 +14,8 @@ def test_cells_of_the_full_grid():
 def results_for(cell, onset, hold, swing):
     process, temp, vdd, sheet = cell
     spike = {"rs_mohm": 10.0, "i2_na": 200.0, "cycles": 4, "swing_v": swing, "vrest_v": 0.7, "energy_pj": 0.4,
-             "out_peak_ratio": 1.0, "im5_before_fold_na": 20.0, "im5_discharge_peak_na": 20000.0}
+             "out_peak_ratio": 1.0, "im5_before_fold_na": 20.0, "im5_discharge_peak_na": 20000.0,
+             "interval_us": 1.0}
     return {search.Point("spike", process, temp, vdd, sheet, 1.0, 1.0, 1.0): spike,
             search.Point("onset", process, temp, vdd, sheet, 1.0, 1.0, 1.0): {"onset_na": onset},
             search.Point("hold", process, temp, vdd, sheet, 1.0, 1.0, 1.0): {"hold_na": hold}}

@@ -17,7 +17,8 @@ def point(kind, temp=27, process="tt"):
 
 def spike(**changes):
     figures = {"rs_mohm": 10.0, "i2_na": 200.0, "cycles": 4, "swing_v": 0.3, "vrest_v": 0.7, "energy_pj": 0.4,
-               "out_peak_ratio": 1.0, "im5_before_fold_na": 20.0, "im5_discharge_peak_na": 20000.0}
+               "out_peak_ratio": 1.0, "im5_before_fold_na": 20.0, "im5_discharge_peak_na": 20000.0,
+               "interval_us": 1.0}
     figures.update(changes)
     return figures
 
@@ -44,7 +45,7 @@ def test_silent_point_fails_every_spike_target():
     silent = {"rs_mohm": 10.0, "i2_na": 200.0, "cycles": 0, "swing_v": 0.01, "out_peak_ratio": 0.0}
     found = search.margins(point("spike"), silent, TARGETS)
     assert found["cycles"] == -1.0 and found["swing"] == -1.0 and found["energy"] == -1.0
-    assert found["i2_window"] == -1.0 and found["out_peak"] == -1.0
+    assert found["i2_window"] == -1.0 and found["out_peak"] == -1.0 and found["interval"] == -1.0
 
 
 def test_energy_just_past_the_target():
@@ -52,6 +53,11 @@ def test_energy_just_past_the_target():
     assert found["energy"] < 0
     found = search.margins(point("spike"), spike(energy_pj=0.499), TARGETS)
     assert found["energy"] > 0
+
+
+def test_interval_just_past_the_target():
+    assert search.margins(point("spike"), spike(interval_us=1.41), TARGETS)["interval"] < 0
+    assert search.margins(point("spike"), spike(interval_us=1.39), TARGETS)["interval"] > 0
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -8,7 +8,7 @@ Sizes live in `designs/lif.sizes.toml`. From them nonfire renders the schematic 
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with sympy, jinja2, numpy, matplotlib (pytest for the tests) | nonfire itself |
+| Python 3.11 with sympy, jinja2, numpy, matplotlib, optuna (pytest for the tests) | nonfire itself |
 | ngspice | every simulation |
 | Magic with the sky130A tech files under `$PDK_ROOT` | layout, extraction |
 | netgen, KLayout | LVS and DRC inside sign-off |
@@ -37,6 +37,9 @@ nonfire equations lif --corner all # the hand equations per corner, beside the f
 nonfire threshold lif --start rest # bisected rheobase from vmem = 0 (--start op: onset) beside the equation
 nonfire ndr --block lif --vs 0.15:0.35:0.01 [--corner tt] [--without-m1]
                                    # IA-VA curves of the firing stage with rS returned to VS
+nonfire size --spec specs/lif.toml --corners tt,ss,ff,sf,fs --temps -40,27,85 [--budget 48] [--seed 1]
+             [--compare-unseeded]  # search the sizes; writes designs/lif.sizes.toml
+nonfire grid lif                   # onset, hold, swing, energy and output peak over the spec's full grid
 make gds                           # build/gds/lif.gds
 ```
 
@@ -60,6 +63,20 @@ corner tt, rS 9.996 Mohm, M1 in, predicted critical VS 0.391 V
 ```
 
 A garbled or empty `--vs` range, an unknown block or corner, or a failed simulation exits with status 2 and one line on stderr, and writes no picture.
+
+### Sizing
+
+`specs/lif.toml` holds the design targets of the plan's budget table (onset at most 70 nA, holding current at least 130 nA, VTH - VREST at least 180 mV, I2 at least 2.5 times away from the M5 current before the fold and from the smallest discharge peak, at most 0.5 pJ per spike at 100 nA, and rows 2 and 6 as they stand), C1 pinned at 200 fF, the search bounds, the supplies and sheets, and the parts the search leaves alone. The loader refuses an unknown key, a missing target, a garbled value and a bound that is upside down or outside what the kit can draw, each with one line.
+
+`nonfire size` works in three steps:
+
+1. The device deck of the hand equations runs once at every onset and hold point with the sizes in the middle of the bounds. The equations then cover a grid of k, rS, M1 length and M4 width, with currents scaled by W/L, and the candidate with the best worst hand margin of onset and hold is the seed. I2 goes to the middle of its window.
+2. An optuna TPE search (fixed seed, a budget counted in evaluations) starts from that seed and maximises the worst margin. Each margin is relative to its target, and one hundredth of the mean margin (each margin clipped to plus or minus 1) orders candidates that fail alike. A candidate whose deck fails counts as failed and is never chosen.
+3. The best candidate goes to `designs/lif.sizes.toml` with the seed, budget, score and the point where its worst margin lies. `make` then renders the schematic, the benches and the layout from it.
+
+Each evaluation runs one ngspice deck per process corner, side by side, one thread each, in its own folder under `build/size/`. The deck loads the process models once and steps through its points with `alterparam` and `reset`: the temperature, the supply, the sheet and the cap corner change between points. The sheet reaches rS through the length of every segment and the cap corner through the side of C1, with factors taken from the kit's own low, nominal and high files. The onset and holding points also carry the temperature factor of rS that ngspice drops (read from the kit's model card), where it makes the case worse. At each extreme temperature the short spike bench runs from the DC operating point at the lowest supply on the low sheet and at the highest supply on the high sheet, and at 27 C at the lowest supply on the nominal sheet. The onset is bisected from the operating point at the lowest supply on the smallest rS, and the holding current (the largest input at which out still rises twice in the last 5 us) at the highest supply on the largest. A progress line per evaluation gives the evaluations done, the best worst-corner margin and the time. `--compare-unseeded` runs the same search from a random start beside it, until its first candidate that meets every target, and prints both counts and times.
+
+`nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 
 ## Layout of the repository
 
