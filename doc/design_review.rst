@@ -46,7 +46,13 @@ extraction (``signoff run signoff/lif.toml``).
        within 20 percent
        (``test_onset_against_bisection_from_the_operating_point``), and
        ``nonfire threshold --start op`` at all seven corners in run
-       ``runs/2026-12-25-lif-ndr``. The input sweep of 60 to 150 nA is
+       ``runs/2026-12-25-lif-ndr``. ``nonfire size`` holds the onset, bisected
+       from the operating point at the lowest supply on the smallest rS, at
+       70 nA at every process and extreme temperature, and ``nonfire grid``
+       bisects it in every cell of the full grid (run
+       ``runs/2026-12-25-lif-size``). The search's onset is held against
+       ``nonfire threshold --start op`` at tt in
+       ``tests/test_search_sim.py``. The input sweep of 60 to 150 nA is
        ``plan:lif:bench``.
    * - R3
      - Hot corners with a long rS or a small k lower the holding current
@@ -55,8 +61,14 @@ extraction (``signoff run signoff/lif.toml``).
      - The budgets bound both edges (onset at most 70 nA, holding current at
        least 130 nA) at every corner.
      - The spike bench at every corner shows a latch as 0 cycles (run
-       ``runs/2026-12-25-lif-first``). The holding-current bisection is
-       ``plan:lif:bench`` and ``plan:lif:size``.
+       ``runs/2026-12-25-lif-first``). ``nonfire size`` bisects the holding
+       current (the largest input at which out still rises twice in the last
+       5 us) at the highest supply on the largest rS, hot and cold, and holds
+       it at 130 nA; ``nonfire grid`` gives it in every cell (run
+       ``runs/2026-12-25-lif-size``). ``tests/test_search_sim.py`` runs the
+       sign-off spike bench 20 nA below and above the bisected value at tt
+       (at least 3 cycles below, none above). The bisection in
+       ``nonfire bench`` is ``plan:lif:bench``.
    * - R4
      - The kit's process sections load nominal resistors, and the xhigh_po
        temperature coefficient cancels the sheet corner when the low sheet
@@ -70,7 +82,14 @@ extraction (``signoff run signoff/lif.toml``).
        case of 0.74 of nominal at 85 C on the low sheet does not reproduce
        in ngspice, which drops the temperature coefficient of the kit's
        bias-dependent xhigh_po body (0.85 is printed). That test is a listed
-       miss in ``tests/misses.md``.
+       miss in ``tests/misses.md``. The search covers the silicon range
+       instead: its onset points take rS down by the temperature factor read
+       from the kit's model card (0.740 of nominal at 85 C on the low sheet)
+       and its holding points take it up (1.359 at -40 C on the high sheet),
+       through the length of every segment. ``tests/test_search.py`` holds
+       both factors to the plan's hand figures, and
+       ``tests/test_search_sim.py`` checks that the scaled rS reaches the
+       strip in ngspice.
    * - R5
      - The kit's sf and fs labels are the reverse of what their parameter
        files load.
@@ -97,7 +116,10 @@ extraction (``signoff run signoff/lif.toml``).
        measured at every corner.
      - The spike bench prints ``im5_before_fold_na`` and
        ``im5_discharge_peak_na`` at every corner (run
-       ``runs/2026-12-25-lif-first``). The i2_twenty fault is
+       ``runs/2026-12-25-lif-first``). The search scores the narrower side of
+       the window against 2.5 at every spike point, with I2 read from one
+       bias unit in the deck, and ``nonfire grid`` prints the window in every
+       cell (run ``runs/2026-12-25-lif-size``). The i2_twenty fault is
        ``plan:lif:fault-i2-twenty``.
    * - R8
      - ndet rises slowly at the end of a spike, and the crowbar current of the
@@ -145,7 +167,9 @@ extraction (``signoff run signoff/lif.toml``).
      - serious
      - A swing budget of 180 mV at every corner.
      - The spike bench at every corner (``swing_v``, run
-       ``runs/2026-12-25-lif-first``).
+       ``runs/2026-12-25-lif-first``). The search holds 180 mV at every
+       spike point, and ``nonfire grid`` prints the swing in every cell of the
+       full grid (run ``runs/2026-12-25-lif-size``).
    * - R14
      - The 750 nA pulse train may not fire at all.
      - minor
@@ -163,7 +187,10 @@ extraction (``signoff run signoff/lif.toml``).
      - moderate
      - Runs start from the operating point and last 15 us, one thread per
        run.
-     - ``.ci/run`` prints its own time.
+     - ``.ci/run`` prints its own time. The search and the grid run outside
+       CI; CI runs their unit tests and one search deck at tt. The two-core
+       time of each issue is in its run report (``runs/2026-12-25-lif-size``
+       for the sizing).
 
 Second review
 -------------

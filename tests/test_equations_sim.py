@@ -188,7 +188,7 @@ def test_ndr_command_prints_the_table_and_draws_the_curves(tmp_path):
 
 def test_failed_simulation_exits_and_leaves_nothing(tmp_path):
     # no nfet_01v8 model bin reaches L = 30 um, so ngspice stops
-    sizes = (ROOT / "designs" / "lif.sizes.toml").read_text().replace("[m4]                # thyristor nfet; M5 is drawn identical\nw = 2.0\nl = 0.5",
+    sizes = (ROOT / "tests" / "cases" / "seed.sizes.toml").read_text().replace("[m4]                # thyristor nfet; M5 is drawn identical\nw = 2.0\nl = 0.5",
                                                                      "[m4]\nw = 2.0\nl = 30.0")
     assert "l = 30.0" in sizes
     path = tmp_path / "unbinned.sizes.toml"

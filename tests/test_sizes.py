@@ -2,7 +2,7 @@ import pytest
 
 from nonfire import ROOT, sizes
 
-SEED = ROOT / "designs" / "lif.sizes.toml"
+SEED = ROOT / "tests" / "cases" / "seed.sizes.toml"     # the plan's seed sizes
 
 
 def copy(tmp_path, old=None, new=None):
