@@ -10,7 +10,35 @@ proc place {name gencell x y orient args} {
 }
 drc off
 load lif
-place rs sky130_fd_pr__res_xhigh_po_0p35 10.550 36.510 0 l 56.5 nx 24
+place rs sky130_fd_pr__res_xhigh_po_0p35 16.360 36.510 0 l 56.5 nx 38
+box 30.760um 6.210um 31.840um 8.315um
+paint metal1
+box 29.930um 64.705um 31.010um 66.810um
+paint metal1
+box 29.100um 6.210um 30.180um 8.315um
+paint metal1
+box 28.270um 64.705um 29.350um 66.810um
+paint metal1
+box 27.440um 6.210um 28.520um 8.315um
+paint metal1
+box 26.610um 64.705um 27.690um 66.810um
+paint metal1
+box 25.780um 6.210um 26.860um 8.315um
+paint metal1
+box 24.950um 64.705um 26.030um 66.810um
+paint metal1
+box 24.120um 6.210um 25.200um 8.315um
+paint metal1
+box 23.290um 64.705um 24.370um 66.810um
+paint metal1
+box 22.460um 6.210um 23.540um 8.315um
+paint metal1
+box 21.630um 64.705um 22.710um 66.810um
+paint metal1
+box 20.800um 6.210um 21.880um 8.315um
+paint metal1
+box 19.970um 64.705um 21.050um 66.810um
+paint metal1
 box 19.140um 6.210um 20.220um 8.315um
 paint metal1
 box 18.310um 64.705um 19.390um 66.810um
@@ -63,508 +91,510 @@ box 0.920um 67.320um 1.090um 67.490um
 paint mcon
 box 0.860um 67.260um 1.150um 67.550um
 paint metal1
-box 22.600um 56.765um 37.155um 67.670um
+box 34.220um 61.465um 43.155um 67.670um
 paint nwell
-box 22.780um 56.945um 36.975um 57.315um
+box 34.400um 61.645um 42.975um 62.015um
 paint nsd
-box 22.880um 57.045um 36.875um 57.215um
+box 34.500um 61.745um 42.875um 61.915um
 paint locali
-box 23.180um 57.045um 36.575um 57.215um
+box 34.800um 61.745um 42.575um 61.915um
 paint nsc
-box 22.780um 67.120um 36.975um 67.490um
+box 34.400um 67.120um 42.975um 67.490um
 paint nsd
-box 22.880um 67.220um 36.875um 67.390um
+box 34.500um 67.220um 42.875um 67.390um
 paint locali
-box 23.180um 67.220um 36.575um 67.390um
+box 34.800um 67.220um 42.575um 67.390um
 paint nsc
-box 22.780um 56.945um 23.150um 67.490um
+box 34.400um 61.645um 34.770um 67.490um
 paint nsd
-box 22.880um 57.045um 23.050um 67.390um
+box 34.500um 61.745um 34.670um 67.390um
 paint locali
-box 22.880um 57.345um 23.050um 67.090um
+box 34.500um 62.045um 34.670um 67.090um
 paint nsc
-box 36.605um 56.945um 36.975um 67.490um
+box 42.605um 61.645um 42.975um 67.490um
 paint nsd
-box 36.705um 57.045um 36.875um 67.390um
+box 42.705um 61.745um 42.875um 67.390um
 paint locali
-box 36.705um 57.345um 36.875um 67.090um
+box 42.705um 62.045um 42.875um 67.090um
 paint nsc
-place M1 sky130_fd_pr__pfet_01v8 29.810 58.185 0 w 0.42 l 12.0 nf 1 guard 0 topc 0 botc 1
-place M2_M3 sky130_fd_pr__pfet_01v8 26.580 63.180 0 w 6.67 l 0.5 nf 4 guard 0 topc 1 botc 0
-box 25.165um 66.540um 28.275um 66.770um
+place M1 sky130_fd_pr__pfet_01v8 38.620 63.055 0 w 0.76 l 6.38 nf 1 guard 0 topc 0 botc 1
+place M2_M3 sky130_fd_pr__pfet_01v8 38.645 65.700 0 w 1.63 l 0.52 nf 5 guard 0 topc 1 botc 0
+box 36.785um 66.540um 40.505um 66.770um
 paint metal1
-box 26.465um 66.335um 26.695um 66.700um
+box 38.125um 66.335um 38.355um 66.700um
 paint metal1
-box 28.045um 66.335um 28.275um 66.700um
+box 39.745um 66.335um 39.975um 66.700um
 paint metal1
-box 24.885um 58.965um 25.115um 59.665um
+box 36.505um 64.005um 36.735um 64.705um
 paint metal1
-box 25.675um 58.965um 25.905um 59.665um
+box 37.315um 64.005um 37.545um 64.705um
 paint metal1
-box 27.255um 58.965um 27.485um 59.665um
+box 38.935um 64.005um 39.165um 64.705um
 paint metal1
-box 23.550um 58.575um 23.780um 59.265um
+box 40.555um 64.005um 40.785um 64.705um
 paint metal1
-box 35.840um 58.575um 36.070um 59.265um
+box 35.170um 63.615um 35.400um 64.305um
 paint metal1
-box 23.515um 58.965um 25.150um 59.265um
+box 41.840um 63.615um 42.070um 64.305um
 paint metal1
-box 25.640um 58.965um 36.940um 59.265um
+box 35.135um 64.005um 36.770um 64.305um
 paint metal1
-box 36.705um 59.030um 36.875um 59.200um
+box 37.280um 64.005um 42.940um 64.305um
+paint metal1
+box 42.705um 64.070um 42.875um 64.240um
 paint mcon
-box 36.645um 58.970um 36.935um 59.260um
+box 42.645um 64.010um 42.935um 64.300um
 paint metal1
-box 24.175um 58.955um 24.495um 59.275um
+box 35.795um 63.995um 36.115um 64.315um
 paint metal1
-box 24.175um 58.955um 24.495um 59.275um
+box 35.795um 63.995um 36.115um 64.315um
 paint metal2
-box 24.205um 58.985um 24.465um 59.245um
+box 35.825um 64.025um 36.085um 64.285um
 paint via1
-box 31.710um 59.015um 31.910um 59.215um
+box 40.520um 64.055um 40.720um 64.255um
 paint metal1
 label vmem c metal1
 port make
-place C1 sky130_fd_pr__cap_mim_m3_1 14.370 60.315 180 w 10.0 l 10.0
-box 30.650um 58.955um 30.970um 59.275um
+place C1 sky130_fd_pr__cap_mim_m3_1 25.990 65.015 180 w 10.0 l 10.0
+box 41.110um 63.995um 41.430um 64.315um
 paint metal1
-box 30.650um 58.955um 30.970um 59.275um
+box 41.110um 63.995um 41.430um 64.315um
 paint metal2
-box 30.680um 58.985um 30.940um 59.245um
+box 41.140um 64.025um 41.400um 64.285um
 paint via1
-box 30.625um 58.930um 30.995um 59.300um
+box 41.085um 63.970um 41.455um 64.340um
 paint metal2
-box 30.625um 58.930um 30.995um 59.300um
+box 41.085um 63.970um 41.455um 64.340um
 paint metal3
-box 30.670um 58.975um 30.950um 59.255um
+box 41.130um 64.015um 41.410um 64.295um
 paint via2
-box 30.560um 58.865um 31.060um 59.365um
+box 41.020um 63.905um 41.520um 64.405um
 paint metal3
-box 30.620um 58.925um 31.000um 59.305um
+box 41.080um 63.965um 41.460um 64.345um
 paint metal4
-box 30.650um 58.955um 30.970um 59.275um
+box 41.110um 63.995um 41.430um 64.315um
 paint via3
-box 14.800um 58.815um 31.110um 59.415um
+box 26.420um 63.855um 41.570um 64.455um
 paint metal4
-box 14.800um 58.815um 15.400um 60.615um
+box 26.420um 63.855um 27.020um 65.315um
 paint metal4
-box 29.660um 54.415um 29.960um 57.985um
+box 38.470um 59.115um 38.770um 62.685um
 paint metal1
-box 25.500um 54.465um 25.700um 54.665um
+box 37.120um 59.165um 37.320um 59.365um
 paint metal1
 label vss c metal1
 port make
-box 14.600um 54.265um 15.600um 55.125um
+box 26.220um 58.965um 27.220um 59.825um
 paint metal3
-box 14.915um 54.380um 15.285um 54.750um
+box 26.535um 59.080um 26.905um 59.450um
 paint metal2
-box 14.915um 54.380um 15.285um 54.750um
+box 26.535um 59.080um 26.905um 59.450um
 paint metal3
-box 14.960um 54.425um 15.240um 54.705um
+box 26.580um 59.125um 26.860um 59.405um
 paint via2
-box 15.540um 54.405um 15.860um 54.725um
+box 27.160um 59.105um 27.480um 59.425um
 paint metal1
-box 15.540um 54.405um 15.860um 54.725um
+box 27.160um 59.105um 27.480um 59.425um
 paint metal2
-box 15.570um 54.435um 15.830um 54.695um
+box 27.190um 59.135um 27.450um 59.395um
 paint via1
-box 14.915um 54.380um 15.885um 54.750um
+box 26.535um 59.080um 27.505um 59.450um
 paint metal2
-box 24.605um 46.165um 36.885um 52.165um
+box 36.485um 51.425um 48.585um 56.865um
 paint dnwell
-box 25.765um 47.325um 35.725um 47.695um
+box 37.645um 52.585um 47.425um 52.955um
 paint psd
-box 25.865um 47.425um 35.625um 47.595um
+box 37.745um 52.685um 47.325um 52.855um
 paint locali
-box 26.165um 47.425um 35.325um 47.595um
+box 38.045um 52.685um 47.025um 52.855um
 paint psc
-box 25.765um 50.635um 35.725um 51.005um
+box 37.645um 55.335um 47.425um 55.705um
 paint psd
-box 25.865um 50.735um 35.625um 50.905um
+box 37.745um 55.435um 47.325um 55.605um
 paint locali
-box 26.165um 50.735um 35.325um 50.905um
+box 38.045um 55.435um 47.025um 55.605um
 paint psc
-box 25.765um 47.325um 26.135um 51.005um
+box 37.645um 52.585um 38.015um 55.705um
 paint psd
-box 25.865um 47.425um 26.035um 50.905um
+box 37.745um 52.685um 37.915um 55.605um
 paint locali
-box 25.865um 47.725um 26.035um 50.605um
+box 37.745um 52.985um 37.915um 55.305um
 paint psc
-box 35.355um 47.325um 35.725um 51.005um
+box 47.055um 52.585um 47.425um 55.705um
 paint psd
-box 35.455um 47.425um 35.625um 50.905um
+box 47.155um 52.685um 47.325um 55.605um
 paint locali
-box 35.455um 47.725um 35.625um 50.605um
+box 47.155um 52.985um 47.325um 55.305um
 paint psc
-box 24.390um 45.950um 37.100um 46.320um
+box 36.270um 51.210um 48.800um 51.580um
 paint nsd
-box 24.490um 46.050um 37.000um 46.220um
+box 36.370um 51.310um 48.700um 51.480um
 paint locali
-box 24.790um 46.050um 36.700um 46.220um
+box 36.670um 51.310um 48.400um 51.480um
 paint nsc
-box 24.390um 52.010um 37.100um 52.380um
+box 36.270um 56.710um 48.800um 57.080um
 paint nsd
-box 24.490um 52.110um 37.000um 52.280um
+box 36.370um 56.810um 48.700um 56.980um
 paint locali
-box 24.790um 52.110um 36.700um 52.280um
+box 36.670um 56.810um 48.400um 56.980um
 paint nsc
-box 24.390um 45.950um 24.760um 52.380um
+box 36.270um 51.210um 36.640um 57.080um
 paint nsd
-box 24.490um 46.050um 24.660um 52.280um
+box 36.370um 51.310um 36.540um 56.980um
 paint locali
-box 24.490um 46.350um 24.660um 51.980um
+box 36.370um 51.610um 36.540um 56.680um
 paint nsc
-box 36.730um 45.950um 37.100um 52.380um
+box 48.430um 51.210um 48.800um 57.080um
 paint nsd
-box 36.830um 46.050um 37.000um 52.280um
+box 48.530um 51.310um 48.700um 56.980um
 paint locali
-box 36.830um 46.350um 37.000um 51.980um
+box 48.530um 51.610um 48.700um 56.680um
 paint nsc
-box 25.805um 50.675um 35.685um 50.965um
+box 37.685um 55.375um 47.385um 55.665um
 paint metal1
-box 26.165um 50.735um 26.335um 50.905um
+box 38.045um 55.435um 38.215um 55.605um
 paint mcon
-box 26.105um 50.675um 26.395um 50.965um
+box 37.985um 55.375um 38.275um 55.665um
 paint metal1
-box 26.765um 50.735um 26.935um 50.905um
+box 38.645um 55.435um 38.815um 55.605um
 paint mcon
-box 26.705um 50.675um 26.995um 50.965um
+box 38.585um 55.375um 38.875um 55.665um
 paint metal1
-box 27.365um 50.735um 27.535um 50.905um
+box 39.245um 55.435um 39.415um 55.605um
 paint mcon
-box 27.305um 50.675um 27.595um 50.965um
+box 39.185um 55.375um 39.475um 55.665um
 paint metal1
-box 27.965um 50.735um 28.135um 50.905um
+box 39.845um 55.435um 40.015um 55.605um
 paint mcon
-box 27.905um 50.675um 28.195um 50.965um
+box 39.785um 55.375um 40.075um 55.665um
 paint metal1
-box 28.565um 50.735um 28.735um 50.905um
+box 40.445um 55.435um 40.615um 55.605um
 paint mcon
-box 28.505um 50.675um 28.795um 50.965um
+box 40.385um 55.375um 40.675um 55.665um
 paint metal1
-box 29.165um 50.735um 29.335um 50.905um
+box 41.045um 55.435um 41.215um 55.605um
 paint mcon
-box 29.105um 50.675um 29.395um 50.965um
+box 40.985um 55.375um 41.275um 55.665um
 paint metal1
-box 29.765um 50.735um 29.935um 50.905um
+box 41.645um 55.435um 41.815um 55.605um
 paint mcon
-box 29.705um 50.675um 29.995um 50.965um
+box 41.585um 55.375um 41.875um 55.665um
 paint metal1
-box 30.365um 50.735um 30.535um 50.905um
+box 42.245um 55.435um 42.415um 55.605um
 paint mcon
-box 30.305um 50.675um 30.595um 50.965um
+box 42.185um 55.375um 42.475um 55.665um
 paint metal1
-box 30.965um 50.735um 31.135um 50.905um
+box 42.845um 55.435um 43.015um 55.605um
 paint mcon
-box 30.905um 50.675um 31.195um 50.965um
+box 42.785um 55.375um 43.075um 55.665um
 paint metal1
-box 31.565um 50.735um 31.735um 50.905um
+box 43.445um 55.435um 43.615um 55.605um
 paint mcon
-box 31.505um 50.675um 31.795um 50.965um
+box 43.385um 55.375um 43.675um 55.665um
 paint metal1
-box 32.165um 50.735um 32.335um 50.905um
+box 44.045um 55.435um 44.215um 55.605um
 paint mcon
-box 32.105um 50.675um 32.395um 50.965um
+box 43.985um 55.375um 44.275um 55.665um
 paint metal1
-box 32.765um 50.735um 32.935um 50.905um
+box 44.645um 55.435um 44.815um 55.605um
 paint mcon
-box 32.705um 50.675um 32.995um 50.965um
+box 44.585um 55.375um 44.875um 55.665um
 paint metal1
-box 33.365um 50.735um 33.535um 50.905um
+box 45.245um 55.435um 45.415um 55.605um
 paint mcon
-box 33.305um 50.675um 33.595um 50.965um
+box 45.185um 55.375um 45.475um 55.665um
 paint metal1
-box 33.965um 50.735um 34.135um 50.905um
+box 45.845um 55.435um 46.015um 55.605um
 paint mcon
-box 33.905um 50.675um 34.195um 50.965um
+box 45.785um 55.375um 46.075um 55.665um
 paint metal1
-box 34.565um 50.735um 34.735um 50.905um
+box 46.445um 55.435um 46.615um 55.605um
 paint mcon
-box 34.505um 50.675um 34.795um 50.965um
+box 46.385um 55.375um 46.675um 55.665um
 paint metal1
-box 35.395um 50.675um 35.685um 54.710um
+box 47.095um 55.375um 47.385um 59.410um
 paint metal1
-place M4_M5 sky130_fd_pr__nfet_01v8 27.370 49.150 0 w 2.0 l 0.5 nf 2 guard 0 topc 1 botc 0
-box 26.745um 50.155um 27.995um 50.385um
+place M4_M5 sky130_fd_pr__nfet_01v8 39.160 54.560 0 w 0.58 l 0.41 nf 2 guard 0 topc 1 botc 0
+box 38.625um 54.855um 39.695um 55.085um
 paint metal1
-box 26.815um 50.155um 27.135um 50.475um
+box 38.650um 54.855um 38.970um 55.175um
 paint metal1
-box 26.815um 50.155um 27.135um 50.475um
+box 38.650um 54.855um 38.970um 55.175um
 paint metal2
-box 26.845um 50.185um 27.105um 50.445um
+box 38.680um 54.885um 38.940um 55.145um
 paint via1
-box 21.700um 59.015um 24.435um 59.215um
+box 33.320um 64.055um 36.055um 64.255um
 paint metal2
-box 21.700um 59.015um 21.900um 65.860um
+box 33.320um 64.055um 33.520um 65.860um
 paint metal2
-box 19.995um 65.660um 21.900um 65.860um
+box 31.615um 65.660um 33.520um 65.860um
 paint metal2
-box 21.700um 50.215um 21.900um 59.215um
+box 33.320um 54.915um 33.520um 64.255um
 paint metal2
-box 21.700um 50.215um 27.075um 50.415um
+box 33.320um 54.915um 38.910um 55.115um
 paint metal2
-box 19.935um 65.600um 20.255um 65.920um
+box 31.555um 65.600um 31.875um 65.920um
 paint metal1
-box 19.935um 65.600um 20.255um 65.920um
+box 31.555um 65.600um 31.875um 65.920um
 paint metal2
-box 19.965um 65.630um 20.225um 65.890um
+box 31.585um 65.630um 31.845um 65.890um
 paint via1
-box 28.000um 66.540um 28.320um 66.860um
+box 39.700um 66.540um 40.020um 66.860um
 paint metal1
-box 28.000um 66.540um 28.320um 66.860um
+box 39.700um 66.540um 40.020um 66.860um
 paint metal2
-box 28.030um 66.570um 28.290um 66.830um
+box 39.730um 66.570um 39.990um 66.830um
 paint via1
-box 28.000um 48.535um 28.320um 48.855um
+box 39.700um 53.945um 40.020um 54.265um
 paint metal1
-box 28.000um 48.535um 28.320um 48.855um
+box 39.700um 53.945um 40.020um 54.265um
 paint metal2
-box 28.030um 48.565um 28.290um 48.825um
+box 39.730um 53.975um 39.990um 54.235um
 paint via1
-box 28.060um 48.595um 28.260um 66.800um
+box 39.760um 54.005um 39.960um 66.800um
 paint metal2
-box 27.255um 47.510um 27.485um 47.995um
+box 39.045um 52.770um 39.275um 54.115um
 paint metal1
-box 27.285um 47.425um 27.455um 47.595um
+box 39.075um 52.685um 39.245um 52.855um
 paint mcon
-box 27.225um 47.365um 27.515um 47.655um
+box 39.015um 52.625um 39.305um 52.915um
 paint metal1
-place MN1 sky130_fd_pr__nfet_01v8 29.445 49.630 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
-box 28.935um 49.995um 29.165um 50.820um
+place MN1 sky130_fd_pr__nfet_01v8 41.145 54.330 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+box 40.635um 54.695um 40.865um 55.520um
 paint metal1
-place MN2 sky130_fd_pr__nfet_01v8 32.825 49.630 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
-box 32.315um 49.995um 32.545um 50.820um
+place MN2 sky130_fd_pr__nfet_01v8 44.525 54.330 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+box 44.015um 54.695um 44.245um 55.520um
 paint metal1
-place MN3 sky130_fd_pr__nfet_01v8 34.515 49.340 0 w 1.0 l 0.5 nf 1 guard 0 topc 0 botc 1
-box 34.005um 49.995um 34.235um 50.820um
+place MN3 sky130_fd_pr__nfet_01v8 46.215 54.040 0 w 1.0 l 0.5 nf 1 guard 0 topc 0 botc 1
+box 45.705um 54.695um 45.935um 55.520um
 paint metal1
-box 22.600um 41.165um 25.635um 52.565um
+box 34.220um 46.425um 37.515um 57.265um
 paint nwell
-box 35.855um 41.165um 37.885um 52.565um
+box 47.555um 46.425um 49.585um 57.265um
 paint nwell
-box 25.635um 41.165um 35.855um 47.195um
+box 37.515um 46.425um 47.555um 52.455um
 paint nwell
-box 25.635um 51.135um 35.855um 52.565um
+box 37.515um 55.835um 47.555um 57.265um
 paint nwell
-box 0.000um 0.000um 34.590um 3.800um
+box 0.000um 0.000um 28.010um 3.800um
 paint nwell
-box 21.915um 54.380um 38.070um 54.750um
+box 33.535um 59.080um 49.770um 59.450um
 paint psd
-box 22.015um 54.480um 37.970um 54.650um
+box 33.635um 59.180um 49.670um 59.350um
 paint locali
-box 22.315um 54.480um 37.670um 54.650um
+box 33.935um 59.180um 49.370um 59.350um
 paint psc
-box 14.955um 54.420um 38.030um 54.710um
+box 26.575um 59.120um 49.730um 59.410um
 paint metal1
-box 20.750um 54.480um 20.920um 54.650um
+box 32.370um 59.180um 32.540um 59.350um
 paint mcon
-box 20.690um 54.420um 20.980um 54.710um
+box 32.310um 59.120um 32.600um 59.410um
 paint metal1
-box 22.315um 54.480um 22.485um 54.650um
+box 33.935um 59.180um 34.105um 59.350um
 paint mcon
-box 22.255um 54.420um 22.545um 54.710um
+box 33.875um 59.120um 34.165um 59.410um
 paint metal1
-box 22.915um 54.480um 23.085um 54.650um
+box 34.535um 59.180um 34.705um 59.350um
 paint mcon
-box 22.855um 54.420um 23.145um 54.710um
+box 34.475um 59.120um 34.765um 59.410um
 paint metal1
-box 23.515um 54.480um 23.685um 54.650um
+box 35.135um 59.180um 35.305um 59.350um
 paint mcon
-box 23.455um 54.420um 23.745um 54.710um
+box 35.075um 59.120um 35.365um 59.410um
 paint metal1
-box 24.115um 54.480um 24.285um 54.650um
+box 35.735um 59.180um 35.905um 59.350um
 paint mcon
-box 24.055um 54.420um 24.345um 54.710um
+box 35.675um 59.120um 35.965um 59.410um
 paint metal1
-box 24.715um 54.480um 24.885um 54.650um
+box 36.335um 59.180um 36.505um 59.350um
 paint mcon
-box 24.655um 54.420um 24.945um 54.710um
+box 36.275um 59.120um 36.565um 59.410um
 paint metal1
-box 25.315um 54.480um 25.485um 54.650um
+box 36.935um 59.180um 37.105um 59.350um
 paint mcon
-box 25.255um 54.420um 25.545um 54.710um
+box 36.875um 59.120um 37.165um 59.410um
 paint metal1
-box 25.915um 54.480um 26.085um 54.650um
+box 37.535um 59.180um 37.705um 59.350um
 paint mcon
-box 25.855um 54.420um 26.145um 54.710um
+box 37.475um 59.120um 37.765um 59.410um
 paint metal1
-box 26.515um 54.480um 26.685um 54.650um
+box 38.135um 59.180um 38.305um 59.350um
 paint mcon
-box 26.455um 54.420um 26.745um 54.710um
+box 38.075um 59.120um 38.365um 59.410um
 paint metal1
-box 27.115um 54.480um 27.285um 54.650um
+box 38.735um 59.180um 38.905um 59.350um
 paint mcon
-box 27.055um 54.420um 27.345um 54.710um
+box 38.675um 59.120um 38.965um 59.410um
 paint metal1
-box 27.715um 54.480um 27.885um 54.650um
+box 39.335um 59.180um 39.505um 59.350um
 paint mcon
-box 27.655um 54.420um 27.945um 54.710um
+box 39.275um 59.120um 39.565um 59.410um
 paint metal1
-box 28.315um 54.480um 28.485um 54.650um
+box 39.935um 59.180um 40.105um 59.350um
 paint mcon
-box 28.255um 54.420um 28.545um 54.710um
+box 39.875um 59.120um 40.165um 59.410um
 paint metal1
-box 28.915um 54.480um 29.085um 54.650um
+box 40.535um 59.180um 40.705um 59.350um
 paint mcon
-box 28.855um 54.420um 29.145um 54.710um
+box 40.475um 59.120um 40.765um 59.410um
 paint metal1
-box 29.515um 54.480um 29.685um 54.650um
+box 41.135um 59.180um 41.305um 59.350um
 paint mcon
-box 29.455um 54.420um 29.745um 54.710um
+box 41.075um 59.120um 41.365um 59.410um
 paint metal1
-box 30.115um 54.480um 30.285um 54.650um
+box 41.735um 59.180um 41.905um 59.350um
 paint mcon
-box 30.055um 54.420um 30.345um 54.710um
+box 41.675um 59.120um 41.965um 59.410um
 paint metal1
-box 30.715um 54.480um 30.885um 54.650um
+box 42.335um 59.180um 42.505um 59.350um
 paint mcon
-box 30.655um 54.420um 30.945um 54.710um
+box 42.275um 59.120um 42.565um 59.410um
 paint metal1
-box 31.315um 54.480um 31.485um 54.650um
+box 42.935um 59.180um 43.105um 59.350um
 paint mcon
-box 31.255um 54.420um 31.545um 54.710um
+box 42.875um 59.120um 43.165um 59.410um
 paint metal1
-box 31.915um 54.480um 32.085um 54.650um
+box 43.535um 59.180um 43.705um 59.350um
 paint mcon
-box 31.855um 54.420um 32.145um 54.710um
+box 43.475um 59.120um 43.765um 59.410um
 paint metal1
-box 32.515um 54.480um 32.685um 54.650um
+box 44.135um 59.180um 44.305um 59.350um
 paint mcon
-box 32.455um 54.420um 32.745um 54.710um
+box 44.075um 59.120um 44.365um 59.410um
 paint metal1
-box 33.115um 54.480um 33.285um 54.650um
+box 44.735um 59.180um 44.905um 59.350um
 paint mcon
-box 33.055um 54.420um 33.345um 54.710um
+box 44.675um 59.120um 44.965um 59.410um
 paint metal1
-box 33.715um 54.480um 33.885um 54.650um
+box 45.335um 59.180um 45.505um 59.350um
 paint mcon
-box 33.655um 54.420um 33.945um 54.710um
+box 45.275um 59.120um 45.565um 59.410um
 paint metal1
-box 34.315um 54.480um 34.485um 54.650um
+box 45.935um 59.180um 46.105um 59.350um
 paint mcon
-box 34.255um 54.420um 34.545um 54.710um
+box 45.875um 59.120um 46.165um 59.410um
 paint metal1
-box 34.915um 54.480um 35.085um 54.650um
+box 46.535um 59.180um 46.705um 59.350um
 paint mcon
-box 34.855um 54.420um 35.145um 54.710um
+box 46.475um 59.120um 46.765um 59.410um
 paint metal1
-box 35.515um 54.480um 35.685um 54.650um
+box 47.135um 59.180um 47.305um 59.350um
 paint mcon
-box 35.455um 54.420um 35.745um 54.710um
+box 47.075um 59.120um 47.365um 59.410um
 paint metal1
-box 36.115um 54.480um 36.285um 54.650um
+box 47.735um 59.180um 47.905um 59.350um
 paint mcon
-box 36.055um 54.420um 36.345um 54.710um
+box 47.675um 59.120um 47.965um 59.410um
 paint metal1
-box 36.715um 54.480um 36.885um 54.650um
+box 48.335um 59.180um 48.505um 59.350um
 paint mcon
-box 36.655um 54.420um 36.945um 54.710um
+box 48.275um 59.120um 48.565um 59.410um
 paint metal1
-box 22.915um 41.580um 37.570um 41.950um
+box 34.535um 46.840um 49.270um 47.210um
 paint nsd
-box 23.015um 41.680um 37.470um 41.850um
+box 34.635um 46.940um 49.170um 47.110um
 paint locali
-box 23.315um 41.680um 37.170um 41.850um
+box 34.935um 46.940um 48.870um 47.110um
 paint nsc
-box 23.315um 41.680um 23.485um 41.850um
+box 34.935um 46.940um 35.105um 47.110um
 paint mcon
-box 23.255um 41.620um 23.545um 41.910um
+box 34.875um 46.880um 35.165um 47.170um
 paint metal1
-box 23.915um 41.680um 24.085um 41.850um
+box 35.535um 46.940um 35.705um 47.110um
 paint mcon
-box 23.855um 41.620um 24.145um 41.910um
+box 35.475um 46.880um 35.765um 47.170um
 paint metal1
-box 24.515um 41.680um 24.685um 41.850um
+box 36.135um 46.940um 36.305um 47.110um
 paint mcon
-box 24.455um 41.620um 24.745um 41.910um
+box 36.075um 46.880um 36.365um 47.170um
 paint metal1
-box 25.115um 41.680um 25.285um 41.850um
+box 36.735um 46.940um 36.905um 47.110um
 paint mcon
-box 25.055um 41.620um 25.345um 41.910um
+box 36.675um 46.880um 36.965um 47.170um
 paint metal1
-box 25.715um 41.680um 25.885um 41.850um
+box 37.335um 46.940um 37.505um 47.110um
 paint mcon
-box 25.655um 41.620um 25.945um 41.910um
+box 37.275um 46.880um 37.565um 47.170um
 paint metal1
-box 26.315um 41.680um 26.485um 41.850um
+box 37.935um 46.940um 38.105um 47.110um
 paint mcon
-box 26.255um 41.620um 26.545um 41.910um
+box 37.875um 46.880um 38.165um 47.170um
 paint metal1
-box 26.915um 41.680um 27.085um 41.850um
+box 38.535um 46.940um 38.705um 47.110um
 paint mcon
-box 26.855um 41.620um 27.145um 41.910um
+box 38.475um 46.880um 38.765um 47.170um
 paint metal1
-box 27.515um 41.680um 27.685um 41.850um
+box 39.135um 46.940um 39.305um 47.110um
 paint mcon
-box 27.455um 41.620um 27.745um 41.910um
+box 39.075um 46.880um 39.365um 47.170um
 paint metal1
-box 28.115um 41.680um 28.285um 41.850um
+box 39.735um 46.940um 39.905um 47.110um
 paint mcon
-box 28.055um 41.620um 28.345um 41.910um
+box 39.675um 46.880um 39.965um 47.170um
 paint metal1
-box 28.715um 41.680um 28.885um 41.850um
+box 40.335um 46.940um 40.505um 47.110um
 paint mcon
-box 28.655um 41.620um 28.945um 41.910um
+box 40.275um 46.880um 40.565um 47.170um
 paint metal1
-box 29.315um 41.680um 29.485um 41.850um
+box 40.935um 46.940um 41.105um 47.110um
 paint mcon
-box 29.255um 41.620um 29.545um 41.910um
+box 40.875um 46.880um 41.165um 47.170um
 paint metal1
-box 29.915um 41.680um 30.085um 41.850um
+box 41.535um 46.940um 41.705um 47.110um
 paint mcon
-box 29.855um 41.620um 30.145um 41.910um
+box 41.475um 46.880um 41.765um 47.170um
 paint metal1
-box 30.515um 41.680um 30.685um 41.850um
+box 42.135um 46.940um 42.305um 47.110um
 paint mcon
-box 30.455um 41.620um 30.745um 41.910um
+box 42.075um 46.880um 42.365um 47.170um
 paint metal1
-box 31.115um 41.680um 31.285um 41.850um
+box 42.735um 46.940um 42.905um 47.110um
 paint mcon
-box 31.055um 41.620um 31.345um 41.910um
+box 42.675um 46.880um 42.965um 47.170um
 paint metal1
-box 31.715um 41.680um 31.885um 41.850um
+box 43.335um 46.940um 43.505um 47.110um
 paint mcon
-box 31.655um 41.620um 31.945um 41.910um
+box 43.275um 46.880um 43.565um 47.170um
 paint metal1
-box 32.315um 41.680um 32.485um 41.850um
+box 43.935um 46.940um 44.105um 47.110um
 paint mcon
-box 32.255um 41.620um 32.545um 41.910um
+box 43.875um 46.880um 44.165um 47.170um
 paint metal1
-box 32.915um 41.680um 33.085um 41.850um
+box 44.535um 46.940um 44.705um 47.110um
 paint mcon
-box 32.855um 41.620um 33.145um 41.910um
+box 44.475um 46.880um 44.765um 47.170um
 paint metal1
-box 33.515um 41.680um 33.685um 41.850um
+box 45.135um 46.940um 45.305um 47.110um
 paint mcon
-box 33.455um 41.620um 33.745um 41.910um
+box 45.075um 46.880um 45.365um 47.170um
 paint metal1
-box 34.115um 41.680um 34.285um 41.850um
+box 45.735um 46.940um 45.905um 47.110um
 paint mcon
-box 34.055um 41.620um 34.345um 41.910um
+box 45.675um 46.880um 45.965um 47.170um
 paint metal1
-box 34.715um 41.680um 34.885um 41.850um
+box 46.335um 46.940um 46.505um 47.110um
 paint mcon
-box 34.655um 41.620um 34.945um 41.910um
+box 46.275um 46.880um 46.565um 47.170um
 paint metal1
-box 35.315um 41.680um 35.485um 41.850um
+box 46.935um 46.940um 47.105um 47.110um
 paint mcon
-box 35.255um 41.620um 35.545um 41.910um
+box 46.875um 46.880um 47.165um 47.170um
 paint metal1
-box 35.915um 41.680um 36.085um 41.850um
+box 47.535um 46.940um 47.705um 47.110um
 paint mcon
-box 35.855um 41.620um 36.145um 41.910um
+box 47.475um 46.880um 47.765um 47.170um
 paint metal1
-box 36.515um 41.680um 36.685um 41.850um
+box 48.135um 46.940um 48.305um 47.110um
 paint mcon
-box 36.455um 41.620um 36.745um 41.910um
+box 48.075um 46.880um 48.365um 47.170um
 paint metal1
-box 22.955um 41.620um 37.430um 41.910um
+box 34.575um 46.880um 49.130um 47.170um
 paint metal1
-box 0.315um 3.215um 34.275um 3.585um
+box 0.315um 3.215um 27.695um 3.585um
 paint nsd
-box 0.415um 3.315um 34.175um 3.485um
+box 0.415um 3.315um 27.595um 3.485um
 paint locali
-box 0.715um 3.315um 33.875um 3.485um
+box 0.715um 3.315um 27.295um 3.485um
 paint nsc
 box 0.715um 3.315um 0.885um 3.485um
 paint mcon
@@ -746,191 +776,147 @@ box 27.115um 3.315um 27.285um 3.485um
 paint mcon
 box 27.055um 3.255um 27.345um 3.545um
 paint metal1
-box 27.715um 3.315um 27.885um 3.485um
+box 0.355um 3.255um 49.130um 3.545um
+paint metal1
+box 48.840um 3.255um 49.130um 47.170um
+paint metal1
+box 36.310um 46.880um 36.600um 57.040um
+paint metal1
+box 36.370um 51.640um 36.540um 51.810um
 paint mcon
-box 27.655um 3.255um 27.945um 3.545um
+box 36.310um 51.580um 36.600um 51.870um
 paint metal1
-box 28.315um 3.315um 28.485um 3.485um
+box 36.370um 52.240um 36.540um 52.410um
 paint mcon
-box 28.255um 3.255um 28.545um 3.545um
+box 36.310um 52.180um 36.600um 52.470um
 paint metal1
-box 28.915um 3.315um 29.085um 3.485um
+box 36.370um 52.840um 36.540um 53.010um
 paint mcon
-box 28.855um 3.255um 29.145um 3.545um
+box 36.310um 52.780um 36.600um 53.070um
 paint metal1
-box 29.515um 3.315um 29.685um 3.485um
+box 36.370um 53.440um 36.540um 53.610um
 paint mcon
-box 29.455um 3.255um 29.745um 3.545um
+box 36.310um 53.380um 36.600um 53.670um
 paint metal1
-box 30.115um 3.315um 30.285um 3.485um
+box 36.370um 54.040um 36.540um 54.210um
 paint mcon
-box 30.055um 3.255um 30.345um 3.545um
+box 36.310um 53.980um 36.600um 54.270um
 paint metal1
-box 30.715um 3.315um 30.885um 3.485um
+box 36.370um 54.640um 36.540um 54.810um
 paint mcon
-box 30.655um 3.255um 30.945um 3.545um
+box 36.310um 54.580um 36.600um 54.870um
 paint metal1
-box 31.315um 3.315um 31.485um 3.485um
+box 36.370um 55.240um 36.540um 55.410um
 paint mcon
-box 31.255um 3.255um 31.545um 3.545um
+box 36.310um 55.180um 36.600um 55.470um
 paint metal1
-box 31.915um 3.315um 32.085um 3.485um
+box 36.370um 55.840um 36.540um 56.010um
 paint mcon
-box 31.855um 3.255um 32.145um 3.545um
+box 36.310um 55.780um 36.600um 56.070um
 paint metal1
-box 32.515um 3.315um 32.685um 3.485um
+box 36.370um 56.440um 36.540um 56.610um
 paint mcon
-box 32.455um 3.255um 32.745um 3.545um
+box 36.310um 56.380um 36.600um 56.670um
 paint metal1
-box 33.115um 3.315um 33.285um 3.485um
-paint mcon
-box 33.055um 3.255um 33.345um 3.545um
-paint metal1
-box 0.355um 3.255um 37.430um 3.545um
-paint metal1
-box 37.140um 3.255um 37.430um 41.910um
-paint metal1
-box 24.430um 41.620um 24.720um 52.340um
-paint metal1
-box 24.490um 46.380um 24.660um 46.550um
-paint mcon
-box 24.430um 46.320um 24.720um 46.610um
-paint metal1
-box 24.490um 46.980um 24.660um 47.150um
-paint mcon
-box 24.430um 46.920um 24.720um 47.210um
-paint metal1
-box 24.490um 47.580um 24.660um 47.750um
-paint mcon
-box 24.430um 47.520um 24.720um 47.810um
-paint metal1
-box 24.490um 48.180um 24.660um 48.350um
-paint mcon
-box 24.430um 48.120um 24.720um 48.410um
-paint metal1
-box 24.490um 48.780um 24.660um 48.950um
-paint mcon
-box 24.430um 48.720um 24.720um 49.010um
-paint metal1
-box 24.490um 49.380um 24.660um 49.550um
-paint mcon
-box 24.430um 49.320um 24.720um 49.610um
-paint metal1
-box 24.490um 49.980um 24.660um 50.150um
-paint mcon
-box 24.430um 49.920um 24.720um 50.210um
-paint metal1
-box 24.490um 50.580um 24.660um 50.750um
-paint mcon
-box 24.430um 50.520um 24.720um 50.810um
-paint metal1
-box 24.490um 51.180um 24.660um 51.350um
-paint mcon
-box 24.430um 51.120um 24.720um 51.410um
-paint metal1
-box 24.490um 51.780um 24.660um 51.950um
-paint mcon
-box 24.430um 51.720um 24.720um 52.010um
-paint metal1
-box 24.500um 41.665um 24.700um 41.865um
+box 36.120um 46.925um 36.320um 47.125um
 paint metal1
 label vdd c metal1
 port make
-place MP1 sky130_fd_pr__pfet_01v8 29.445 45.135 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
-place MP2 sky130_fd_pr__pfet_01v8 32.825 44.925 0 w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0
-box 32.315um 41.765um 32.545um 44.325um
+place MP1 sky130_fd_pr__pfet_01v8 41.145 50.395 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+place MP2 sky130_fd_pr__pfet_01v8 44.525 50.185 0 w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0
+box 44.015um 47.025um 44.245um 49.585um
 paint metal1
-place MP3 sky130_fd_pr__pfet_01v8 34.515 44.345 0 w 2.0 l 0.5 nf 1 guard 0 topc 1 botc 0
-box 34.005um 41.765um 34.235um 43.165um
+place MP3 sky130_fd_pr__pfet_01v8 46.215 49.605 0 w 2.0 l 0.5 nf 1 guard 0 topc 1 botc 0
+box 45.705um 47.025um 45.935um 48.425um
 paint metal1
-place MSW sky130_fd_pr__pfet_01v8 31.435 45.135 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
-box 26.480um 46.995um 26.680um 49.095um
+place MSW sky130_fd_pr__pfet_01v8 43.135 50.395 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+box 38.360um 52.255um 38.560um 54.505um
 paint metal1
-box 26.480um 46.995um 31.140um 47.195um
+box 38.360um 52.255um 42.840um 52.455um
 paint metal1
-box 29.360um 45.400um 29.530um 49.385um
+box 41.060um 50.660um 41.230um 54.085um
 paint metal1
-box 29.680um 49.625um 30.000um 49.945um
+box 41.380um 54.325um 41.700um 54.645um
 paint metal1
-box 29.680um 49.625um 30.000um 49.945um
+box 41.380um 54.325um 41.700um 54.645um
 paint metal2
-box 29.710um 49.655um 29.970um 49.915um
+box 41.410um 54.355um 41.670um 54.615um
 paint via1
-box 29.680um 44.795um 30.000um 45.115um
+box 41.380um 50.055um 41.700um 50.375um
 paint metal1
-box 29.680um 44.795um 30.000um 45.115um
+box 41.380um 50.055um 41.700um 50.375um
 paint metal2
-box 29.710um 44.825um 29.970um 45.085um
+box 41.410um 50.085um 41.670um 50.345um
 paint via1
-box 29.740um 44.855um 29.940um 49.885um
+box 41.440um 50.115um 41.640um 54.585um
 paint metal2
-box 29.740um 46.165um 30.420um 46.365um
+box 41.440um 51.425um 42.120um 51.625um
 paint metal2
-box 30.160um 46.105um 30.480um 46.425um
+box 41.860um 51.365um 42.180um 51.685um
 paint metal1
-box 30.160um 46.105um 30.480um 46.425um
+box 41.860um 51.365um 42.180um 51.685um
 paint metal2
-box 30.190um 46.135um 30.450um 46.395um
+box 41.890um 51.395um 42.150um 51.655um
 paint via1
-box 30.220um 46.165um 32.925um 46.365um
+box 41.920um 51.425um 44.625um 51.625um
 paint metal1
-box 32.740um 45.400um 32.910um 49.385um
+box 44.440um 50.660um 44.610um 54.085um
 paint metal1
-box 33.060um 49.625um 33.380um 49.945um
+box 44.760um 54.325um 45.080um 54.645um
 paint metal1
-box 33.060um 49.625um 33.380um 49.945um
+box 44.760um 54.325um 45.080um 54.645um
 paint metal2
-box 33.090um 49.655um 33.350um 49.915um
+box 44.790um 54.355um 45.050um 54.615um
 paint via1
-box 33.060um 44.585um 33.380um 44.905um
+box 44.760um 49.845um 45.080um 50.165um
 paint metal1
-box 33.060um 44.585um 33.380um 44.905um
+box 44.760um 49.845um 45.080um 50.165um
 paint metal2
-box 33.090um 44.615um 33.350um 44.875um
+box 44.790um 49.875um 45.050um 50.135um
 paint via1
-box 33.120um 44.645um 33.320um 49.885um
+box 44.820um 49.905um 45.020um 54.585um
 paint metal2
-box 33.120um 46.165um 33.800um 46.365um
+box 44.820um 51.425um 45.500um 51.625um
 paint metal2
-box 33.540um 46.105um 33.860um 46.425um
+box 45.240um 51.365um 45.560um 51.685um
 paint metal1
-box 33.540um 46.105um 33.860um 46.425um
+box 45.240um 51.365um 45.560um 51.685um
 paint metal2
-box 33.570um 46.135um 33.830um 46.395um
+box 45.270um 51.395um 45.530um 51.655um
 paint via1
-box 33.600um 46.165um 34.615um 46.365um
+box 45.300um 51.425um 46.315um 51.625um
 paint metal1
-box 34.430um 45.400um 34.600um 48.805um
+box 46.130um 50.660um 46.300um 53.505um
 paint metal1
-box 34.750um 49.335um 35.070um 49.655um
+box 46.450um 54.035um 46.770um 54.355um
 paint metal1
-box 34.750um 49.335um 35.070um 49.655um
+box 46.450um 54.035um 46.770um 54.355um
 paint metal2
-box 34.780um 49.365um 35.040um 49.625um
+box 46.480um 54.065um 46.740um 54.325um
 paint via1
-box 34.750um 44.005um 35.070um 44.325um
+box 46.450um 49.265um 46.770um 49.585um
 paint metal1
-box 34.750um 44.005um 35.070um 44.325um
+box 46.450um 49.265um 46.770um 49.585um
 paint metal2
-box 34.780um 44.035um 35.040um 44.295um
+box 46.480um 49.295um 46.740um 49.555um
 paint via1
-box 34.810um 44.065um 35.010um 49.595um
+box 46.510um 49.325um 46.710um 54.295um
 paint metal2
-box 34.810um 49.395um 35.010um 49.595um
+box 46.510um 54.095um 46.710um 54.295um
 paint metal1
 label out c metal1
 port make
-box 31.350um 45.400um 31.520um 46.350um
+box 43.050um 50.660um 43.220um 51.610um
 paint metal1
-box 30.880um 46.935um 31.200um 47.255um
+box 42.580um 52.195um 42.900um 52.515um
 paint metal1
-box 30.880um 46.935um 31.200um 47.255um
+box 42.580um 52.195um 42.900um 52.515um
 paint metal2
-box 30.910um 46.965um 31.170um 47.225um
+box 42.610um 52.225um 42.870um 52.485um
 paint via1
-box 30.940um 44.345um 31.140um 47.195um
+box 42.640um 49.605um 42.840um 52.455um
 paint metal2
-place MI1 sky130_fd_pr__pfet_01v8 17.395 1.620 0 w 2.0 l 3.0 nf 10 guard 0 topc 0 botc 1
+place MI1 sky130_fd_pr__pfet_01v8 14.105 1.620 0 w 2.0 l 3.0 nf 8 guard 0 topc 0 botc 1
 box 0.785um 2.340um 1.105um 2.660um
 paint metal1
 box 0.785um 2.340um 1.105um 2.660um
@@ -963,115 +949,105 @@ box 20.555um 2.370um 20.815um 2.630um
 paint via1
 box 23.860um 2.800um 24.090um 3.400um
 paint metal1
-box 27.105um 2.340um 27.425um 2.660um
+box 1.110um 0.365um 27.380um 0.595um
 paint metal1
-box 27.105um 2.340um 27.425um 2.660um
+box 27.150um 0.480um 27.380um 0.800um
+paint metal1
+box 43.415um 49.205um 43.645um 50.005um
+paint metal1
+box 43.370um 49.045um 43.690um 49.365um
+paint metal1
+box 43.370um 49.045um 43.690um 49.365um
 paint metal2
-box 27.135um 2.370um 27.395um 2.630um
+box 43.400um 49.075um 43.660um 49.335um
 paint via1
-box 30.440um 2.800um 30.670um 3.400um
-paint metal1
-box 1.110um 0.365um 33.960um 0.595um
-paint metal1
-box 33.730um 0.480um 33.960um 0.800um
-paint metal1
-box 31.715um 43.945um 31.945um 44.745um
-paint metal1
-box 31.670um 43.785um 31.990um 44.105um
-paint metal1
-box 31.670um 43.785um 31.990um 44.105um
+box 43.430um 46.425um 43.630um 49.305um
 paint metal2
-box 31.700um 43.815um 31.960um 44.075um
-paint via1
-box 31.730um 41.165um 31.930um 44.045um
+box 43.430um 46.425um 44.430um 46.625um
 paint metal2
-box 31.730um 41.165um 32.730um 41.365um
+box 44.145um 46.340um 44.515um 46.710um
 paint metal2
-box 32.445um 41.080um 32.815um 41.450um
-paint metal2
-box 32.445um 41.080um 32.815um 41.450um
+box 44.145um 46.340um 44.515um 46.710um
 paint metal3
-box 32.490um 41.125um 32.770um 41.405um
+box 44.190um 46.385um 44.470um 46.665um
 paint via2
-box 32.480um 4.600um 32.780um 41.415um
+box 44.180um 4.600um 44.480um 46.675um
 paint metal3
-box 32.445um 4.565um 32.815um 4.935um
+box 44.145um 4.565um 44.515um 4.935um
 paint metal2
-box 32.445um 4.565um 32.815um 4.935um
+box 44.145um 4.565um 44.515um 4.935um
 paint metal3
-box 32.490um 4.610um 32.770um 4.890um
+box 44.190um 4.610um 44.470um 4.890um
 paint via2
-box 0.845um 4.650um 32.730um 4.850um
+box 0.845um 4.650um 44.430um 4.850um
 paint metal2
 box 0.845um 2.400um 1.045um 4.850um
 paint metal2
-box 30.925um 44.445um 31.155um 44.745um
+box 42.625um 49.705um 42.855um 50.005um
 paint metal1
-box 30.880um 44.285um 31.200um 44.605um
+box 42.580um 49.545um 42.900um 49.865um
 paint metal1
-box 30.880um 44.285um 31.200um 44.605um
+box 42.580um 49.545um 42.900um 49.865um
 paint metal2
-box 30.910um 44.315um 31.170um 44.575um
+box 42.610um 49.575um 42.870um 49.835um
 paint via1
-box 30.940um 40.715um 31.140um 44.545um
+box 42.640um 45.975um 42.840um 49.805um
 paint metal2
-box 30.940um 40.715um 33.530um 40.915um
+box 42.640um 45.975um 45.230um 46.175um
 paint metal2
-box 33.245um 40.630um 33.615um 41.000um
+box 44.945um 45.890um 45.315um 46.260um
 paint metal2
-box 33.245um 40.630um 33.615um 41.000um
+box 44.945um 45.890um 45.315um 46.260um
 paint metal3
-box 33.290um 40.675um 33.570um 40.955um
+box 44.990um 45.935um 45.270um 46.215um
 paint via2
-box 33.280um 4.150um 33.580um 40.965um
+box 44.980um 4.150um 45.280um 46.225um
 paint metal3
-box 33.245um 4.115um 33.615um 4.485um
+box 44.945um 4.115um 45.315um 4.485um
 paint metal2
-box 33.245um 4.115um 33.615um 4.485um
+box 44.945um 4.115um 45.315um 4.485um
 paint metal3
-box 33.290um 4.160um 33.570um 4.440um
+box 44.990um 4.160um 45.270um 4.440um
 paint via2
-box 7.425um 4.200um 33.530um 4.400um
+box 7.425um 4.200um 45.230um 4.400um
 paint metal2
 box 7.425um 2.400um 7.625um 4.400um
 paint metal2
-box 14.005um 2.400um 14.205um 4.400um
-paint metal2
-box 28.935um 44.445um 29.165um 44.745um
+box 40.635um 49.705um 40.865um 50.005um
 paint metal1
-box 28.890um 44.285um 29.210um 44.605um
+box 40.590um 49.545um 40.910um 49.865um
 paint metal1
-box 28.890um 44.285um 29.210um 44.605um
+box 40.590um 49.545um 40.910um 49.865um
 paint metal2
-box 28.920um 44.315um 29.180um 44.575um
+box 40.620um 49.575um 40.880um 49.835um
 paint via1
-box 28.950um 40.265um 29.150um 44.545um
+box 40.650um 45.525um 40.850um 49.805um
 paint metal2
-box 28.950um 40.265um 34.330um 40.465um
+box 40.650um 45.525um 46.030um 45.725um
 paint metal2
-box 34.045um 40.180um 34.415um 40.550um
+box 45.745um 45.440um 46.115um 45.810um
 paint metal2
-box 34.045um 40.180um 34.415um 40.550um
+box 45.745um 45.440um 46.115um 45.810um
 paint metal3
-box 34.090um 40.225um 34.370um 40.505um
+box 45.790um 45.485um 46.070um 45.765um
 paint via2
-box 34.080um 3.700um 34.380um 40.515um
+box 45.780um 3.700um 46.080um 45.775um
 paint metal3
-box 34.045um 3.665um 34.415um 4.035um
+box 45.745um 3.665um 46.115um 4.035um
 paint metal2
-box 34.045um 3.665um 34.415um 4.035um
+box 45.745um 3.665um 46.115um 4.035um
 paint metal3
-box 34.090um 3.710um 34.370um 3.990um
+box 45.790um 3.710um 46.070um 3.990um
 paint via2
-box 20.585um 3.750um 34.330um 3.950um
+box 14.005um 3.750um 46.030um 3.950um
+paint metal2
+box 14.005um 2.400um 14.205um 3.950um
 paint metal2
 box 20.585um 2.400um 20.785um 3.950um
 paint metal2
-box 27.165um 2.400um 27.365um 3.950um
-paint metal2
-box 1.110um 0.365um 33.680um 0.595um
+box 1.110um 0.365um 27.100um 0.595um
 paint metal1
-box 32.100um 0.380um 32.300um 0.580um
+box 25.520um 0.380um 25.720um 0.580um
 paint metal1
 label ibias c metal1
 port make
