@@ -223,7 +223,10 @@ its part exists.
        than 3 cycles (run ``runs/2026-12-25-lif-first``).
      - A binding project row ``reset_mismatch`` (40 samples at ff_hot and at
        ss_cold, every sample at least 3 cycles) is in ``signoff/lif.toml``.
-       It is open in ``signoff/pending`` until the sizes are searched.
+       With the searched sizes, 33 of 80 samples still give fewer than 3
+       cycles after extraction (9 silent at ss_cold, 24 with 2 cycles at
+       ff_hot; run ``runs/2026-12-25-lif-size``), so the row stays open in
+       ``signoff/pending``. The search holds no mismatch.
    * - S3
      - The event-level Verilog model has no leak, so it fires on sparse inputs
        that leave the circuit silent.

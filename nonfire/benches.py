@@ -29,14 +29,14 @@ def model_header(corner, folder):
     return header.name
 
 
-def ngspice(deck, folder):
+def ngspice(deck, folder, limit=TIME_LIMIT):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIME_LIMIT)
+                                text=True, timeout=limit)
     except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{folder}: ngspice ran past {TIME_LIMIT} s") from None
+        raise RuntimeError(f"{folder}: ngspice ran past {limit} s") from None
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"{folder}: ngspice exited {result.returncode}; see ngspice.log")

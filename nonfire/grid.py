@@ -23,10 +23,10 @@ def cells(processes, temps, supplies, sheets):
 
 
 def decks(grid_cells):
-    """The points of every (process, sheet) deck, three per cell."""
+    """The points of every (process, sheet, temperature) deck, three per cell."""
     found = {}
     for process, temp, vdd, sheet in grid_cells:
-        group = found.setdefault((process, sheet), [])
+        group = found.setdefault((process, sheet, temp), [])
         for kind in ("spike", "onset", "hold"):
             group.append(search.Point(kind, process, temp, vdd, sheet, 1.0, 1.0, 1.0))
     return found
@@ -35,7 +35,8 @@ def decks(grid_cells):
 def run(sizes, grid_cells, workdir, input_amps, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {key: pool.submit(search.run_process, sizes, key[0], group,
-                                 Path(workdir) / f"{key[0]}_{key[1]}", input_amps, GRID, SHEET_FILES[key[1]])
+                                 Path(workdir) / f"{key[0]}_{key[1]}_{key[2]:g}", input_amps, GRID,
+                                 SHEET_FILES[key[1]])
                 for key, group in decks(grid_cells).items()}
         results = {}
         for job in jobs.values():

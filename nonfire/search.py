@@ -31,6 +31,7 @@ class Settings:
 
 
 SEARCH = Settings()
+POINT_LIMIT = 300           # seconds per point of a deck; a deck that runs past its sum fails
 
 
 class SearchError(Exception):
@@ -221,7 +222,7 @@ def run_process(sizes, process, chosen, folder, input_amps, settings=SEARCH, she
     if folder.exists():
         shutil.rmtree(folder)
     deck = process_deck(sizes, process, chosen, folder, input_amps, settings, sheet)
-    stdout = benches.ngspice(deck, folder)
+    stdout = benches.ngspice(deck, folder, limit=POINT_LIMIT * len(chosen))
     return {point: read_point(point, stdout, folder, sizes, settings) for point in chosen}
 
 

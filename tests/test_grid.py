@@ -8,7 +8,7 @@ def test_cells_of_the_full_grid():
     # five processes: three sheets at -40 and 85 C, the nominal one at 27 C, three supplies each
     assert len(found) == 5 * (3 + 1 + 3) * 3 == 105
     assert ("ss", 27, 1.62, "low") not in found and ("ss", -40, 1.62, "low") in found
-    assert len(grid.decks(found)) == 15
+    assert len(grid.decks(found)) == 35
 
 
 def results_for(cell, onset, hold, swing):

@@ -155,7 +155,7 @@ def test_first_met_in_both_orders(order):
 
 # A FAILED SIMULATION
 def test_failed_deck_fails_the_candidate(tmp_path, monkeypatch):
-    def broken(deck, folder):
+    def broken(deck, folder, limit):
         raise RuntimeError(f"{folder}: ngspice exited 1; see ngspice.log")
     monkeypatch.setattr(benches, "ngspice", broken)
     monkeypatch.setattr(benches, "model_header", lambda corner, folder: "models.spice")
@@ -165,7 +165,7 @@ def test_failed_deck_fails_the_candidate(tmp_path, monkeypatch):
 
 
 def test_missing_waveform_fails_the_candidate(tmp_path, monkeypatch):
-    monkeypatch.setattr(benches, "ngspice", lambda deck, folder: "spike_tt_27_180_nominal_rs_ohm = 1e7\n"
+    monkeypatch.setattr(benches, "ngspice", lambda deck, folder, limit: "spike_tt_27_180_nominal_rs_ohm = 1e7\n"
                         "spike_tt_27_180_nominal_i2_unit = 5e-8\n")
     monkeypatch.setattr(benches, "model_header", lambda corner, folder: "models.spice")
     sizes = search.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
@@ -221,3 +221,10 @@ def test_garbled_lists():
         search.parse_list("-40,,85", "temperature", float)
     with pytest.raises(search.SearchError, match="garbled temperature"):
         search.parse_list("-40,hot", "temperature", float)
+
+
+def test_deck_past_its_time_limit_fails_the_candidate(tmp_path, monkeypatch):
+    monkeypatch.setattr(search, "POINT_LIMIT", 0.01)
+    sizes = search.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
+    with pytest.raises(search.SearchError, match="ran past 0.01 s"):
+        search.evaluate(sizes, [point("spike")], tmp_path, 100e-9)

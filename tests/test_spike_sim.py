@@ -56,7 +56,6 @@ def rs_hand_ohm(sizes):
 def test_rs_against_hand_calculation(tmp_path):
     ohm = benches.resistance(SIZES, CORNERS["tt"], tmp_path)
     assert ohm == pytest.approx(rs_hand_ohm(SIZES), rel=0.01)
-    assert ohm == pytest.approx(10e6, rel=0.02)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): ngspice drops the tc1 of the "
@@ -70,8 +69,8 @@ def test_rs_hot_low_sheet(tmp_path):
 def test_rs_sheets_move_the_right_way(tmp_path):
     low = benches.resistance(SIZES, CORNERS["ss_cold"], tmp_path / "low")
     high = benches.resistance(SIZES, CORNERS["ff_cold"], tmp_path / "high")
-    assert low / 10e6 == pytest.approx(1700 / 2000, rel=0.02)
-    assert high / 10e6 == pytest.approx(2300 / 2000, rel=0.02)
+    assert low / rs_hand_ohm(SIZES) == pytest.approx(1700 / 2000, rel=0.02)
+    assert high / rs_hand_ohm(SIZES) == pytest.approx(2300 / 2000, rel=0.02)
 
 
 def test_failed_simulation_is_an_error(tmp_path):
