@@ -56,14 +56,19 @@ def _check_value(where, value, kind, lowest):
     return value
 
 
-def load(path):
+def read_toml(path, what, error):
+    """The tables of a TOML file; a missing or garbled file raises error."""
     path = Path(path)
     if not path.is_file():
-        raise SizesError(f"{path}: sizes file not found")
+        raise error(f"{path}: {what} file not found")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+        return path, tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as found:
+        raise error(f"{path}: not valid TOML ({found})") from None
+
+
+def load(path):
+    path, data = read_toml(path, "sizes", SizesError)
     block = data.get("block")
     if block not in SCHEMAS:
         raise SizesError(f"{path}: unknown or missing block {block!r}")

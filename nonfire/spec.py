@@ -1,4 +1,3 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -75,13 +74,7 @@ def _unknown(path, table, known, section):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: spec file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    path, data = sizes_module.read_toml(path, "spec", SpecError)
     extra = set(data) - SECTIONS
     if extra:
         raise SpecError(f"{path}: unknown sections {sorted(extra)}")

@@ -1,3 +1,5 @@
+import pytest
+
 from nonfire import cli, grid, search, ROOT, spec as spec_module
 
 SPEC = spec_module.load(ROOT / "specs" / "lif.toml")
@@ -33,20 +35,14 @@ def test_table_marks_each_miss():
                       "swing": ["ss -40 C 1.62 V low"]}
 
 
-def test_unknown_process_writes_nothing(tmp_path, capsys):
+@pytest.mark.parametrize("option, value, message", [("--corners", "tt,nokit", "unknown process corner 'nokit'"),
+                                                    ("--temps", "-40,,85", "garbled temperature")])
+def test_bad_list_writes_nothing(tmp_path, capsys, option, value, message):
     out = tmp_path / "sizes.toml"
-    code = cli.main(["size", "--spec", str(ROOT / "specs" / "lif.toml"), "--corners", "tt,nokit",
+    code = cli.main(["size", "--spec", str(ROOT / "specs" / "lif.toml"), option, value,
                      "--out", str(out), "--workdir", str(tmp_path / "work")])
     assert code == 2 and not out.exists()
-    assert "unknown process corner 'nokit'" in capsys.readouterr().err
-
-
-def test_garbled_temperatures_write_nothing(tmp_path, capsys):
-    out = tmp_path / "sizes.toml"
-    code = cli.main(["size", "--spec", str(ROOT / "specs" / "lif.toml"), "--temps", "-40,,85",
-                     "--out", str(out), "--workdir", str(tmp_path / "work")])
-    assert code == 2 and not out.exists()
-    assert "garbled temperature" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_spec_fails(tmp_path, capsys):

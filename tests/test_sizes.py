@@ -1,18 +1,13 @@
 import pytest
 
 from nonfire import ROOT, sizes
+from tests.edited import edited_copy
 
 SEED = ROOT / "tests" / "cases" / "seed.sizes.toml"     # the plan's seed sizes
 
 
 def copy(tmp_path, old=None, new=None):
-    text = SEED.read_text()
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new, 1)
-    path = tmp_path / "lif.sizes.toml"
-    path.write_text(text)
-    return path
+    return edited_copy(SEED, tmp_path, old, new)
 
 
 def test_seed_loads():

@@ -1,18 +1,13 @@
 import pytest
 
 from nonfire import ROOT, spec
+from tests.edited import edited_copy
 
 SPEC = ROOT / "specs" / "lif.toml"
 
 
 def copy(tmp_path, old=None, new=None):
-    text = SPEC.read_text()
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new, 1)
-    path = tmp_path / "lif.toml"
-    path.write_text(text)
-    return path
+    return edited_copy(SPEC, tmp_path, old, new)
 
 
 def test_spec_loads():
