@@ -71,7 +71,7 @@ A garbled or empty `--vs` range, an unknown block or corner, or a failed simulat
 `nonfire size` works in three steps:
 
 1. The device deck of the hand equations runs once at every onset and hold point with the sizes in the middle of the bounds. The equations then cover a grid of k, rS, M1 length and M4 width, with currents scaled by W/L, and the candidate with the best worst hand margin of onset and hold is the seed. I2 goes to the middle of its window.
-2. An optuna TPE search (fixed seed, a budget counted in evaluations) starts from that seed and maximises the worst margin. Each margin is relative to its target, and one hundredth of the mean margin (each margin clipped to plus or minus 1) orders candidates that fail alike. A candidate whose deck fails counts as failed and is never chosen.
+2. An optuna CMA-ES search (fixed seed, six candidates per generation, a budget counted in evaluations) starts from that seed and maximises the worst margin. Each margin is relative to its target, and one hundredth of the mean margin (each margin clipped to plus or minus 1) orders candidates that fail alike. A candidate whose deck fails counts as failed and is never chosen.
 3. The best candidate goes to `designs/lif.sizes.toml` with the seed, budget, score and the point where its worst margin lies. `make` then renders the schematic, the benches and the layout from it.
 
 Each evaluation runs one ngspice deck per process corner, side by side, one thread each, in its own folder under `build/size/`. The deck loads the process models once and steps through its points with `alterparam` and `reset`: the temperature, the supply, the sheet and the cap corner change between points. The sheet reaches rS through the length of every segment and the cap corner through the side of C1, with factors taken from the kit's own low, nominal and high files. The onset and holding points also carry the temperature factor of rS that ngspice drops (read from the kit's model card), where it makes the case worse. At each extreme temperature the short spike bench runs from the DC operating point at the lowest supply on the low sheet and at the highest supply on the high sheet, and at 27 C at the lowest supply on the nominal sheet. The onset is bisected from the operating point at the lowest supply on the smallest rS, and the holding current (the largest input at which out still rises twice in the last 5 us) at the highest supply on the largest. A progress line per evaluation gives the evaluations done, the best worst-corner margin and the time. `--compare-unseeded` runs the same search from a random start beside it, until its first candidate that meets every target, and prints both counts and times.
