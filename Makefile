@@ -13,9 +13,9 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-netlists: build/installed cells/lif.spice benches/spike.sp
+netlists: build/installed cells/lif.spice benches/spike.sp benches/supply.sp
 
-cells/lif.spice benches/spike.sp &: $(SIZES) templates/cells/lif.spice.j2 templates/cells/stage.j2 templates/benches/spike.sp.j2 nonfire/render.py nonfire/benches.py
+cells/lif.spice benches/spike.sp benches/supply.sp &: $(SIZES) templates/cells/lif.spice.j2 templates/cells/stage.j2 templates/benches/spike.sp.j2 templates/benches/supply.sp.j2 nonfire/render.py nonfire/benches.py
 	$(PYTHON) -m nonfire.cli render lif
 
 layout: build/installed layout/lif.tcl

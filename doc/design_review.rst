@@ -132,8 +132,13 @@ extraction (``signoff run signoff/lif.toml``).
        crowbar equation against the current that passes through both
        first-stage devices at once in the tt spike bench, within 30 percent
        (``test_crowbar_energy_against_the_spike_bench``). The deck at
-       ff_hot that integrates the first-stage supply alone is
-       ``plan:lif:bench``.
+       ff_hot that integrates the first-stage supply alone
+       (``python3 -m nonfire.crowbar``, ``templates/benches/crowbar.sp.j2``)
+       gives 48.9 fJ per spike for the whole stage on the schematic, 26.7 fJ
+       of it through both devices at once, against 28.2 fJ from the
+       equation (run ``runs/2026-12-25-lif-bench``). That is well under the
+       0.2 pJ share. ``tests/test_crowbar_sim.py`` holds the equation to the
+       simulated crowbar part within a factor of 2.
    * - R9
      - Without M1 the NDR sweep cannot switch inside VS = 0.15 to 0.35 V at tt.
      - serious
@@ -191,6 +196,16 @@ extraction (``signoff run signoff/lif.toml``).
        CI; CI runs their unit tests and one search deck at tt. The two-core
        time of each issue is in its run report (``runs/2026-12-25-lif-size``
        for the sizing).
+   * - R22
+     - The CI budget is nearly used by what exists, with rows 3 and 4 and
+       the faults still to come.
+     - moderate
+     - The run from vmem = 0 left the sign-off spike deck. It stays in
+       ``nonfire spike`` and ``nonfire bench``, printed beside the run from
+       the operating point. The supply and ripple benches run 15 us from the
+       operating point, as the spike bench does.
+     - The two-core and eight-core CI times with the supply and ripple
+       benches are in run ``runs/2026-12-25-lif-bench``.
 
 Second review
 -------------

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -10,9 +11,15 @@ from nonfire import ROOT, corners as corners_module, measure, render
 TIME_LIMIT = 600    # seconds for one ngspice run; reaching it is a failure
 
 
+SUPPLY_RANGE = (1.62, 1.98)     # V, the specification's supply range
+RUN_STOP = "15u"               # as the spike bench: fs_hot leaves its operating point only after about 9.5 us
+
+
 def signoff_decks(sizes):
     """The decks that signoff runs, with {vdd} left for signoff to fill."""
-    return {"spike": render.render("benches/spike.sp.j2", standalone=False, vdd="{vdd}", **sizes)}
+    return {"spike": render.render("benches/spike.sp.j2", standalone=False, from_zero=False, vdd="{vdd}", **sizes),
+            "supply": render.render("benches/supply.sp.j2", vdd="{vdd}", low=SUPPLY_RANGE[0],
+                                    high=SUPPLY_RANGE[1], stop=RUN_STOP, **sizes)}
 
 
 def pdk_root():
@@ -40,11 +47,16 @@ def ngspice(deck, folder, limit=TIME_LIMIT):
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"{folder}: ngspice exited {result.returncode}; see ngspice.log")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()]
+    errors = reported_errors(result.stdout + result.stderr)
     if errors:
         raise RuntimeError(f"{folder}: ngspice reported {errors[0]!r}")
     return result.stdout
+
+
+def reported_errors(text):
+    """Error lines of an ngspice log; progress lines end in a carriage return, so an error can follow one."""
+    return [line for line in re.split(r"[\r\n]+", text)
+            if line.lower().lstrip().startswith("error") or "simulation(s) aborted" in line.lower()]
 
 
 def echoed(stdout, name):
@@ -55,10 +67,10 @@ def echoed(stdout, name):
     raise RuntimeError(f"ngspice printed no {name}")
 
 
-def spike_deck(sizes, corner, folder, cell):
+def spike_deck(sizes, corner, folder, cell, from_zero=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = render.render("benches/spike.sp.j2", standalone=True, corner=corner,
+    text = render.render("benches/spike.sp.j2", standalone=True, from_zero=from_zero, corner=corner,
                          header=model_header(corner, folder),
                          cell=str(Path(cell).resolve()), vdd=corner["vdd"], **sizes)
     deck = folder / "spike.sp"
@@ -72,9 +84,9 @@ def run_spike(sizes, corner, folder, cell=None):
     if folder.exists():
         shutil.rmtree(folder)
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
-    deck = spike_deck(sizes, corner, folder, cell)
+    deck = spike_deck(sizes, corner, folder, cell, from_zero=True)
     stdout = ngspice(deck, folder)
-    figures = measure.spike_report(folder)
+    figures = measure.spike_report(folder, from_zero=True)
     figures["rs_mohm"] = echoed(stdout, "rs_ohm") / 1e6
     return figures
 

@@ -131,11 +131,14 @@ def spike_figures(table):
     # INTERVAL AND ENERGY
     if len(rises) >= 2:
         figures["interval_us"] = float(np.mean(np.diff(rises)) * 1e6)
-        power = -table["i(vdd)"] * table["v(vdd)"]
-        energy = integrate(time, power, rises[0], rises[-1])
-        figures["energy_pj"] = abs(energy) / (len(rises) - 1) * 1e12
+        if "i(vdd)" in table:
+            power = -table["i(vdd)"] * table["v(vdd)"]
+            energy = integrate(time, power, rises[0], rises[-1])
+            figures["energy_pj"] = abs(energy) / (len(rises) - 1) * 1e12
 
     # DETECTOR CURRENT
+    if "i(vm5)" not in table:
+        return figures
     im5 = table["i(vm5)"]
     before, during = [], []
     for fall in all_falls[all_falls >= start]:
@@ -193,23 +196,86 @@ def format_figures(figures, prefix=""):
     return lines
 
 
-def spike_report(folder):
+def spike_report(folder, from_zero=False):
+    """Figures of the run from the operating point; with from_zero, the cycles of the vmem = 0 run beside them."""
     folder = Path(folder)
     main_run = spike_figures(read_table(folder / SPIKE_FILES[0], SPIKE_COLUMNS))
-    zero_run = spike_figures(read_table(folder / SPIKE_FILES[1], SPIKE_COLUMNS))
-    main_run["cycles_from_zero"] = zero_run["cycles"]
+    if from_zero:
+        zero_run = spike_figures(read_table(folder / SPIKE_FILES[1], SPIKE_COLUMNS))
+        main_run["cycles_from_zero"] = zero_run["cycles"]
     return main_run
+
+
+# SUPPLY
+SUPPLY_FILES = ("supply_low.txt", "supply_high.txt")
+SUPPLY_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)", "i(vdd)")
+
+
+def firing_vth(table, path):
+    """VTH of a run that resets at least twice in the window; anything else has no VTH."""
+    figures = spike_figures(table)
+    if figures["cycles"] < 2 or "vrest_v" not in figures:
+        raise MeasureError(f"{path}: {figures['cycles']} cycles in the window, so VTH is not defined")
+    return figures["vth_v"], figures["vdd_pin_v"]
+
+
+def supply_report(folder):
+    folder = Path(folder)
+    low_vth, low_vdd = firing_vth(read_table(folder / SUPPLY_FILES[0], SUPPLY_COLUMNS), SUPPLY_FILES[0])
+    high_vth, high_vdd = firing_vth(read_table(folder / SUPPLY_FILES[1], SUPPLY_COLUMNS), SUPPLY_FILES[1])
+    if high_vdd - low_vdd < 0.1:
+        raise MeasureError(f"the two runs are {low_vdd:.3f} V and {high_vdd:.3f} V apart by less than 0.1 V")
+    return {"vth_low_v": low_vth, "vth_high_v": high_vth, "vdd_low_v": low_vdd, "vdd_high_v": high_vdd,
+            "dvth_dvdd_mv_per_v": abs(high_vth - low_vth) / (high_vdd - low_vdd) * 1e3}
+
+
+# RIPPLE
+RIPPLE_FILES = ("ripple_quiet.txt", "ripple_active.txt")
+RIPPLE_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)")
+
+
+def mean_interval(table, path):
+    figures = spike_figures(table)
+    if "interval_us" not in figures:
+        raise MeasureError(f"{path}: {figures['cycles']} spikes in the window, so no interval")
+    return figures["interval_us"]
+
+
+def square_levels(time, value, start, step=0.5e-9):
+    """(upper, lower) level of a square wave: the quartiles of the waveform on an even time grid."""
+    grid = np.arange(start, time[-1], step)
+    samples = np.interp(grid, time, value)
+    return float(np.percentile(samples, 75)), float(np.percentile(samples, 25))
+
+
+def ripple_report(folder):
+    folder = Path(folder)
+    quiet = read_table(folder / RIPPLE_FILES[0], RIPPLE_COLUMNS)
+    active = read_table(folder / RIPPLE_FILES[1], RIPPLE_COLUMNS)
+    quiet_interval = mean_interval(quiet, RIPPLE_FILES[0])
+    active_interval = mean_interval(active, RIPPLE_FILES[1])
+    time, vdd = active["time"], active["v(vdd)"]
+    start = time[-1] - WINDOW
+    window = time >= start
+    upper, lower = square_levels(time, vdd, start)
+    return {"interval_quiet_us": quiet_interval, "interval_ripple_us": active_interval,
+            "interval_shift_pct": abs(active_interval - quiet_interval) / quiet_interval * 100,
+            "applied_mv": float(vdd[window].max() - vdd[window].min()) * 1e3,
+            "square_mv": (upper - lower) * 1e3}
+
+
+REPORTS = {"spike": spike_report, "supply": supply_report, "ripple": ripple_report}
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv or argv[0] != "spike":
-        print("usage: python3 -m nonfire.measure spike [FOLDER]", file=sys.stderr)
+    if not argv or argv[0] not in REPORTS:
+        print(f"usage: python3 -m nonfire.measure {{{'|'.join(REPORTS)}}} [FOLDER]", file=sys.stderr)
         return 2
     import os
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = spike_report(folder)
+        figures = REPORTS[argv[0]](folder)
         for line in format_figures(figures):
             print(line)
     except MeasureError as error:

@@ -50,3 +50,13 @@ def write(path, table, columns=SPIKE_COLUMNS):
         handle.write(" ".join(columns) + "\n")
         for row in zip(*(table[name] for name in columns)):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def with_square(table, amplitude, frequency=10e6, spike=0.0):
+    """The same run with a square droop on vdd; spike adds a short overshoot at every falling edge of the droop."""
+    time = table["time"]
+    low = np.mod(time * frequency, 1.0) < 0.5
+    vdd = table["v(vdd)"] - np.where(low, amplitude, 0.0)
+    edges = np.mod(time * frequency, 1.0) - 0.5
+    vdd = vdd + np.where((edges >= 0) & (edges < 0.01), spike, 0.0)
+    return dict(table, **{"v(vdd)": vdd})

@@ -152,10 +152,22 @@ def test_command_fails_without_files(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
-def test_command_prints_both_runs(tmp_path, capsys):
+def test_command_prints_the_operating_point_run(tmp_path, capsys):
     synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
-    synthetic.write(tmp_path / "spike_zero.txt", synthetic.silent())
     assert measure.main(["spike", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "cycles = 7" in printed
-    assert "cycles_from_zero = 0" in printed
+    assert "cycles_from_zero" not in printed
+
+
+def test_report_from_zero_beside_the_operating_point(tmp_path):
+    synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
+    synthetic.write(tmp_path / "spike_zero.txt", synthetic.silent())
+    figures = measure.spike_report(tmp_path, from_zero=True)
+    assert (figures["cycles"], figures["cycles_from_zero"]) == (7, 0)
+
+
+def test_report_from_zero_needs_its_file(tmp_path):
+    synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
+    with pytest.raises(measure.MeasureError, match="spike_zero.txt"):
+        measure.spike_report(tmp_path, from_zero=True)

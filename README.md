@@ -30,7 +30,7 @@ make test        # the test command: the same build, pytest, then signoff on lif
 Other commands:
 
 ```
-nonfire render lif                 # cells/lif.spice and benches/spike.sp from the sizes
+nonfire render lif                 # cells/lif.spice, benches/spike.sp and benches/supply.sp from the sizes
 nonfire layout lif                 # layout/lif.tcl from the sizes
 nonfire spike lif --corner tt      # the spike bench on the schematic at sign-off corners (or all)
 nonfire equations lif --corner all # the hand equations per corner, beside the firing stage's DC sweep
@@ -44,6 +44,20 @@ make gds                           # build/gds/lif.gds
 ```
 
 `nonfire spike` prints one row per corner: swing, VTH, cycles from the operating point and from vmem = 0, mean interval and the interval of the hand equation at the bench's VTH and VREST, energy per spike, lowest output peak, the detector current before the fold and its smallest discharge peak, and the rS that the corner gave.
+
+### Sign-off benches
+
+`signoff/lif.toml` runs three benches on the extracted netlist at each of the seven sign-off corners. Each starts from the DC operating point under 100 nA into vmem with 20 fF on out, and lasts 15 us, the last 5 us of which are measured.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| spike | `benches/spike.sp`, measured by `python3 -m nonfire.measure spike` | swing, cycles, interval, energy per spike, lowest output peak |
+| supply | `benches/supply.sp`, measured by `python3 -m nonfire.measure supply` | VTH at vdd = 1.62 V and at 1.98 V in one deck, and `dvth_dvdd_mv_per_v` |
+| ripple | written by `python3 -m nonfire.ripple` around signoff's netlist | the mean interval with the inverter bank idle and toggling, `interval_shift_pct`, `applied_mv` (peak to peak at the vdd pin) and `square_mv` (the droop between the quartiles) |
+
+In the ripple bench the supply reaches the neuron's vdd pin through a stated grid resistance of 50 ohm, about a 1 um met1 strap 400 um long. Twelve sky130_fd_sc_hd__inv_8 from the kit's own netlist share that pin, each driving 4.7 kohm to ground, and their inputs toggle at 10 MHz. The bank draws a square current while its outputs are high, so the pin sees a square droop. The inverters are instantiated in the bench only. The first run holds their inputs high (no load current) and the second toggles them. The ripple bench is a command bench because a plain deck cannot include the kit's cell netlist. `nonfire bench --ripple` runs the same deck with the bank scaled to the ripple asked.
+
+The run from vmem = 0 is no longer part of the sign-off spike deck, which keeps CI inside its time. `nonfire spike` and `nonfire bench` still run it and print its cycles beside the run from the operating point.
 
 ### Hand equations and the NDR check
 
