@@ -39,9 +39,13 @@ extraction (``signoff run signoff/lif.toml``).
        fires.
      - serious
      - Row 2 starts from the DC operating point, and the cycles of a second
-       run from vmem = 0 are printed beside it.
-     - The spike bench at every corner (``cycles`` and
-       ``cycles_from_zero``), run ``runs/2026-12-25-lif-first``. The onset
+       run from vmem = 0 are printed beside it by ``nonfire spike`` and
+       ``nonfire bench`` (the sign-off deck keeps the first run only, see
+       R22).
+     - The spike bench at every corner (``cycles``), run
+       ``runs/2026-12-25-lif-first``; ``nonfire bench`` prints the cycles
+       from both starts at 65, 95 and 130 nA on the schematic and after
+       extraction (run ``runs/2026-12-25-lif-bench``). The onset
        condition against a bisection from the operating point at tt
        within 20 percent
        (``test_onset_against_bisection_from_the_operating_point``), and
@@ -52,8 +56,9 @@ extraction (``signoff run signoff/lif.toml``).
        bisects it in every cell of the full grid (run
        ``runs/2026-12-25-lif-size``). The search's onset is held against
        ``nonfire threshold --start op`` at tt in
-       ``tests/test_search_sim.py``. The input sweep of 60 to 150 nA is
-       ``plan:lif:bench``.
+       ``tests/test_search_sim.py``. ``nonfire bench`` bisects the onset
+       to 1.4 nA at the seven sign-off corners and sweeps the rate across
+       the window (run ``runs/2026-12-25-lif-bench``).
    * - R3
      - Hot corners with a long rS or a small k lower the holding current
        until the neuron latches at 100 nA.
@@ -67,8 +72,10 @@ extraction (``signoff run signoff/lif.toml``).
        it at 130 nA; ``nonfire grid`` gives it in every cell (run
        ``runs/2026-12-25-lif-size``). ``tests/test_search_sim.py`` runs the
        sign-off spike bench 20 nA below and above the bisected value at tt
-       (at least 3 cycles below, none above). The bisection in
-       ``nonfire bench`` is ``plan:lif:bench``.
+       (at least 3 cycles below, none above). ``nonfire bench`` bisects it
+       to 2 nA at the seven sign-off corners, on the schematic and after
+       extraction (run ``runs/2026-12-25-lif-bench``). The lowest is
+       140 to 142 nA at ff_hot after extraction.
    * - R4
      - The kit's process sections load nominal resistors, and the xhigh_po
        temperature coefficient cancels the sheet corner when the low sheet

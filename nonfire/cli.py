@@ -58,6 +58,11 @@ def command_grid(args):
     return grid.command(args)
 
 
+def command_bench(args):
+    from nonfire import workloads
+    return workloads.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="nonfire", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -129,6 +134,18 @@ def parser():
     one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes side by side")
     one.add_argument("--workdir", default=str(ROOT / "build" / "grid"))
     one.set_defaults(run=command_grid)
+
+    one = commands.add_parser("bench", help="DC, pulse-train, ripple and window workloads at sign-off corners")
+    one.add_argument("block", help="the block, lif")
+    one.add_argument("--dc", default="65n,95n,130n", help="DC inputs into vmem in A, a comma list (65n,95n)")
+    one.add_argument("--pulses", default="750n,1u,1.25u@500k", help="pulse amplitudes in A and their rate in Hz")
+    one.add_argument("--ripple", default="100m@10meg", help="supply ripple in V and its frequency in Hz")
+    one.add_argument("--corner", default="all", help="a corner name, a comma list, or all")
+    one.add_argument("--extracted", action="store_true", help="run on build/extracted/NAME.spice")
+    one.add_argument("--sizes")
+    one.add_argument("--workers", default=str(os.cpu_count() or 1), help="ngspice processes side by side")
+    one.add_argument("--workdir", default=str(ROOT / "build" / "bench"))
+    one.set_defaults(run=command_bench)
     return top
 
 

@@ -40,6 +40,10 @@ nonfire ndr --block lif --vs 0.15:0.35:0.01 [--corner tt] [--without-m1]
 nonfire size --spec specs/lif.toml --corners tt,ss,ff,sf,fs --temps -40,27,85 [--budget 48] [--seed 1]
              [--compare-unseeded]  # search the sizes; writes designs/lif.sizes.toml
 nonfire grid lif                   # onset, hold, swing, energy and output peak over the spec's full grid
+nonfire bench lif --dc 65n,95n,130n --pulses 750n,1u,1.25u@500k --ripple 100m@10meg [--corner tt] [--extracted]
+                                   # the neuron's workloads and its DC window at sign-off corners
+python3 -m nonfire.crowbar --corner ff_hot,tt
+                                   # the first buffer stage's supply energy per spike beside the equation
 make gds                           # build/gds/lif.gds
 ```
 
@@ -58,6 +62,17 @@ make gds                           # build/gds/lif.gds
 In the ripple bench the supply reaches the neuron's vdd pin through a stated grid resistance of 50 ohm, about a 1 um met1 strap 400 um long. Twelve sky130_fd_sc_hd__inv_8 from the kit's own netlist share that pin, each driving 4.7 kohm to ground, and their inputs toggle at 10 MHz. The bank draws a square current while its outputs are high, so the pin sees a square droop. The inverters are instantiated in the bench only. The first run holds their inputs high (no load current) and the second toggles them. The ripple bench is a command bench because a plain deck cannot include the kit's cell netlist. `nonfire bench --ripple` runs the same deck with the bank scaled to the ripple asked.
 
 The run from vmem = 0 is no longer part of the sign-off spike deck, which keeps CI inside its time. `nonfire spike` and `nonfire bench` still run it and print its cycles beside the run from the operating point.
+
+### Workloads
+
+`nonfire bench lif` runs the neuron's workloads at the sign-off corners (`--corner`, all seven by default), on the schematic or, with `--extracted`, on `build/extracted/lif.spice` (which `signoff extract signoff/lif.toml` writes; the command runs it once when the file is missing). It prints one table per workload, writes them to `build/bench/bench.md` and draws `build/bench/lif-rate.png`.
+
+- DC inputs: 15 us from the DC operating point, as the spike bench, and from vmem = 0. The rate and interval, VTH, VREST, the cycles in the last 5 us from each start, and the hand interval C1 (VTH - VREST) / I_in with C1 measured on a copy of the capacitor at the corner.
+- Pulse trains: 100 pulses of 20 ns at the `@` rate from the operating point with no DC input. The pulses to the first spike, the spikes per 100 pulses and the highest vmem.
+- Ripple: the ripple bench of sign-off with the inverter bank scaled to the ripple asked (twelve inverters per 100 mV) at the `@` frequency.
+- The DC window: the onset and the holding current, bisected from the operating point with a 2 nA kick to 1.4 and 2 nA. The plot sweeps the rate across the window at tt and at the corners with the highest onset and the lowest holding current.
+
+The reference design's figures (8, 4 and 3 pulses to fire at 750 nA, 1 uA and 1.25 uA; 140, 260 and 330 kHz at 65, 95 and 130 nA) are printed beside ours. They come from another process node and are there for comparison only, never as limits. Values take the SPICE suffixes (n, u, m, k, meg). A garbled list, a value that is not positive, an unknown corner or block exits with status 2 and one line on stderr, and writes nothing.
 
 ### Hand equations and the NDR check
 
