@@ -67,22 +67,33 @@ def echoed(stdout, name):
     raise RuntimeError(f"ngspice printed no {name}")
 
 
-def spike_deck(sizes, corner, folder, cell, from_zero=False):
+def fresh(folder):
+    """An empty run folder."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def corner_deck(template, file_name, corner, folder, cell, **values):
+    """A deck of one corner that includes the corner's models and the cell by path; returns its path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = render.render("benches/spike.sp.j2", standalone=True, from_zero=from_zero, corner=corner,
-                         header=model_header(corner, folder),
-                         cell=str(Path(cell).resolve()), vdd=corner["vdd"], **sizes)
-    deck = folder / "spike.sp"
-    deck.write_text(text)
+    deck = folder / file_name
+    deck.write_text(render.render(template, corner=corner, header=model_header(corner, folder),
+                                  cell=str(Path(cell).resolve()), **values))
     return deck
+
+
+def spike_deck(sizes, corner, folder, cell, from_zero=False):
+    return corner_deck("benches/spike.sp.j2", "spike.sp", corner, folder, cell, standalone=True,
+                       from_zero=from_zero, vdd=corner["vdd"], **sizes)
 
 
 def run_spike(sizes, corner, folder, cell=None):
     """Spike bench at one corner on the schematic; returns the figures."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
+    folder = fresh(folder)
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
     deck = spike_deck(sizes, corner, folder, cell, from_zero=True)
     stdout = ngspice(deck, folder)
@@ -170,16 +181,10 @@ def run_threshold(sizes, corner, folder, start="rest", low=20e-9, high=200e-9, s
     if start not in THRESHOLDS:
         raise ValueError(f"start must be one of {sorted(THRESHOLDS)}, not {start!r}")
     name = THRESHOLDS[start]
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh(folder)
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
-    deck = folder / f"{name}.sp"
-    deck.write_text(render.render("benches/threshold.sp.j2", corner=corner, header=model_header(corner, folder),
-                                  name=name,
-                                  start=start, cell=str(Path(cell).resolve()), low=f"{low:g}", high=f"{high:g}",
-                                  steps=steps, stop=stop, **sizes))
+    deck = corner_deck("benches/threshold.sp.j2", f"{name}.sp", corner, folder, cell, name=name, start=start,
+                       low=f"{low:g}", high=f"{high:g}", steps=steps, stop=stop, **sizes)
     stdout = ngspice(deck, folder)
     return bracket(stdout, name, steps, low, high), echoed(stdout, "rs_ohm")
 

@@ -1,5 +1,4 @@
 import argparse
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -107,20 +106,12 @@ def read(folder, starve_units):
 
 
 def deck(sizes, corner, folder, cell=None):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
-    text = render.render("benches/crowbar.sp.j2", corner=corner, header=benches.model_header(corner, folder),
-                         cell=str(Path(cell).resolve()), **sizes)
-    path = folder / "crowbar.sp"
-    path.write_text(text)
-    return path
+    return benches.corner_deck("benches/crowbar.sp.j2", "crowbar.sp", corner, folder, cell, **sizes)
 
 
 def simulate(sizes, corner, folder, cell=None):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
+    folder = benches.fresh(folder)
     benches.ngspice(deck(sizes, corner, folder, cell), folder)
     return read(folder, sizes["bias"]["starve_units"])
 

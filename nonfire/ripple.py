@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -46,10 +45,7 @@ def write_deck(folder, sizes, header, netlist, vdd, temp, corner_name, inverters
 
 def run(sizes, corner, folder, cell=None, amplitude_v=ASKED_V, frequency_hz=FREQUENCY):
     """Interval with and without the inverter bank toggling, and the ripple it puts on the pin."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = benches.fresh(folder)
     cell = Path(cell or ROOT / "cells" / f"{sizes['block']}.spice").resolve()
     deck = write_deck(folder, sizes, benches.model_header(corner, folder), cell, corner["vdd"], corner["temp"],
                       corner["name"], inverters_for(amplitude_v), frequency_hz)

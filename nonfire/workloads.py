@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -138,22 +137,12 @@ def train_figures(path, amplitude, rate, count):
 
 
 # RUNS
-def fresh(folder):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
-
-
 def run_dc(sizes, corner, folder, cell, inputs, from_zero=True, kick=False):
     """Every DC input at one corner in one deck; returns C1, rS and the figures per input."""
-    folder = fresh(folder)
-    text = render.render("benches/dc.sp.j2", corner=corner, header=benches.model_header(corner, folder),
-                         cell=str(Path(cell).resolve()), inputs=[f"{value:g}" for value in inputs],
-                         from_zero=from_zero, kick=kick, step=DC_STEP, stop=DC_STOP, **sizes)
-    deck = folder / "dc.sp"
-    deck.write_text(text)
+    folder = benches.fresh(folder)
+    deck = benches.corner_deck("benches/dc.sp.j2", "dc.sp", corner, folder, cell,
+                               inputs=[f"{value:g}" for value in inputs], from_zero=from_zero, kick=kick,
+                               step=DC_STEP, stop=DC_STOP, **sizes)
     stdout = benches.ngspice(deck, folder)
     c1_f = benches.echoed(stdout, "c1_f")
     if not 0 < c1_f < 1e-11:
@@ -164,13 +153,11 @@ def run_dc(sizes, corner, folder, cell, inputs, from_zero=True, kick=False):
 
 
 def run_pulses(sizes, corner, folder, cell, amplitudes, rate, count=PULSE_COUNT):
-    folder = fresh(folder)
-    text = render.render("benches/pulses.sp.j2", corner=corner, header=benches.model_header(corner, folder),
-                         cell=str(Path(cell).resolve()), amplitudes=[f"{value:g}" for value in amplitudes],
-                         width=f"{PULSE_WIDTH:g}", flat=f"{PULSE_WIDTH - PULSE_EDGE:g}", delay=f"{PULSE_DELAY:g}",
-                         period=f"{1 / rate:g}", step=PULSE_STEP, stop=f"{train_stop(rate, count):g}", **sizes)
-    deck = folder / "pulses.sp"
-    deck.write_text(text)
+    folder = benches.fresh(folder)
+    deck = benches.corner_deck("benches/pulses.sp.j2", "pulses.sp", corner, folder, cell,
+                               amplitudes=[f"{value:g}" for value in amplitudes], width=f"{PULSE_WIDTH:g}",
+                               flat=f"{PULSE_WIDTH - PULSE_EDGE:g}", delay=f"{PULSE_DELAY:g}", period=f"{1 / rate:g}",
+                               step=PULSE_STEP, stop=f"{train_stop(rate, count):g}", **sizes)
     benches.ngspice(deck, folder)
     return [train_figures(folder / f"train{index}.txt", amplitude, rate, count)
             for index, amplitude in enumerate(amplitudes, start=1)]
@@ -183,12 +170,10 @@ def run_onset(sizes, corner, folder, cell):
 
 
 def run_hold(sizes, corner, folder, cell):
-    folder = fresh(folder)
-    deck = folder / "hold.sp"
-    deck.write_text(render.render("benches/hold.sp.j2", corner=corner, header=benches.model_header(corner, folder),
-                                  cell=str(Path(cell).resolve()), low=f"{HOLD_RANGE[0]:g}",
-                                  high=f"{HOLD_RANGE[1]:g}", steps=HOLD_STEPS, step=HOLD_STEP, stop=f"{HOLD_STOP:g}",
-                                  after=f"{HOLD_AFTER:g}", rises=HOLD_RISES, **sizes))
+    folder = benches.fresh(folder)
+    deck = benches.corner_deck("benches/hold.sp.j2", "hold.sp", corner, folder, cell, low=f"{HOLD_RANGE[0]:g}",
+                               high=f"{HOLD_RANGE[1]:g}", steps=HOLD_STEPS, step=HOLD_STEP, stop=f"{HOLD_STOP:g}",
+                               after=f"{HOLD_AFTER:g}", rises=HOLD_RISES, **sizes)
     stdout = benches.ngspice(deck, folder)
     return {"hold": benches.bracket(stdout, "hold", HOLD_STEPS, *HOLD_RANGE)}
 
