@@ -292,27 +292,34 @@ def failed(name, error, columns):
     return f"| {name} | failed: {error.replace('|', '/')} |" + " |" * (columns - 1)
 
 
+def corner_table(heading, columns, results, cells):
+    """A heading, then one row per corner; a failed corner shows its error across the row."""
+    lines = heading + ["| corner | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for name, found in results.items():
+        if "error" in found:
+            lines.append(failed(name, found["error"], len(columns)))
+        else:
+            lines.append(f"| {name} | " + " | ".join(cells(found)) + " |")
+    return lines
+
+
 def dc_tables(results, workloads):
     tables = []
     columns = ("rate kHz", "interval us", "hand interval us", "C1 fF", "VTH V", "VREST V", "cycles in last 5 us",
                "cycles from vmem = 0")
     for index, amps in enumerate(workloads.dc):
-        lines = [f"### DC input {units.label(amps, 'A')}", "",
-                 "Runs of 15 us from the operating point with no kick, as the spike bench, and from vmem = 0. "
-                 "Rate and interval over the whole run from the operating point; VTH, VREST and cycles in the "
-                 "last 5 us; hand interval C1 (VTH - VREST) / I_in with C1 measured on a copy of the capacitor "
-                 "at the corner.", "",
-                 "| corner | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
-        for name, found in results.items():
-            if "error" in found:
-                lines.append(failed(name, found["error"], len(columns)))
-                continue
+        def cells(found):
             figures = found["inputs"][index]
-            cells = [number(figures.get("rate_khz")), number(figures.get("interval_run_us")),
-                     number(figures.get("interval_hand_us")), number(found["c1_ff"]),
-                     number(figures.get("vth_v")), number(figures.get("vrest_v")), number(figures["cycles"]),
-                     number(figures["cycles_from_zero"])]
-            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+            return [number(figures.get("rate_khz")), number(figures.get("interval_run_us")),
+                    number(figures.get("interval_hand_us")), number(found["c1_ff"]),
+                    number(figures.get("vth_v")), number(figures.get("vrest_v")), number(figures["cycles"]),
+                    number(figures["cycles_from_zero"])]
+        heading = [f"### DC input {units.label(amps, 'A')}", "",
+                   "Runs of 15 us from the operating point with no kick, as the spike bench, and from vmem = 0. "
+                   "Rate and interval over the whole run from the operating point; VTH, VREST and cycles in the "
+                   "last 5 us; hand interval C1 (VTH - VREST) / I_in with C1 measured on a copy of the capacitor "
+                   "at the corner.", ""]
+        lines = corner_table(heading, columns, results, cells)
         rate = reference(REFERENCE_RATE_KHZ, amps)
         if rate is not None:
             lines.append(f"| {REFERENCE} | {rate:g} |" + " - |" * (len(columns) - 1))
@@ -325,58 +332,51 @@ def pulse_table(results, workloads):
     for amps in workloads.pulses:
         name = units.label(amps, "A")
         columns += [f"{name} pulses to fire", f"{name} spikes per 100 pulses", f"{name} highest vmem V"]
-    lines = [f"### Pulse trains, 20 ns at {units.label(workloads.pulse_rate, 'Hz')}, {PULSE_COUNT} pulses "
-             "from the operating point with no DC input", "",
-             "| corner | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
-    for name, found in results.items():
-        if "error" in found:
-            lines.append(failed(name, found["error"], len(columns)))
-            continue
-        cells = []
+
+    def cells(found):
+        row = []
         for figures in found:
-            cells.append(number(figures["pulses_to_fire"]) if "pulses_to_fire" in figures
-                         else f"none in {PULSE_COUNT}")
-            cells.append(number(figures["spikes_per_100"]))
-            cells.append(number(figures["vmem_peak_v"]))
-        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+            row.append(number(figures["pulses_to_fire"]) if "pulses_to_fire" in figures
+                       else f"none in {PULSE_COUNT}")
+            row.append(number(figures["spikes_per_100"]))
+            row.append(number(figures["vmem_peak_v"]))
+        return row
+
+    heading = [f"### Pulse trains, 20 ns at {units.label(workloads.pulse_rate, 'Hz')}, {PULSE_COUNT} pulses "
+               "from the operating point with no DC input", ""]
+    lines = corner_table(heading, columns, results, cells)
     if math.isclose(workloads.pulse_rate, REFERENCE_TRAIN_HZ, rel_tol=1e-6):
         shown = [reference(REFERENCE_PULSES, amps) for amps in workloads.pulses]
         if any(value is not None for value in shown):
-            cells = []
+            row = []
             for value in shown:
-                cells += [number(value), "-", "-"]
-            lines.append(f"| {REFERENCE} | " + " | ".join(cells) + " |")
+                row += [number(value), "-", "-"]
+            lines.append(f"| {REFERENCE} | " + " | ".join(row) + " |")
     return "\n".join(lines)
 
 
 def ripple_table(results, workloads):
     columns = ("quiet interval us", "ripple interval us", "interval shift %", "applied mV")
-    lines = [f"### Supply ripple, {units.label(workloads.ripple_v, 'V')} at {units.label(workloads.ripple_hz, 'Hz')}",
-             "", "| corner | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
-    for name, found in results.items():
-        if "error" in found:
-            lines.append(failed(name, found["error"], len(columns)))
-            continue
-        lines.append(f"| {name} | " + " | ".join(number(found[key]) for key in RIPPLE_KEYS) + " |")
-    return "\n".join(lines)
+    heading = [f"### Supply ripple, {units.label(workloads.ripple_v, 'V')} at "
+               f"{units.label(workloads.ripple_hz, 'Hz')}", ""]
+    return "\n".join(corner_table(heading, columns, results,
+                                  lambda found: [number(found[key]) for key in RIPPLE_KEYS]))
 
 
 def window_table(windows):
     columns = ("onset nA", "hold nA", "window nA", "rS Mohm")
-    lines = ["### DC window from the operating point", "",
-             "Onset: smallest DC input that fires. Hold: largest DC input that still gives "
-             f"{HOLD_RISES} or more spikes after {HOLD_AFTER * 1e6:g} us of a {HOLD_STOP * 1e6:g} us run. "
-             "Both start from the operating point with a 2 nA kick at 1 us. Each is the last bisection "
-             "bracket; the window runs from the onset's top to the hold's bottom.", "",
-             "| corner | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
-    for name, found in windows.items():
-        if "error" in found:
-            lines.append(failed(name, found["error"], len(columns)))
-            continue
+
+    def cells(found):
         (onset_low, onset_high), (hold_low, hold_high) = found["onset"], found["hold"]
-        lines.append(f"| {name} | {onset_low * 1e9:.1f} to {onset_high * 1e9:.1f} | {hold_low * 1e9:.1f} to "
-                     f"{hold_high * 1e9:.1f} | {(hold_low - onset_high) * 1e9:.1f} | {found['rs_mohm']:.3g} |")
-    return "\n".join(lines)
+        return [f"{onset_low * 1e9:.1f} to {onset_high * 1e9:.1f}", f"{hold_low * 1e9:.1f} to {hold_high * 1e9:.1f}",
+                f"{(hold_low - onset_high) * 1e9:.1f}", f"{found['rs_mohm']:.3g}"]
+
+    heading = ["### DC window from the operating point", "",
+               "Onset: smallest DC input that fires. Hold: largest DC input that still gives "
+               f"{HOLD_RISES} or more spikes after {HOLD_AFTER * 1e6:g} us of a {HOLD_STOP * 1e6:g} us run. "
+               "Both start from the operating point with a 2 nA kick at 1 us. Each is the last bisection "
+               "bracket; the window runs from the onset's top to the hold's bottom.", ""]
+    return "\n".join(corner_table(heading, columns, windows, cells))
 
 
 def sweep_table(sweeps, notes):
