@@ -313,3 +313,13 @@ The deck integrates vdd times the current of the four starve devices, the stage'
 
 The stage takes 49 fJ per spike at ff_hot, a quarter of the 0.2 pJ share that finding R8 feared. The equation's agreement is closer than its model deserves. It caps the current at the 200 nA starve current, but at ff_hot the current through both devices peaks near 640 nA at the ndet rise, drawn from the capacitance on the starve node. About 5 fJ flows at the ndet fall, which the equation leaves out. The deck was not run on the extracted netlist, because the device names it probes are renumbered there.
 
+
+## CI time
+
+| Run | Cores | Commit | Time | pytest | spec group | Verdict |
+|---|---|---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | 2 | 699374f | 2294 s | 787 s (348 passed, 8 listed misses) | 1497 s | SIGNOFF OPEN |
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | 2 | 8b6b963 | 2357 s | 774 s (348 passed, 8 listed misses) | 1571 s | SIGNOFF OPEN |
+| `bash .ci/run`, clean clone, empty HOME | 8 | 63732d6 | 869 s | 465 s (348 passed, 8 listed misses) | 393 s | SIGNOFF OPEN |
+
+The first two-core run shared the machine with `nonfire bench` runs and tests on the other six cores. The second two-core run and the eight-core run had the machine to themselves. Commit 63732d6 differs from 8b6b963 only in how the workload tables are written. Before this issue the two-core time was 2910 s, with the spec group at 2217 s (`runs/2026-12-25-lif-size`). Removing the vmem = 0 run from the sign-off spike deck saved more than the supply and ripple benches cost, so the run stays about 20 minutes inside the hour. The only open item of the spec group is `reset_mismatch`.
