@@ -53,7 +53,7 @@ nonfire bench lif --workers 3                  # schematic
 nonfire bench lif --extracted --workers 3      # build/extracted/lif.spice from signoff extract
 ```
 
-Both ran on commit 8b6b963 with the default workloads (`--dc 65n,95n,130n --pulses 750n,1u,1.25u@500k --ripple 100m@10meg`) and all seven corners. They ran side by side, three cores each, while CI ran on the other two cores. The schematic run took 1411 s and the extracted run 1443 s. The tables below are the command's output, unedited except for the heading levels. An earlier pair of runs on commit 699374f gave the same tables except the ripple, which failed there because `nonfire/ripple.py` was edited while the runs were going. The reference design's rows are another node's figures, printed for comparison only.
+Both ran on commit 8b6b963 with the default workloads (`--dc 65n,95n,130n --pulses 750n,1u,1.25u@500k --ripple 100m@10meg`) and all seven corners. They ran side by side, three cores each, and a CI run held the other two cores for their first few minutes. The schematic run took 1411 s and the extracted run 1443 s. The tables below are the command's output, unedited except for the heading levels. An earlier pair of runs on commit 699374f gave the same tables except the ripple, which failed there because `nonfire/ripple.py` was edited while the runs were going. The reference design's rows are another node's figures, printed for comparison only.
 
 ![Rate across the DC window after extraction](../doc/lif-rate-extracted.png)
 
