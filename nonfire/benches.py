@@ -11,15 +11,16 @@ from nonfire import ROOT, corners as corners_module, measure, render
 TIME_LIMIT = 600    # seconds for one ngspice run; reaching it is a failure
 
 
-SUPPLY_RANGE = (1.62, 1.98)     # V, the specification's supply range
 RUN_STOP = "15u"               # as the spike bench: fs_hot leaves its operating point only after about 9.5 us
 
 
 def signoff_decks(sizes):
     """The decks that signoff runs, with {vdd} left for signoff to fill."""
+    from nonfire import spec as spec_module
+    supplies = spec_module.load(ROOT / "specs" / f"{sizes['block']}.toml").supplies
     return {"spike": render.render("benches/spike.sp.j2", standalone=False, from_zero=False, vdd="{vdd}", **sizes),
-            "supply": render.render("benches/supply.sp.j2", vdd="{vdd}", low=SUPPLY_RANGE[0],
-                                    high=SUPPLY_RANGE[1], stop=RUN_STOP, **sizes)}
+            "supply": render.render("benches/supply.sp.j2", vdd="{vdd}", low=supplies[0],
+                                    high=supplies[-1], stop=RUN_STOP, **sizes)}
 
 
 def pdk_root():

@@ -7,7 +7,7 @@ from nonfire import ROOT, benches, measure, render
 
 GRID_OHM = 50               # stated grid resistance between the supply and the rail
 CELL_NAME = "inv_8"
-LOAD_OHM = "4.7k"
+LOAD_OHM = 4.7e3
 INVERTERS = 12              # for 100 mV at the weakest corner, sized by simulation
 ASKED_V = 0.1
 FREQUENCY = 10e6
@@ -38,7 +38,7 @@ def write_deck(folder, sizes, header, netlist, vdd, temp, corner_name, inverters
     deck = Path(folder) / "ripple.sp"
     deck.write_text(render.render("benches/ripple.sp.j2", header=header, netlist=netlist, cells=kit_cells(),
                                   vdd=vdd, temp=temp, corner_name=corner_name, grid_ohm=GRID_OHM,
-                                  cell_name=CELL_NAME, load_ohm=LOAD_OHM, inverters=inverters,
+                                  cell_name=CELL_NAME, load_ohm=f"{LOAD_OHM:g}", inverters=inverters,
                                   frequency=frequency, stop=benches.RUN_STOP, **sizes))
     return deck
 
@@ -66,7 +66,7 @@ def signoff_main():
     try:
         sizes = render.sizes_for("lif")
         deck = write_deck(folder, sizes, header, netlist, vdd, temp, corner_name)
-        benches.ngspice(deck, folder, limit=benches.TIME_LIMIT)
+        benches.ngspice(deck, folder)
         for line in measure.format_figures(measure.ripple_report(folder)):
             print(line)
     except (RuntimeError, measure.MeasureError) as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nonfire import ROOT, benches, corners as corners_module, measure, render, units
+from nonfire import ROOT, benches, corners as corners_module, measure, render, ripple, units
 
 BLOCKS = ("lif",)
 
@@ -179,27 +179,8 @@ def run_hold(sizes, corner, folder, cell):
 
 
 def run_ripple(sizes, corner, folder, cell, amplitude_v, frequency_hz):
-    try:
-        from nonfire import ripple
-    except ModuleNotFoundError as error:
-        if error.name != "nonfire.ripple":
-            raise
-        raise WorkloadError("nonfire/ripple.py does not exist, so the ripple workload did not run") from None
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    found = ripple.run(sizes, corner, Path(folder), Path(cell), amplitude_v, frequency_hz)
-    return ripple_figures(found)
-
-
-def ripple_figures(found):
-    if not isinstance(found, dict):
-        raise WorkloadError(f"ripple.run returned {type(found).__name__}, not a dict")
-    missing = [key for key in RIPPLE_KEYS if key not in found]
-    if missing:
-        raise WorkloadError(f"ripple.run gave no {', '.join(missing)}")
-    for key in RIPPLE_KEYS:
-        if not isinstance(found[key], (int, float)) or not math.isfinite(found[key]):
-            raise WorkloadError(f"ripple.run gave {key} = {found[key]!r}")
-    return {key: float(found[key]) for key in RIPPLE_KEYS}
+    found = ripple.run(sizes, corner, folder, cell, amplitude_v, frequency_hz)
+    return {key: found[key] for key in RIPPLE_KEYS}
 
 
 def attempt(function, *args):

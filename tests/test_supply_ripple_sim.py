@@ -62,8 +62,8 @@ def test_ripple_droop_against_load_current_times_grid(runs):
     figures, load = runs["ripple"]
     window = load["time"] >= load["time"][-1] - measure.WINDOW
     high = load["v(y1)"][window]
-    # a load that is high draws y1 / 4.7 kohm, the same through every inverter of the bank
-    current = ripple.INVERTERS * np.percentile(high, 75) / 4.7e3
+    # a load that is high draws y1 / LOAD_OHM, the same through every inverter of the bank
+    current = ripple.INVERTERS * np.percentile(high, 75) / ripple.LOAD_OHM
     hand_mv = current * ripple.GRID_OHM * 1e3
     assert figures["square_mv"] == pytest.approx(hand_mv, rel=0.10)
     assert figures["applied_mv"] >= figures["square_mv"]

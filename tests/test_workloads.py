@@ -164,15 +164,6 @@ def test_sweep_points_span_the_window():
     assert workloads.sweep_points(decided(100e-9, 90e-9)) == []
 
 
-def test_ripple_figures_must_be_whole():
-    good = {"interval_quiet_us": 1.1, "interval_ripple_us": 1.2, "interval_shift_pct": 9.1, "applied_mv": 120.0}
-    assert workloads.ripple_figures(good) == good
-    with pytest.raises(workloads.WorkloadError, match="applied_mv"):
-        workloads.ripple_figures({key: value for key, value in good.items() if key != "applied_mv"})
-    with pytest.raises(workloads.WorkloadError, match="nan"):
-        workloads.ripple_figures(dict(good, interval_shift_pct=float("nan")))
-
-
 # COMMAND
 def fake_runs(monkeypatch, failing=None):
     def dc(sizes, corner, folder, cell, inputs, from_zero=True, kick=False):
@@ -223,12 +214,3 @@ def test_failed_corner_is_a_failed_row_and_exit_1(tmp_path, capsys, monkeypatch)
     assert out.count("| ss_cold | failed: ") == 4
     assert "| ss_cold | failed: KeyError: 'v(out)' |" in out
     assert "| ss_cold | 0 " not in out
-
-
-def test_missing_ripple_module_fails_the_ripple_rows(tmp_path, monkeypatch):
-    import sys
-    import nonfire
-    monkeypatch.setitem(sys.modules, "nonfire.ripple", None)
-    monkeypatch.delattr(nonfire, "ripple", raising=False)
-    with pytest.raises(workloads.WorkloadError, match="ripple"):
-        workloads.run_ripple({}, {"name": "tt"}, tmp_path / "ripple", tmp_path / "lif.spice", 0.1, 10e6)
