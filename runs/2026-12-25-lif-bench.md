@@ -25,7 +25,7 @@ The spec group of that CI run gives these rows (from `build/signoff/lif/spec/val
 - The ripple applied (at least 100 mV) is met everywhere. The least is 142.8 mV at sf_cold, where the pmos of the inverters is weakest.
 - `ripple_applied` is the peak to peak at the pin. It includes the short overshoot at each switching edge, so it reads 7 to 10 % above the square droop between the quartiles of the waveform.
 
-Rows 1, 2, 5 and 6 stay met. Swing and cycles are those of `runs/2026-12-25-lif-size` at every corner. Energy moves by at most 0.5 % (0.810 pJ at ff_hot against 0.806) and the output peak by at most 0.006 of vdd. The spike deck lost the source and switch of the vmem = 0 run, and that moved the simulator's time points. `reset_mismatch` stays open (34 of 80 samples below 3 cycles, one more than before).
+Rows 1, 2, 5 and 6 stay met. Swing and cycles are those of `runs/2026-12-25-lif-size` at every corner. Energy moves by at most 0.5 % (0.810 pJ at ff_hot against 0.806) and the output peak by at most 0.006 of vdd. The spike deck lost the source and switch of the vmem = 0 run, and that moved the simulator's time points. `reset_mismatch` stays open: 34 of 80 samples give fewer than 3 cycles (9 silent at ss_cold, 25 with 2 cycles at ff_hot), one more at ff_hot than before.
 
 ### The ripple bench
 
