@@ -92,13 +92,13 @@ def spike_deck(sizes, corner, folder, cell, from_zero=False):
                        from_zero=from_zero, vdd=corner["vdd"], **sizes)
 
 
-def run_spike(sizes, corner, folder, cell=None):
-    """Spike bench at one corner on the schematic; returns the figures."""
+def run_spike(sizes, corner, folder, cell=None, from_zero=True):
+    """Spike bench at one corner, on the schematic unless a cell is given; returns the figures."""
     folder = fresh(folder)
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
-    deck = spike_deck(sizes, corner, folder, cell, from_zero=True)
+    deck = spike_deck(sizes, corner, folder, cell, from_zero=from_zero)
     stdout = ngspice(deck, folder)
-    figures = measure.spike_report(folder, from_zero=True)
+    figures = measure.spike_report(folder, from_zero=from_zero)
     figures["rs_mohm"] = echoed(stdout, "rs_ohm") / 1e6
     return figures
 

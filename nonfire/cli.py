@@ -63,6 +63,11 @@ def command_bench(args):
     return workloads.command(args)
 
 
+def command_crossings(args):
+    from nonfire import crossings
+    return crossings.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="nonfire", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -146,6 +151,15 @@ def parser():
     one.add_argument("--workers", default=str(os.cpu_count() or 1), help="ngspice processes side by side")
     one.add_argument("--workdir", default=str(ROOT / "build" / "bench"))
     one.set_defaults(run=command_bench)
+
+    one = commands.add_parser("crossings", help="the spike bench at the crossings of process, sheet, cap, "
+                              "temperature and supply, with the kit's rS and the silicon's")
+    one.add_argument("block", help="the block, lif")
+    one.add_argument("--extracted", action="store_true", help="run on build/extracted/NAME.spice")
+    one.add_argument("--sizes")
+    one.add_argument("--workers", default=str(os.cpu_count() or 1), help="ngspice processes side by side")
+    one.add_argument("--workdir", default=str(ROOT / "build" / "crossings"))
+    one.set_defaults(run=command_crossings)
     return top
 
 

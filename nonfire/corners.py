@@ -68,11 +68,16 @@ def kit_file(name):
 
 def sheet_ohms(name):
     """The xhigh_po sheet (ohm per square) of a parameter file: low, nom or high."""
-    for line in kit_file(f"parameters_res_{name}.spice").read_text().splitlines():
+    return sheet_of(kit_file(f"parameters_res_{name}.spice"))
+
+
+def sheet_of(path, corner_factor=1.0):
+    """The xhigh_po sheet (ohm per square) that a parameter file sets at a corner_factor."""
+    for line in Path(path).read_text().splitlines():
         found = SHEET_PARAM.match(line)
         if found:
-            return float(found.group(1)) + float(found.group(2))
-    raise ValueError(f"parameters_res_{name}.spice gives no xhigh_po sheet")
+            return float(found.group(1)) + corner_factor * float(found.group(2))
+    raise ValueError(f"{Path(path).name} gives no xhigh_po sheet")
 
 
 def body_card():
