@@ -96,7 +96,12 @@ extraction (``signoff run signoff/lif.toml``).
        through the length of every segment. ``tests/test_search.py`` holds
        both factors to the plan's hand figures, and
        ``tests/test_search_sim.py`` checks that the scaled rS reaches the
-       strip in ngspice.
+       strip in ngspice. Sign-off now carries the silicon's factor too
+       (R19): ``tests/test_silicon_rs_sim.py`` gives 0.740 of nominal at
+       85 C on the low sheet through the bench ``spike_silicon_rs``. The
+       hot low-sheet and cold high-sheet cases, with the kit's rS and with
+       the silicon's, ran after extraction in run
+       ``runs/2026-12-25-lif-crossings``.
    * - R5
      - The kit's sf and fs labels are the reverse of what their parameter
        files load.
@@ -203,6 +208,28 @@ extraction (``signoff run signoff/lif.toml``).
        CI; CI runs their unit tests and one search deck at tt. The two-core
        time of each issue is in its run report (``runs/2026-12-25-lif-size``
        for the sizing).
+   * - R19
+     - The temperature-scaled rS could not be a sign-off row: signoff takes
+       the strip length from the layout and supplies the models, and a
+       ``.param`` override of the sheet leaves rS where it was.
+     - serious
+     - The command bench ``spike_silicon_rs`` scales the length of every
+       xhigh_po instance of signoff's extracted netlist by the corner's
+       factor, runs the spike bench and prints the rS it ran at. Project
+       rows hold rows 1, 2, 5 and 6 on it, and a row holds that rS to the
+       factor times the netlist's own rS within 2 percent, so a dropped
+       scale fails. A netlist without a readable strip length stops the
+       bench before it runs.
+     - ``signoff run signoff/lif.toml`` in run
+       ``runs/2026-12-25-lif-crossings``: the rS row is met at every
+       corner (at most 0.01 percent off), and rows 2, 5 and 6 miss at
+       fs_hot, where the silicon's rS is 0.871 of the kit's and the
+       operating point is left only at 14.5 us (pending rows
+       ``silicon_reset``, ``silicon_energy`` and ``silicon_output``).
+       ``tests/test_silicon_rs.py`` holds the factor to a hand calculation
+       at three corners and fails the bench on a netlist without a
+       readable strip; ``tests/test_silicon_rs_sim.py`` holds the printed
+       rS to the factor times rS from a second deck.
    * - R22
      - The CI budget is nearly used by what exists, with rows 3 and 4 and
        the faults still to come.
@@ -213,6 +240,18 @@ extraction (``signoff run signoff/lif.toml``).
        operating point, as the spike bench does.
      - The two-core and eight-core CI times with the supply and ripple
        benches are in run ``runs/2026-12-25-lif-bench``.
+   * - R23
+     - The temperature factors of rS had been rounded (0.72 and 1.33).
+     - minor
+     - The factor is computed per corner from the kit's own tc1 and tc2,
+       read from the model card, with the sheet read from the parameter
+       file that the corner's model header includes; the bench prints it
+       beside rS.
+     - ``spike_silicon_rs`` prints ``rs_factor`` and ``sheet_ohm_sq`` at
+       every corner (run ``runs/2026-12-25-lif-crossings``: 0.853 to 1.182
+       of the kit's rS, 0.740 to 1.359 of nominal with the sheet corner).
+       ``tests/test_silicon_rs.py`` holds 1.1817075, 0.87052 and 0.9950708
+       worked by hand.
 
 Second review
 -------------

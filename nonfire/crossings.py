@@ -105,36 +105,40 @@ def run_case(sizes, one, folder, cell, from_zero=True):
     return {"kit": kit, "silicon": silicon}
 
 
-ONSET_RANGE = (40e-9, 300e-9)     # A, bisected in ONSET_STEPS runs
-ONSET_STEPS = 8
+def silicon_cell(one, folder, cell):
+    """A copy of the cell with every xhigh_po length times the silicon's factor at the case; returns its path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / benches.model_header(one, folder)
+    factor, _ = silicon_rs.factor_for(header, one["temp"])
+    text, _ = silicon_rs.scale_netlist(Path(cell).read_text(), factor, Path(cell).name)
+    scaled = folder / "silicon_cells.spice"
+    scaled.write_text(text)
+    return scaled
 
 
-def run_onset(sizes, one, folder, cell, kind):
-    """The onset bracket (A) from the operating point with the threshold bench's 2 nA kick, kit or silicon rS."""
+def run_window(sizes, one, folder, cell, kind):
+    """The onset and the holding current of nonfire bench's DC window, with the kit's rS or the silicon's."""
+    from nonfire import workloads
     folder = benches.fresh(folder)
     if kind == "silicon":
-        cell_folder = folder / "cell"
-        cell_folder.mkdir()
-        header = cell_folder / benches.model_header(one, cell_folder)
-        factor, _ = silicon_rs.factor_for(header, one["temp"])
-        text, _ = silicon_rs.scale_netlist(Path(cell).read_text(), factor, Path(cell).name)
-        cell = cell_folder / "silicon_cells.spice"
-        cell.write_text(text)
-    bracket, _ = benches.run_threshold(sizes, one, folder / "onset", start="op", low=ONSET_RANGE[0],
-                                       high=ONSET_RANGE[1], steps=ONSET_STEPS, cell=cell)
-    return bracket
+        cell = silicon_cell(one, folder / "cell", cell)
+    found = workloads.run_onset(sizes, one, folder / "onset", cell)
+    found.update(workloads.run_hold(sizes, one, folder / "hold", cell))
+    return found
 
 
-def onset_table(listed, onsets):
-    lines = ["| case | rS | onset nA |", "|---|---|---|"]
+def window_table(listed, windows):
+    lines = ["| case | rS | onset nA | hold nA |", "|---|---|---|---|"]
     for one, _ in listed:
         for kind in ("kit", "silicon"):
-            found = onsets.get((one["name"], kind))
+            found = windows.get((one["name"], kind))
             if found is None:
                 continue
-            shown = f"failed: {found['error']}" if isinstance(found, dict) else \
-                f"{found[0] * 1e9:.1f} to {found[1] * 1e9:.1f}"
-            lines.append(f"| {one['name']} | {kind} | {shown} |")
+            if "error" in found:
+                lines.append(f"| {one['name']} | {kind} | failed: {found['error']} | |")
+                continue
+            shown = [f"{low * 1e9:.1f} to {high * 1e9:.1f}" for low, high in (found["onset"], found["hold"])]
+            lines.append(f"| {one['name']} | {kind} | " + " | ".join(shown) + " |")
     return "\n".join(lines)
 
 
@@ -191,30 +195,30 @@ def command(args):
                 results[name] = job.result()
             except (RuntimeError, measure.MeasureError) as error:
                 results[name] = {"error": " ".join(str(error).split())}
-        # the onset of every case that missed a row, so that a slow start can be told from a stable silence
+        # the window of every case that missed a row, so that a slow start can be told from a stable silence
         missed = [one for one, _ in listed if "error" not in results[one["name"]]
                   and any(misses(results[one["name"]][kind], rows) for kind in ("kit", "silicon"))]
-        onset_jobs = {(one["name"], kind): pool.submit(run_onset, sizes, one, workdir / one["name"] / f"onset_{kind}",
-                                                       cell, kind)
-                      for one in missed for kind in ("kit", "silicon")}
-        onsets = {}
-        for key, job in onset_jobs.items():
+        window_jobs = {(one["name"], kind): pool.submit(run_window, sizes, one,
+                                                        workdir / one["name"] / f"window_{kind}", cell, kind)
+                       for one in missed for kind in ("kit", "silicon")}
+        windows = {}
+        for key, job in window_jobs.items():
             try:
-                onsets[key] = job.result()
+                windows[key] = job.result()
             except (RuntimeError, measure.MeasureError) as error:
-                onsets[key] = {"error": " ".join(str(error).split())}
+                windows[key] = {"error": " ".join(str(error).split())}
     view = "extracted netlist" if args.extracted else "schematic"
     text = (f"Spike bench from the DC operating point (15 us, 100 nA, 20 fF on out) on the {view}, "
             f"{len(listed)} cases, each with the kit's rS and with the silicon's; {workers} workers, "
             f"{time.monotonic() - began:.0f} s.\n\n" + table(listed, results, rows) + "\n\n"
-            f"Onset of each case that missed a row: the smallest DC input that fires from the operating point "
-            f"with the threshold bench's 2 nA kick of 50 ns at 1 us, bisected in {ONSET_STEPS} runs of 20 us "
-            f"between {ONSET_RANGE[0] * 1e9:g} and {ONSET_RANGE[1] * 1e9:g} nA.\n\n" + onset_table(listed, onsets)
-            + "\n")
+            f"DC window of each case that missed a row, as `nonfire bench` bisects it from the operating point with "
+            f"a 2 nA kick: the onset (the smallest DC input that fires) and the holding current (the largest that "
+            f"still gives 2 or more spikes after 5 us of a 10 us run), each the last bracket.\n\n"
+            + window_table(listed, windows) + "\n")
     (workdir / "crossings.md").write_text(text)
     print(text, end="")
     failed = [name for name, result in results.items() if "error" in result] + \
-        [key for key, found in onsets.items() if isinstance(found, dict)]
+        [key for key, found in windows.items() if "error" in found]
     return 1 if failed else 0
 
 

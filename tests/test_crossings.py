@@ -105,11 +105,11 @@ def test_figure_names_hold_no_dot():
     assert crossings.figure_name("ss_-40C_1.62V_rlow_clow", "silicon", "swing_v") == "ss_m40C_1p62V_rlow_clow_silicon_swing_v"
 
 
-def test_onset_table_prints_brackets_and_failures():
+def test_window_table_prints_brackets_and_failures():
     (first, groups), (second, more) = LISTED[0], LISTED[1]
-    text = crossings.onset_table([(first, groups), (second, more)],
-                                 {(first["name"], "silicon"): (84.7e-9, 85.7e-9),
-                                  (second["name"], "kit"): {"error": "bisection undecided"}})
-    assert f"| {first['name']} | silicon | 84.7 to 85.7 |" in text
-    assert f"| {second['name']} | kit | failed: bisection undecided |" in text
+    text = crossings.window_table([(first, groups), (second, more)],
+                                  {(first["name"], "silicon"): {"onset": (84.7e-9, 85.7e-9), "hold": (200e-9, 202e-9)},
+                                   (second["name"], "kit"): {"error": "bisection undecided"}})
+    assert f"| {first['name']} | silicon | 84.7 to 85.7 | 200.0 to 202.0 |" in text
+    assert f"| {second['name']} | kit | failed: bisection undecided | |" in text
     assert f"| {first['name']} | kit |" not in text

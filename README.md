@@ -44,6 +44,9 @@ nonfire bench lif --dc 65n,95n,130n --pulses 750n,1u,1.25u@500k --ripple 100m@10
                                    # the neuron's workloads and its DC window at sign-off corners
 python3 -m nonfire.crowbar --corner ff_hot,tt
                                    # the first buffer stage's supply energy per spike beside the equation
+nonfire crossings lif [--extracted] [--workers 4]
+                                   # the spike bench at the crossings of process, sheet, cap, temperature and
+                                   # supply, each with the kit's rS and with the silicon's
 make gds                           # build/gds/lif.gds
 ```
 
@@ -51,13 +54,19 @@ make gds                           # build/gds/lif.gds
 
 ### Sign-off benches
 
-`signoff/lif.toml` runs three benches on the extracted netlist at each of the seven sign-off corners. Each starts from the DC operating point under 100 nA into vmem with 20 fF on out, and lasts 15 us, the last 5 us of which are measured.
+`signoff/lif.toml` runs four benches on the extracted netlist at each of the seven sign-off corners, and a fifth once. Each starts from the DC operating point under 100 nA into vmem with 20 fF on out, and lasts 15 us, the last 5 us of which are measured.
 
 | Bench | Deck | Figures |
 |---|---|---|
 | spike | `benches/spike.sp`, measured by `python3 -m nonfire.measure spike` | swing, cycles, interval, energy per spike, lowest output peak |
 | supply | `benches/supply.sp`, measured by `python3 -m nonfire.measure supply` | VTH at vdd = 1.62 V and at 1.98 V in one deck, and `dvth_dvdd_mv_per_v` |
 | ripple | written by `python3 -m nonfire.ripple` around signoff's netlist | the mean interval with the inverter bank idle and toggling, `interval_shift_pct`, `applied_mv` (peak to peak at the vdd pin) and `square_mv` (the droop between the quartiles) |
+| spike_silicon_rs | written by `python3 -m nonfire.silicon_rs` around a copy of signoff's netlist | the spike figures with every xhigh_po length times the silicon's temperature factor, and `rs_factor`, `sheet_ohm_sq`, `rs_ohm` (the scaled copy's rS), `rs_kit_ohm` (the netlist's own), `rs_hand_ohm` and `rs_hand_error_pct` |
+| spike_crossings | written by `python3 -m nonfire.crossings CASES`, once | the spike figures of each crossing case kept in sign-off, with the kit's rS and the silicon's, and the worst of each over the cases |
+
+ngspice drops the temperature coefficient of the kit's xhigh_po body, so every simulated rS is the same at -40, 27 and 85 C. `spike_silicon_rs` reads the sheet from the `parameters_res_*.spice` file that signoff's model header includes, takes tc1 and tc2 from the kit's model card, and scales the length of every xhigh_po instance of the netlist by 1 + tc1 (T - 25) + tc2 (T - 25)^2. The factor is 1.182 at -40 C on the high sheet, 0.871 at 85 C on the low sheet and 0.995 at 27 C on the nominal sheet; with the sheet corner that is 0.740 to 1.359 of nominal rS. Two chains of copies of the netlist's own strips, scaled and unscaled, each across 0.3 V, print `rs_ohm` and `rs_kit_ohm`; a project row holds `rs_ohm` to the factor times `rs_kit_ohm` within 2 %, so a dropped scale fails. A netlist with no xhigh_po instance, or one whose length is not a plain number, stops the bench with one line before anything runs. Scaling the length also scales the strips' own capacitance to the substrate, which silicon keeps; at a factor of 0.87 the bench carries 13 % less of it.
+
+`spike_crossings` carries the crossing cases that missed a row in `nonfire crossings` (run `runs/2026-12-25-lif-crossings`). signoff's corners set the cap with the sheet, so this bench writes each case's model header itself, and its rows hold at one corner, with the reason in `signoff/lif.toml`.
 
 In the ripple bench the supply reaches the neuron's vdd pin through a stated grid resistance of 50 ohm, about a 1 um met1 strap 400 um long. Twelve sky130_fd_sc_hd__inv_8 from the kit's own netlist share that pin, each driving 4.7 kohm to ground, and their inputs toggle at 10 MHz. The bank draws a square current while its outputs are high, so the pin sees a square droop. The inverters are instantiated in the bench only. The first run holds their inputs high (no load current) and the second toggles them. The ripple bench is a command bench because a plain deck cannot include the kit's cell netlist. `nonfire bench --ripple` runs the same deck with the bank scaled to the ripple asked.
 
@@ -104,6 +113,8 @@ A garbled or empty `--vs` range, an unknown block or corner, or a failed simulat
 3. The best candidate goes to `designs/lif.sizes.toml` with the seed, budget, score and the point where its worst margin lies. `make` then renders the schematic, the benches and the layout from it.
 
 Each evaluation runs one ngspice deck per process corner, side by side, one thread each, in its own folder under `build/size/`. The deck loads the process models once and steps through its points with `alterparam` and `reset`: the temperature, the supply, the sheet and the cap corner change between points. The sheet reaches rS through the length of every segment and the cap corner through the side of C1, with factors taken from the kit's own low, nominal and high files. The onset and holding points also carry the temperature factor of rS that ngspice drops (read from the kit's model card), where it makes the case worse. At each extreme temperature the short spike bench runs from the DC operating point at the lowest supply on the low sheet and at the highest supply on the high sheet, and at 27 C at the lowest supply on the nominal sheet. The onset is bisected from the operating point at the lowest supply on the smallest rS, and the holding current (the largest input at which out still rises twice in the last 5 us) at the highest supply on the largest. A progress line per evaluation gives the evaluations done, the best worst-corner margin and the time. `--compare-unseeded` runs the same search from a random start beside it, until its first candidate that meets every target, and prints both counts and times.
+
+`nonfire crossings lif` runs the spike bench, from the operating point and from vmem = 0, at the crossings of the plan's section 4: the seven sign-off corners; ss at -40 C and ff at 85 C, both at 1.62 V, on both sheets; every process at -40 and 85 C and at 1.62 and 1.98 V with the sheet against the nfet (low sheet with ss and fs, high with ff and sf, both with tt); and each sign-off corner with the cap against its sheet. Every case runs again with the silicon's rS, as `spike_silicon_rs` does. Rows 1, 2, 5 and 6 are judged with the limits read from `signoff/lif.limits.toml`. For every case that misses a row it also bisects the onset from the operating point with the kit's and the silicon's rS, so that a slow start can be told from a stable silence. The tables go to `build/crossings/crossings.md`.
 
 `nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 
