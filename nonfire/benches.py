@@ -23,6 +23,16 @@ def signoff_decks(sizes):
                                     high=supplies[-1], stop=RUN_STOP, **sizes)}
 
 
+def signoff_environment():
+    """(folder, header, netlist, vdd, temp, corner name) that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                os.environ.get("SIGNOFF_CORNER", "signoff"))
+    except (KeyError, ValueError) as error:
+        raise RuntimeError(f"signoff's environment is incomplete ({error})") from None
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "sky130A").is_dir():

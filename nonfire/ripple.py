@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -56,14 +55,7 @@ def run(sizes, corner, folder, cell=None, amplitude_v=ASKED_V, frequency_hz=FREQ
 def signoff_main():
     """The sign-off command bench: one corner, in SIGNOFF_DIR, on SIGNOFF_NETLIST."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        corner_name = os.environ.get("SIGNOFF_CORNER", "signoff")
-    except (KeyError, ValueError) as error:
-        print(f"ripple: signoff's environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, vdd, temp, corner_name = benches.signoff_environment()
         sizes = render.sizes_for("lif")
         deck = write_deck(folder, sizes, header, netlist, vdd, temp, corner_name)
         benches.ngspice(deck, folder)

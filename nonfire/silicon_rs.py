@@ -12,7 +12,6 @@ Scaling the length also scales the strips' own capacitance to the substrate,
 which silicon keeps at every temperature: at a factor of 0.87 the bench carries
 13 percent less of it than silicon has.
 """
-import os
 import re
 import sys
 from pathlib import Path
@@ -165,14 +164,7 @@ def run(sizes, corner, folder, cell):
 def signoff_main():
     """The sign-off command bench: one corner, in SIGNOFF_DIR, on SIGNOFF_NETLIST."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        corner_name = os.environ.get("SIGNOFF_CORNER", "signoff")
-    except (KeyError, ValueError) as error:
-        print(f"spike_silicon_rs: signoff's environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, vdd, temp, corner_name = benches.signoff_environment()
         sizes = render.sizes_for("lif")
         deck, factor, sheet = write_deck(folder, sizes, header, netlist, temp, vdd, corner_name)
         figures = report(benches.ngspice(deck, folder), folder, factor, sheet)
