@@ -187,6 +187,10 @@ The sign-off run (`signoff run signoff/lif.toml`, SIGNOFF OPEN):
 
 `spike_crossings` gave the worst over its cases: 0 cycles, a swing of 0.0006 V and an output peak of 0, all from fs at 85 C, 1.62 V, low sheet, high cap with the silicon's rS. No energy was printed, because that case gives no two spikes. The seven rows that miss are in `signoff/pending`.
 
+## CI time
+
+The clean clone of 4ef0845 passed `.ci/run`, run as `taskset -c 0,1 bash .ci/run` with an empty HOME, in 2219 s on 2 cores. The job ended SIGNOFF OPEN, with every failure on the pending list. Of that time, pytest took 721 s (391 passed, 8 listed misses) and signoff's spec group 1489 s. The spec group includes `spike_silicon_rs` (seven runs) and `spike_crossings` (six spike runs, at one corner). The 2-core time of the bench issue was 2357 s. That run predates the review commit e99db94, which took the supplies from the spec file.
+
 ## Checks of our own
 
 - `tests/test_silicon_rs.py`:
