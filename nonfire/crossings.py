@@ -17,7 +17,6 @@ from nonfire import ROOT, benches, corners as corners_module, measure, render, s
 
 SLOW_NFET = ("ss", "fs")            # the kit's fs loads a slow nfet and a fast pfet
 FAST_NFET = ("ff", "sf")
-LOW_VDD, HIGH_VDD = 1.62, 1.98
 COLD, HOT = -40, 85
 ROWS = ("swing", "reset", "energy", "output")   # rows 1, 2, 5 and 6, all from the spike bench
 
@@ -35,8 +34,16 @@ def opposite(sheet):
     return {"low": "high", "high": "low"}[sheet]
 
 
-def cases(signoff_corners):
+def supply_range(path=None):
+    """(lowest, highest) supply of the spec file, specs/lif.toml unless named."""
+    from nonfire import spec as spec_module
+    supplies = spec_module.load(path or ROOT / "specs" / "lif.toml").supplies
+    return min(supplies), max(supplies)
+
+
+def cases(signoff_corners, supplies=None):
     """[(case, [groups])], each case once, in the order the groups first name it."""
+    low_vdd, high_vdd = supplies or supply_range()
     listed = []
 
     def add(group, one):
@@ -52,12 +59,12 @@ def cases(signoff_corners):
         one["name"] = corner["name"]
         add("sign-off corner", one)
     for sheet in ("low", "high"):
-        add("slow and cold", case("ss", COLD, LOW_VDD, sheet, sheet))
-        add("fast and hot at low supply", case("ff", HOT, LOW_VDD, sheet, sheet))
+        add("slow and cold", case("ss", COLD, low_vdd, sheet, sheet))
+        add("fast and hot at low supply", case("ff", HOT, low_vdd, sheet, sheet))
     for process in ("tt",) + SLOW_NFET + FAST_NFET:
         sheets = ("low", "high") if process == "tt" else ("low",) if process in SLOW_NFET else ("high",)
         for temp in (COLD, HOT):
-            for vdd in (LOW_VDD, HIGH_VDD):
+            for vdd in (low_vdd, high_vdd):
                 for sheet in sheets:
                     add("sheet against the process", case(process, temp, vdd, sheet, sheet))
     for corner in signoff_corners:
@@ -109,11 +116,7 @@ def silicon_cell(one, folder, cell):
     """A copy of the cell with every xhigh_po length times the silicon's factor at the case; returns its path."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / benches.model_header(one, folder)
-    factor, _ = silicon_rs.factor_for(header, one["temp"])
-    text, _ = silicon_rs.scale_netlist(Path(cell).read_text(), factor, Path(cell).name)
-    scaled = folder / "silicon_cells.spice"
-    scaled.write_text(text)
-    return scaled
+    return silicon_rs.scaled_cell(folder, header, cell, one["temp"])[0]
 
 
 def run_window(sizes, one, folder, cell, kind):

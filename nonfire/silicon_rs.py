@@ -123,17 +123,23 @@ def factor_for(header_path, temp):
 
 
 # BENCH
-def write_deck(folder, sizes, header, netlist, temp, vdd, corner_name):
-    """The spike bench on the scaled copy of a netlist; returns (deck, factor, sheet)."""
-    folder = Path(folder)
+def scaled_cell(folder, header, netlist, temp):
+    """(path, factor, sheet, instances) of a copy of the netlist in folder at the silicon's rS."""
     factor, sheet = factor_for(header, temp)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SiliconError(f"netlist {netlist} is missing")
     scaled_text, instances = scale_netlist(netlist.read_text(), factor, netlist.name)
-    scaled = folder / "silicon_cells.spice"
+    scaled = Path(folder) / "silicon_cells.spice"
     scaled.write_text(f"* {netlist.name} with every xhigh_po length times {factor:.6f}, "
-                      f"written by python3 -m nonfire.silicon_rs\n" + scaled_text)
+                      f"written by nonfire.silicon_rs\n" + scaled_text)
+    return scaled, factor, sheet, instances
+
+
+def write_deck(folder, sizes, header, netlist, temp, vdd, corner_name):
+    """The spike bench on the scaled copy of a netlist; returns (deck, factor, sheet)."""
+    folder = Path(folder)
+    scaled, factor, sheet, instances = scaled_cell(folder, header, netlist, temp)
     probes = [{"name": "rs", "instances": [(model, after) for model, _, after in instances]},
               {"name": "rs_kit", "instances": [(model, before) for model, before, _ in instances]}]
     deck = folder / "spike.sp"

@@ -113,3 +113,25 @@ def test_window_table_prints_brackets_and_failures():
     assert f"| {first['name']} | silicon | 84.7 to 85.7 | 200.0 to 202.0 |" in text
     assert f"| {second['name']} | kit | failed: bisection undecided | |" in text
     assert f"| {first['name']} | kit |" not in text
+
+
+@pytest.mark.parametrize("listed", ["[1.62, 1.8, 1.98]", "[1.98, 1.8, 1.62]"])
+def test_supplies_come_from_the_spec_file_in_either_order(tmp_path, listed):
+    from nonfire import ROOT
+    text = (ROOT / "specs" / "lif.toml").read_text().replace("supplies = [1.62, 1.8, 1.98]", f"supplies = {listed}")
+    assert listed in text
+    path = tmp_path / "lif.toml"
+    path.write_text(text)
+    assert crossings.supply_range(path) == (1.62, 1.98)
+    # cases that are neither a sign-off corner nor one with its cap flipped take the supplies given
+    vdds = {one["vdd"] for one, groups in crossings.cases(CORNERS.values(), (1.6, 2.0))
+            if not {"sign-off corner", "cap against the sheet"} & set(groups)}
+    assert vdds == {1.6, 2.0}
+
+
+def test_a_garbled_spec_file_fails_the_supplies(tmp_path):
+    from nonfire import spec as spec_module
+    path = tmp_path / "lif.toml"
+    path.write_text("block = \"lif\"\n[corners]\nsupplies = \"1.62\"\n")
+    with pytest.raises(spec_module.SpecError):
+        crossings.supply_range(path)
