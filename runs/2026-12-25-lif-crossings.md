@@ -189,7 +189,7 @@ The sign-off run (`signoff run signoff/lif.toml`, SIGNOFF OPEN):
 
 ## CI time
 
-The clean clone of 4ef0845 passed `.ci/run`, run as `taskset -c 0,1 bash .ci/run` with an empty HOME, in 2219 s on 2 cores. The job ended SIGNOFF OPEN, with every failure on the pending list. Of that time, pytest took 721 s (391 passed, 8 listed misses) and signoff's spec group 1489 s. The spec group includes `spike_silicon_rs` (seven runs) and `spike_crossings` (six spike runs, at one corner). The 2-core time of the bench issue was 2357 s. That run predates the review commit e99db94, which took the supplies from the spec file.
+The clean clone of 4ef0845 passed `.ci/run`, run as `taskset -c 0,1 bash .ci/run` with an empty HOME, in 2219 s on 2 cores. The job ended SIGNOFF OPEN, with every failure on the pending list. Of that time, pytest took 721 s (391 passed, 8 listed misses) and signoff's spec group 1489 s. The spec group includes `spike_silicon_rs` (seven runs) and `spike_crossings` (six spike runs, at one corner). After the review commit 47902c3, the clean clone passed again on 2 cores in 2229 s (SIGNOFF OPEN; pytest 710 s with 394 passed and 8 listed misses, spec 1511 s). The 2-core time of the bench issue was 2357 s. That run predates the review commit e99db94, which took the supplies from the spec file.
 
 ## Checks of our own
 
