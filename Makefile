@@ -15,12 +15,12 @@ build/installed: pyproject.toml
 
 netlists: build/installed cells/lif.spice benches/spike.sp benches/supply.sp
 
-cells/lif.spice benches/spike.sp benches/supply.sp &: $(SIZES) templates/cells/lif.spice.j2 templates/cells/stage.j2 templates/benches/spike.sp.j2 templates/benches/supply.sp.j2 nonfire/render.py nonfire/benches.py
+cells/lif.spice benches/spike.sp benches/supply.sp &: $(SIZES) templates/cells/lif.spice.j2 templates/cells/stage.j2 templates/benches/spike.sp.j2 templates/benches/supply.sp.j2 specs/lif.toml nonfire/render.py nonfire/lif/benches.py
 	$(PYTHON) -m nonfire.cli render lif
 
 layout: build/installed layout/lif.tcl
 
-layout/lif.tcl: $(SIZES) nonfire/layout/lif.py
+layout/lif.tcl: $(SIZES) nonfire/lif/layout.py nonfire/layout/magic.py
 	$(PYTHON) -m nonfire.cli layout lif
 
 gds: layout build/gds/lif.gds

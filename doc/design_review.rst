@@ -145,7 +145,7 @@ extraction (``signoff run signoff/lif.toml``).
        first-stage devices at once in the tt spike bench, within 30 percent
        (``test_crowbar_energy_against_the_spike_bench``). The deck at
        ff_hot that integrates the first-stage supply alone
-       (``python3 -m nonfire.crowbar``, ``templates/benches/crowbar.sp.j2``)
+       (``python3 -m nonfire.lif.crowbar``, ``templates/benches/crowbar.sp.j2``)
        gives 48.9 fJ per spike for the whole stage on the schematic, 26.7 fJ
        of it through both devices at once, against 28.2 fJ from the
        equation (run ``runs/2026-12-25-lif-bench``). That is well under the
@@ -252,6 +252,22 @@ extraction (``signoff run signoff/lif.toml``).
        of the kit's rS, 0.740 to 1.359 of nominal with the sheet corner).
        ``tests/test_silicon_rs.py`` holds 1.1817075, 0.87052 and 0.9950708
        worked by hand.
+   * - R27
+     - The kept crossing cases share one worst-case row, so one silent case
+       hides the others; and moving the modules can leave
+       ``signoff/lif.toml`` naming a module that no longer exists, which
+       leaves a bench with no figures.
+     - serious
+     - Each kept case and each rS is to get its own rows, with pending
+       rows that name the case (not built yet). Every ``python3 -m``
+       target named in ``signoff/*.toml`` is imported by a test.
+     - The second half: ``tests/test_imports.py``
+       (``test_every_signoff_module_imports_and_runs_as_main`` imports each
+       target and finds its ``__main__`` block;
+       ``test_stale_module_name_fails`` runs the same check on a copy of
+       ``signoff/lif.toml`` that names ``nonfire.ripple``, which no longer
+       exists). The first half is not covered yet: ``spike_crossings``
+       still prints the worst over its cases.
 
 Second review
 -------------

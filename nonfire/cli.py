@@ -8,14 +8,14 @@ from nonfire import ROOT, render
 def command_render(args):
     sizes = render.sizes_for(args.block, args.sizes)
     render.write(ROOT / "cells" / f"{args.block}.spice", render.cell_netlist(sizes))
-    from nonfire import benches
+    from nonfire.lif import benches
     for name, text in benches.signoff_decks(sizes).items():
         render.write(ROOT / "benches" / f"{name}.sp", text)
     return 0
 
 
 def command_layout(args):
-    from nonfire.layout import lif as lif_layout
+    from nonfire.lif import layout as lif_layout
     sizes = render.sizes_for(args.block, args.sizes)
     render.write(ROOT / "layout" / f"{args.block}.tcl", lif_layout.tcl(sizes))
     return 0
@@ -27,44 +27,44 @@ def command_measure(args):
 
 
 def command_spike(args):
-    from nonfire import benches
+    from nonfire.lif import spike
     sizes = render.sizes_for(args.block, args.sizes)
-    return benches.run_spike_command(sizes, args.corner, args.workdir)
+    return spike.run_spike_command(sizes, args.corner, args.workdir)
 
 
 def command_ndr(args):
-    from nonfire import ndr
+    from nonfire.lif import ndr
     return ndr.command(args.block, args.vs, args.corner, args.out, with_m1=not args.without_m1,
                        sizes_path=args.sizes)
 
 
 def command_equations(args):
-    from nonfire import equations
+    from nonfire.lif import equations
     return equations.command(args.block, args.corner, args.workdir, args.sizes)
 
 
 def command_threshold(args):
-    from nonfire import equations
+    from nonfire.lif import equations
     return equations.threshold_command(args.block, args.start, args.corner, args.workdir, args.sizes)
 
 
 def command_size(args):
-    from nonfire import search
+    from nonfire.lif import search
     return search.command(args)
 
 
 def command_grid(args):
-    from nonfire import grid
+    from nonfire.lif import grid
     return grid.command(args)
 
 
 def command_bench(args):
-    from nonfire import workloads
+    from nonfire.lif import workloads
     return workloads.command(args)
 
 
 def command_crossings(args):
-    from nonfire import crossings
+    from nonfire.lif import crossings
     return crossings.command(args)
 
 
@@ -176,9 +176,9 @@ def joined(argv):
 def main(argv=None):
     args = parser().parse_args(joined(argv))
     from nonfire.sizes import SizesError
-    from nonfire.ndr import NdrError
-    from nonfire.devices import DeviceError
-    from nonfire.search import SearchError
+    from nonfire.lif.ndr import NdrError
+    from nonfire.lif.devices import DeviceError
+    from nonfire.lif.search import SearchError
     from nonfire.spec import SpecError
     try:
         return args.run(args)

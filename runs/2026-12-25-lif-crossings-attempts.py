@@ -14,7 +14,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nonfire import ROOT, benches, corners, crossings, render, silicon_rs
+from nonfire import ROOT, corners, render
+from nonfire.lif import benches, crossings, silicon_rs
 
 ATTEMPTS = {                       # name: edits of the extracted netlist
     "as drawn": {},

@@ -1,6 +1,7 @@
 import pytest
 
-from nonfire import benches, corners, measure, render
+from nonfire import corners, measure, render, spice
+from nonfire.lif import benches
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
@@ -22,5 +23,5 @@ def tt_run(tmp_path_factory):
     text = text.replace("Cload out 0 20f", "Cload out 0 20f\nBpower 0 energy I = -i(Vdd) * v(vdd)\n"
                         "Cpower energy 0 1p\nRpower energy 0 1e15\n.ic v(energy)=0", 1)
     deck.write_text(text)
-    benches.ngspice(deck, folder)
+    spice.ngspice(deck, folder)
     return folder, measure.spike_report(folder)

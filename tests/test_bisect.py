@@ -1,6 +1,6 @@
 import pytest
 
-from nonfire import benches, render
+from nonfire import render, spice
 
 TRIVIAL = """* trivial threshold: v(a) = I x 1 kohm
 {% from "benches/bisect.j2" import bisect %}
@@ -18,35 +18,35 @@ C1 a 0 1p
 def run(tmp_path, low, high, before=""):
     deck = tmp_path / "trivial.sp"
     deck.write_text(render.environment().from_string(TRIVIAL).render(low=low, high=high, before=before))
-    return benches.ngspice(deck, tmp_path)
+    return spice.ngspice(deck, tmp_path)
 
 
 def test_bisection_brackets_the_hand_threshold(tmp_path):
     # 0.3 V on 1 kohm needs 0.3 mA
-    low, high = benches.bracket(run(tmp_path, "0", "1m"), "trip", 12, 0.0, 1e-3)
+    low, high = spice.bracket(run(tmp_path, "0", "1m"), "trip", 12, 0.0, 1e-3)
     assert low < 0.3e-3 < high
     assert high - low == pytest.approx(1e-3 / 2 ** 12, rel=1e-3)
 
 
 def test_bisection_after_another_analysis(tmp_path):
     # an analysis before the loop leaves its own plot current
-    low, high = benches.bracket(run(tmp_path, "0", "1m", before="op"), "trip", 12, 0.0, 1e-3)
+    low, high = spice.bracket(run(tmp_path, "0", "1m", before="op"), "trip", 12, 0.0, 1e-3)
     assert low < 0.3e-3 < high
 
 
 def test_threshold_above_the_range_is_undecided(tmp_path):
     with pytest.raises(RuntimeError, match="not inside"):
-        benches.bracket(run(tmp_path, "0", "0.2m"), "trip", 12, 0.0, 0.2e-3)
+        spice.bracket(run(tmp_path, "0", "0.2m"), "trip", 12, 0.0, 0.2e-3)
 
 
 def test_threshold_below_the_range_is_undecided(tmp_path):
     with pytest.raises(RuntimeError, match="not inside"):
-        benches.bracket(run(tmp_path, "0.5m", "1m"), "trip", 12, 0.5e-3, 1e-3)
+        spice.bracket(run(tmp_path, "0.5m", "1m"), "trip", 12, 0.5e-3, 1e-3)
 
 
 def test_missing_bisection_lines_fail():
     with pytest.raises(RuntimeError, match="0 of 7"):
-        benches.bracket("rheobase_low = 1e-8\nrheobase_high = 2e-8\n", "rheobase", 7, 0.0, 1e-7)
+        spice.bracket("rheobase_low = 1e-8\nrheobase_high = 2e-8\n", "rheobase", 7, 0.0, 1e-7)
     probes = "".join(f"probe rheobase {i}e-9 0.1\n" for i in range(7))
     with pytest.raises(RuntimeError, match="rheobase_high"):
-        benches.bracket(probes + "rheobase_low = 1e-8\n", "rheobase", 7, 0.0, 1e-7)
+        spice.bracket(probes + "rheobase_low = 1e-8\n", "rheobase", 7, 0.0, 1e-7)

@@ -1,6 +1,6 @@
 import pytest
 
-from nonfire import crossings
+from nonfire.lif import crossings
 from tests.conftest import CORNERS
 
 ROWS = crossings.limits()

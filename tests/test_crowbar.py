@@ -3,7 +3,8 @@ import copy
 import numpy as np
 import pytest
 
-from nonfire import crowbar, measure, render
+from nonfire import measure, render
+from nonfire.lif import crowbar
 from tests import synthetic
 
 VDD = 1.98

@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from nonfire import ROOT, benches, corners, crowbar, measure, render
+from nonfire import ROOT, corners, measure, render, spice
+from nonfire.lif import crowbar
 
 SIZES = render.sizes_for("lif")
 CORNER = corners.load("lif")["ff_hot"]
@@ -33,7 +34,7 @@ def ammeter_run(folder):
         assert text.count(f"\n{command} v(out) ") == 1
         text = text.replace(f"\n{command} v(out) ", f"\n{command} {AMMETER} v(out) ")
     deck.write_text(text)
-    benches.ngspice(deck, deck.parent)
+    spice.ngspice(deck, deck.parent)
     return measure.read_table(deck.parent / crowbar.WAVEFORMS, crowbar.columns(SIZES["bias"]["starve_units"])
                               + (AMMETER,))
 

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from nonfire import ROOT, devices, equations as eq
+from nonfire import ROOT
+from nonfire.lif import devices, equations as eq
 
 
 # SYMBOLIC FORMS

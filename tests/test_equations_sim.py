@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from nonfire import ROOT, benches, corners, devices, equations, measure, ndr, render
+from nonfire import ROOT, corners, measure, render
+from nonfire.lif import benches, devices, equations, ndr
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")

@@ -1,6 +1,7 @@
 import pytest
 
-from nonfire import cli, grid, search, ROOT, spec as spec_module
+from nonfire import ROOT, cli, spec as spec_module
+from nonfire.lif import grid, search
 
 SPEC = spec_module.load(ROOT / "specs" / "lif.toml")
 

@@ -3,7 +3,8 @@ import re
 import pytest
 
 from nonfire import ROOT, render
-from nonfire.layout import lif
+from nonfire.layout import magic
+from nonfire.lif import layout
 
 CASES = sorted((ROOT / "tests" / "cases" / "sizes").glob("*.toml"))
 
@@ -42,7 +43,7 @@ def test_cases_reach_every_bound():
 @pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
 def test_layout_renders(path):
     sizes = render.sizes_for("lif", path)
-    text = lif.tcl(sizes)
+    text = layout.tcl(sizes)
     devices = placed(text)
     assert text.endswith("quit -noprompt\n")
     assert not re.search(r"\b(nan|inf)\b", text)
@@ -64,8 +65,8 @@ OFF_GRID = {"middle", "odd_grid"}
     pytest.param(path, marks=pytest.mark.xfail(strict=True)) if path.stem in OFF_GRID else path
     for path in CASES], ids=lambda path: path.stem)
 def test_kit_draws_the_sizes_given(path):
-    devices = placed(lif.tcl(render.sizes_for("lif", path)))
+    devices = placed(layout.tcl(render.sizes_for("lif", path)))
     for name in ("M1", "M2_M3", "M4_M5"):
         for key in ("w", "l"):
             value = parameter(devices[name], key)
-            assert 2 * lif.halve(value) == pytest.approx(value), (name, key, value)
+            assert 2 * magic.halve(value) == pytest.approx(value), (name, key, value)

@@ -4,7 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-from nonfire import ROOT, ndr
+from nonfire import ROOT
+from nonfire.lif import ndr
 
 
 # VS RANGE

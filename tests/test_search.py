@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from nonfire import ROOT, benches, corners, search, spec as spec_module
+from nonfire import ROOT, corners, spec as spec_module, spice
+from nonfire.lif import search, space
 
 SPEC = spec_module.load(ROOT / "specs" / "lif.toml")
 TARGETS = SPEC.targets
@@ -157,18 +158,18 @@ def test_first_met_in_both_orders(order):
 def test_failed_deck_fails_the_candidate(tmp_path, monkeypatch):
     def broken(deck, folder, limit):
         raise RuntimeError(f"{folder}: ngspice exited 1; see ngspice.log")
-    monkeypatch.setattr(benches, "ngspice", broken)
-    monkeypatch.setattr(benches, "model_header", lambda corner, folder: "models.spice")
-    sizes = search.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
+    monkeypatch.setattr(spice, "ngspice", broken)
+    monkeypatch.setattr(spice, "model_header", lambda corner, folder: "models.spice")
+    sizes = space.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
     with pytest.raises(search.SearchError, match="ngspice exited 1"):
         search.evaluate(sizes, [point("spike")], tmp_path, 100e-9)
 
 
 def test_missing_waveform_fails_the_candidate(tmp_path, monkeypatch):
-    monkeypatch.setattr(benches, "ngspice", lambda deck, folder, limit: "spike_tt_27_180_nominal_rs_ohm = 1e7\n"
+    monkeypatch.setattr(spice, "ngspice", lambda deck, folder, limit: "spike_tt_27_180_nominal_rs_ohm = 1e7\n"
                         "spike_tt_27_180_nominal_i2_unit = 5e-8\n")
-    monkeypatch.setattr(benches, "model_header", lambda corner, folder: "models.spice")
-    sizes = search.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
+    monkeypatch.setattr(spice, "model_header", lambda corner, folder: "models.spice")
+    sizes = space.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
     with pytest.raises(search.SearchError, match="waveform file not found"):
         search.evaluate(sizes, [point("spike")], tmp_path, 100e-9)
 
@@ -188,7 +189,7 @@ def search_params(**changes):
 
 
 def test_sizes_from_the_searched_values():
-    sizes = search.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
+    sizes = space.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
     assert sizes["c1"] == {"w": 10.0, "l": 10.0}
     assert sizes["rs"] == {"segments": 24, "l": 56.5}
     assert sizes["mirror"] == {"k": 3, "w": 6.67, "l": 0.5}
@@ -225,6 +226,6 @@ def test_garbled_lists():
 
 def test_deck_past_its_time_limit_fails_the_candidate(tmp_path, monkeypatch):
     monkeypatch.setattr(search, "POINT_LIMIT", 0.01)
-    sizes = search.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
+    sizes = space.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
     with pytest.raises(search.SearchError, match="ran past 0.01 s"):
         search.evaluate(sizes, [point("spike")], tmp_path, 100e-9)

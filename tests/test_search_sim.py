@@ -2,9 +2,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from nonfire import ROOT, benches, corners, search, spec as spec_module
+from nonfire import ROOT, corners, measure, render, spec as spec_module, spice
+from nonfire.lif import benches, search
 
-SIZES = benches.render.sizes_for("lif")
+SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
 SPEC = spec_module.load(ROOT / "specs" / "lif.toml")
 SCALE = 0.74
@@ -20,8 +21,8 @@ def spike_at(folder, input_na):
     text = deck.read_text()
     assert "Iin 0 vmem 100n" in text
     deck.write_text(text.replace("Iin 0 vmem 100n", f"Iin 0 vmem {input_na:.1f}n"))
-    benches.ngspice(deck, folder)
-    return benches.measure.spike_report(folder)
+    spice.ngspice(deck, folder)
+    return measure.spike_report(folder)
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +47,7 @@ def test_spike_point_against_the_sign_off_deck(runs, tt_run):
     assert searched["swing_v"] == pytest.approx(figures["swing_v"], rel=0.03)
     assert searched["interval_us"] == pytest.approx(figures["interval_us"], rel=0.03)
     assert searched["energy_pj"] == pytest.approx(figures["energy_pj"], rel=0.05)
-    rs_ohm = benches.echoed((folder / "ngspice.log").read_text(), "rs_ohm")
+    rs_ohm = spice.echoed((folder / "ngspice.log").read_text(), "rs_ohm")
     assert searched["rs_mohm"] * 1e6 == pytest.approx(rs_ohm, rel=0.001)
 
 

@@ -4,7 +4,8 @@ import sys
 
 import pytest
 
-from nonfire import ROOT, corners, silicon_rs
+from nonfire import ROOT, corners
+from nonfire.lif import silicon_rs
 
 KIT = f"{os.environ.get('PDK_ROOT', '')}/sky130A/libs.tech/combined/continuous"
 
@@ -103,7 +104,7 @@ def command(tmp_path, netlist_text, header_path):
     folder.mkdir()
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_path), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
-    result = subprocess.run([sys.executable, "-m", "nonfire.silicon_rs"], cwd=ROOT, env=env, capture_output=True,
+    result = subprocess.run([sys.executable, "-m", "nonfire.lif.silicon_rs"], cwd=ROOT, env=env, capture_output=True,
                             text=True, timeout=120)
     return result, folder
 
@@ -125,7 +126,7 @@ def test_bench_with_an_unread_length_fails_and_runs_nothing(tmp_path):
 
 def test_bench_with_missing_environment_fails(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "nonfire.silicon_rs"], cwd=ROOT, env=env, capture_output=True,
+    result = subprocess.run([sys.executable, "-m", "nonfire.lif.silicon_rs"], cwd=ROOT, env=env, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode != 0
     assert "environment is incomplete" in result.stderr

@@ -1,6 +1,7 @@
 import pytest
 
-from nonfire import ROOT, benches, silicon_rs
+from nonfire import ROOT
+from nonfire.lif import benches, silicon_rs
 from tests.conftest import CORNERS, SIZES
 
 

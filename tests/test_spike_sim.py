@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nonfire import benches, corners, measure, render
+from nonfire import corners, measure, render, spice
+from nonfire.lif import benches
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
@@ -78,5 +79,5 @@ def test_failed_simulation_is_an_error(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("* broken\nXnone a b nosuchsubckt\n.control\nop\n.endc\n.end\n")
     with pytest.raises(RuntimeError):
-        benches.ngspice(deck, tmp_path)
+        spice.ngspice(deck, tmp_path)
 

@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from nonfire import ROOT, benches, measure, render, ripple
+from nonfire import ROOT, measure, render, spice
+from nonfire.lif import benches, ripple
 from tests.conftest import CORNERS, SIZES
 
 
@@ -11,17 +12,17 @@ def supply_run(folder):
     folder.mkdir(parents=True)
     deck = folder / "supply.sp"
     text = render.render("benches/supply.sp.j2", vdd=1.8, low=1.62, high=1.98, stop=benches.RUN_STOP, **SIZES)
-    header = benches.model_header(CORNERS["tt"], folder)
+    header = spice.model_header(CORNERS["tt"], folder)
     deck.write_text(text.replace(".option method=gear", f".include {header}\n.include {ROOT / 'cells' / 'lif.spice'}\n"
                                  f".temp 27\n.option method=gear", 1))
-    benches.ngspice(deck, folder)
+    spice.ngspice(deck, folder)
     return measure.supply_report(folder)
 
 
 def spike_run(folder, vdd):
     corner = dict(CORNERS["tt"], vdd=vdd)
     deck = benches.spike_deck(SIZES, corner, folder, ROOT / "cells" / "lif.spice")
-    benches.ngspice(deck, folder)
+    spice.ngspice(deck, folder)
     return measure.spike_report(folder)
 
 
@@ -29,13 +30,13 @@ def ripple_run(folder):
     """The ripple bench at tt with the first load's voltage written beside the rail."""
     folder.mkdir(parents=True)
     corner = CORNERS["tt"]
-    deck = ripple.write_deck(folder, SIZES, benches.model_header(corner, folder), ROOT / "cells" / "lif.spice",
+    deck = ripple.write_deck(folder, SIZES, spice.model_header(corner, folder), ROOT / "cells" / "lif.spice",
                              corner["vdd"], corner["temp"], corner["name"])
     text = deck.read_text()
     text = text.replace("save v(vmem)", "save v(y1) v(vmem)", 1)
     text = text.replace("wrdata ripple_active.txt", "wrdata load.txt v(y1) v(vdd)\nwrdata ripple_active.txt", 1)
     deck.write_text(text)
-    benches.ngspice(deck, folder)
+    spice.ngspice(deck, folder)
     return measure.ripple_report(folder), measure.read_table(folder / "load.txt", ("time", "v(y1)", "v(vdd)"))
 
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nonfire import benches, cli, measure, workloads
+from nonfire import cli, measure, spice
+from nonfire.lif import workloads
 from tests import synthetic
 
 
@@ -154,7 +155,7 @@ def test_hold_at_an_end_of_its_range_is_undecided():
     for bracket in ((low, low + 2e-9), (high - 2e-9, high)):
         stdout = probes + f"hold_low = {bracket[0]:g}\nhold_high = {bracket[1]:g}\n"
         with pytest.raises(RuntimeError, match="not inside"):
-            benches.bracket(stdout, "hold", steps, low, high)
+            spice.bracket(stdout, "hold", steps, low, high)
 
 
 def test_sweep_points_span_the_window():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nonfire import ROOT, corners, measure, render, search, workloads
+from nonfire import ROOT, corners, measure, render
+from nonfire.lif import space, workloads
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
@@ -30,6 +31,6 @@ def test_pulses_to_fire_against_the_waveform(tmp_path):
 def test_c1_copy_against_the_drawn_area(tmp_path):
     # no input runs: the deck only measures the copy of C1 and rS
     found = workloads.run_dc(SIZES, CORNERS["tt"], tmp_path, CELL, [])
-    drawn = SIZES["c1"]["w"] * SIZES["c1"]["l"] * search.MIM_FF_PER_UM2
+    drawn = SIZES["c1"]["w"] * SIZES["c1"]["l"] * space.MIM_FF_PER_UM2
     assert found["c1_ff"] == pytest.approx(drawn, rel=0.05)
     assert found["inputs"] == []

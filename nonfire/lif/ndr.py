@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nonfire import benches, corners as corners_module, devices as devices_module, equations, measure, render
+from nonfire import corners as corners_module, measure, render, spice
+from nonfire.lif import devices as devices_module, equations
 
 # A jump is one sweep step over which IA grows by at least JUMP_RATIO, measured
 # from FLOOR where IA is smaller, so picoampere noise never counts.
@@ -113,7 +114,7 @@ def read_sweeps(folder, count):
 
 def sweep_deck(sizes, corner, points, folder, with_m1=True, step=0.005):
     deck = folder / "ndr.sp"
-    deck.write_text(render.render("benches/ndr.sp.j2", corner=corner, header=benches.model_header(corner, folder),
+    deck.write_text(render.render("benches/ndr.sp.j2", corner=corner, header=spice.model_header(corner, folder),
                                   points=points,
                                   with_m1=with_m1, step=f"{step:g}", **sizes))
     return deck
@@ -123,8 +124,8 @@ def run_sweeps(sizes, corner, points, folder, with_m1=True, step=0.005):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = sweep_deck(sizes, corner, points, folder, with_m1, step)
-    stdout = benches.ngspice(deck, folder)
-    return benches.echoed(stdout, "rs_ohm"), read_sweeps(folder, len(points))
+    stdout = spice.ngspice(deck, folder)
+    return spice.echoed(stdout, "rs_ohm"), read_sweeps(folder, len(points))
 
 
 def characterise(sizes, corner, points, workdir, with_m1=True, step=0.005):

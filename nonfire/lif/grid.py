@@ -2,11 +2,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nonfire import render, search, spec as spec_module
+from nonfire import render, spec as spec_module
+from nonfire.lif import search
 
 # finer than the search: the spike bench at the sign-off step, bisections one step longer
 GRID = search.Settings(spike_step="2n", onset_steps=6, hold_steps=6)
-SHEET_FILES = {"low": "low", "nominal": None, "high": "high"}
 
 
 def cells(processes, temps, supplies, sheets):
@@ -36,7 +36,7 @@ def run(sizes, grid_cells, workdir, input_amps, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {key: pool.submit(search.run_process, sizes, key[0], group,
                                  Path(workdir) / f"{key[0]}_{key[1]}_{key[2]:g}", input_amps, GRID,
-                                 SHEET_FILES[key[1]])
+                                 search.SHEET_FILES[key[1]])
                 for key, group in decks(grid_cells).items()}
         results = {}
         for job in jobs.values():

@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-from nonfire import benches, corners as corners_module, measure, render
+from nonfire import corners as corners_module, measure, render, spice
 
 MODEL = re.compile(r"^sky130_fd_pr__res_xhigh_po(_\w+)?$", re.IGNORECASE)
 LENGTH = re.compile(r"^l=(.*)$", re.IGNORECASE)
@@ -132,7 +132,7 @@ def scaled_cell(folder, header, netlist, temp):
     scaled_text, instances = scale_netlist(netlist.read_text(), factor, netlist.name)
     scaled = Path(folder) / "silicon_cells.spice"
     scaled.write_text(f"* {netlist.name} with every xhigh_po length times {factor:.6f}, "
-                      f"written by nonfire.silicon_rs\n" + scaled_text)
+                      f"written by nonfire.lif.silicon_rs\n" + scaled_text)
     return scaled, factor, sheet, instances
 
 
@@ -152,7 +152,7 @@ def write_deck(folder, sizes, header, netlist, temp, vdd, corner_name):
 def report(stdout, folder, factor, sheet):
     """Rows 1, 2, 5 and 6 with the rS they ran at, the kit's rS and the factor."""
     figures = measure.spike_report(folder)
-    rs, rs_kit = benches.echoed(stdout, "rs_ohm"), benches.echoed(stdout, "rs_kit_ohm")
+    rs, rs_kit = spice.echoed(stdout, "rs_ohm"), spice.echoed(stdout, "rs_kit_ohm")
     hand = factor * rs_kit
     figures.update({"rs_factor": factor, "sheet_ohm_sq": sheet, "rs_ohm": rs, "rs_kit_ohm": rs_kit,
                     "rs_hand_ohm": hand, "rs_hand_error_pct": abs(rs - hand) / hand * 100})
@@ -161,19 +161,19 @@ def report(stdout, folder, factor, sheet):
 
 def run(sizes, corner, folder, cell):
     """The bench at one of nonfire's corners, outside signoff; returns the figures."""
-    folder = benches.fresh(folder)
-    header = folder / benches.model_header(corner, folder)
+    folder = spice.fresh(folder)
+    header = folder / spice.model_header(corner, folder)
     deck, factor, sheet = write_deck(folder, sizes, header, cell, corner["temp"], corner["vdd"], corner["name"])
-    return report(benches.ngspice(deck, folder), folder, factor, sheet)
+    return report(spice.ngspice(deck, folder), folder, factor, sheet)
 
 
 def signoff_main():
     """The sign-off command bench: one corner, in SIGNOFF_DIR, on SIGNOFF_NETLIST."""
     try:
-        folder, header, netlist, vdd, temp, corner_name = benches.signoff_environment()
+        folder, header, netlist, vdd, temp, corner_name = spice.signoff_environment()
         sizes = render.sizes_for("lif")
         deck, factor, sheet = write_deck(folder, sizes, header, netlist, temp, vdd, corner_name)
-        figures = report(benches.ngspice(deck, folder), folder, factor, sheet)
+        figures = report(spice.ngspice(deck, folder), folder, factor, sheet)
         for line in measure.format_figures(figures):
             print(line)
     except (RuntimeError, measure.MeasureError) as error:

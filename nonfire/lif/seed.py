@@ -7,14 +7,14 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from nonfire import devices as devices_module, equations, search
-from nonfire.devices import Curve, DeviceError
+from nonfire.lif import devices as devices_module, equations, space as space_module
+from nonfire.lif.devices import Curve, DeviceError
 
 
 def reference(spec):
     """The geometric middle of every bound: the sizes at which the device decks run."""
     params = {}
-    for name, low, high, whole, _ in search.space(spec):
+    for name, low, high, whole, _ in space_module.space(spec):
         middle = math.sqrt(low * high)
         params[name] = int(round(middle)) if whole else middle
     return params
@@ -97,7 +97,7 @@ def equation_seed(spec, chosen, passives, folder, workers=8, log=print):
     mirror's unit stays at the reference.
     """
     ref_params = reference(spec)
-    ref = search.sizes_from(ref_params, spec, passives["segment_ohm"])
+    ref = space_module.sizes_from(ref_params, spec, passives["segment_ohm"])
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -111,8 +111,8 @@ def equation_seed(spec, chosen, passives, folder, workers=8, log=print):
     ks = range(bounds["mirror_k"][0], bounds["mirror_k"][1] + 1)
     segments = sorted({max(1, round(value * 1e6 / passives["segment_ohm"]))
                        for value in np.geomspace(*bounds["rs_mohm"], 9)})
-    m1_lengths = [search.grid(value) for value in np.geomspace(*bounds["m1_l"], 6)]
-    m4_widths = [search.grid(value) for value in np.geomspace(*bounds["m4_w"], 5)]
+    m1_lengths = [space_module.grid(value) for value in np.geomspace(*bounds["m1_l"], 6)]
+    m4_widths = [space_module.grid(value) for value in np.geomspace(*bounds["m4_w"], 5)]
     onset_target, hold_target = spec.targets["onset_na"] * 1e-9, spec.targets["hold_na"] * 1e-9
 
     best = None

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from nonfire import benches, corners as corners_module, devices as devices_module, render
-from nonfire.devices import DeviceError
+from nonfire import corners as corners_module, render
+from nonfire.lif import benches, devices as devices_module
+from nonfire.lif.devices import DeviceError
 
 # SYMBOLS
 k, nUT, rS = sp.symbols("k nUT rS", positive=True)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nonfire import ROOT, benches, corners as corners_module, devices as devices_module, equations, measure, render
+from nonfire import ROOT, corners as corners_module, measure, render, spice
+from nonfire.lif import devices as devices_module, equations
 from nonfire.sizes import SizesError
 
 WAVEFORMS = "crowbar.txt"
@@ -107,12 +108,12 @@ def read(folder, starve_units):
 
 def deck(sizes, corner, folder, cell=None):
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
-    return benches.corner_deck("benches/crowbar.sp.j2", "crowbar.sp", corner, folder, cell, **sizes)
+    return spice.corner_deck("benches/crowbar.sp.j2", "crowbar.sp", corner, folder, cell, **sizes)
 
 
 def simulate(sizes, corner, folder, cell=None):
-    folder = benches.fresh(folder)
-    benches.ngspice(deck(sizes, corner, folder, cell), folder)
+    folder = spice.fresh(folder)
+    spice.ngspice(deck(sizes, corner, folder, cell), folder)
     return read(folder, sizes["bias"]["starve_units"])
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nonfire import ROOT, benches, corners as corners_module, measure, render, ripple, units
+from nonfire import ROOT, corners as corners_module, measure, render, spice, units
+from nonfire.lif import benches, ripple
 
 BLOCKS = ("lif",)
 
@@ -139,26 +140,26 @@ def train_figures(path, amplitude, rate, count):
 # RUNS
 def run_dc(sizes, corner, folder, cell, inputs, from_zero=True, kick=False):
     """Every DC input at one corner in one deck; returns C1, rS and the figures per input."""
-    folder = benches.fresh(folder)
-    deck = benches.corner_deck("benches/dc.sp.j2", "dc.sp", corner, folder, cell,
+    folder = spice.fresh(folder)
+    deck = spice.corner_deck("benches/dc.sp.j2", "dc.sp", corner, folder, cell,
                                inputs=[f"{value:g}" for value in inputs], from_zero=from_zero, kick=kick,
                                step=DC_STEP, stop=DC_STOP, **sizes)
-    stdout = benches.ngspice(deck, folder)
-    c1_f = benches.echoed(stdout, "c1_f")
+    stdout = spice.ngspice(deck, folder)
+    c1_f = spice.echoed(stdout, "c1_f")
     if not 0 < c1_f < 1e-11:
         raise WorkloadError(f"{folder}: C1 copy measured {c1_f:g} F")
-    return {"c1_ff": c1_f * 1e15, "rs_mohm": benches.echoed(stdout, "rs_ohm") / 1e6,
+    return {"c1_ff": c1_f * 1e15, "rs_mohm": spice.echoed(stdout, "rs_ohm") / 1e6,
             "inputs": [dc_figures(folder, index, amps, c1_f, from_zero)
                        for index, amps in enumerate(inputs, start=1)]}
 
 
 def run_pulses(sizes, corner, folder, cell, amplitudes, rate, count=PULSE_COUNT):
-    folder = benches.fresh(folder)
-    deck = benches.corner_deck("benches/pulses.sp.j2", "pulses.sp", corner, folder, cell,
+    folder = spice.fresh(folder)
+    deck = spice.corner_deck("benches/pulses.sp.j2", "pulses.sp", corner, folder, cell,
                                amplitudes=[f"{value:g}" for value in amplitudes], width=f"{PULSE_WIDTH:g}",
                                flat=f"{PULSE_WIDTH - PULSE_EDGE:g}", delay=f"{PULSE_DELAY:g}", period=f"{1 / rate:g}",
                                step=PULSE_STEP, stop=f"{train_stop(rate, count):g}", **sizes)
-    benches.ngspice(deck, folder)
+    spice.ngspice(deck, folder)
     return [train_figures(folder / f"train{index}.txt", amplitude, rate, count)
             for index, amplitude in enumerate(amplitudes, start=1)]
 
@@ -170,12 +171,12 @@ def run_onset(sizes, corner, folder, cell):
 
 
 def run_hold(sizes, corner, folder, cell):
-    folder = benches.fresh(folder)
-    deck = benches.corner_deck("benches/hold.sp.j2", "hold.sp", corner, folder, cell, low=f"{HOLD_RANGE[0]:g}",
+    folder = spice.fresh(folder)
+    deck = spice.corner_deck("benches/hold.sp.j2", "hold.sp", corner, folder, cell, low=f"{HOLD_RANGE[0]:g}",
                                high=f"{HOLD_RANGE[1]:g}", steps=HOLD_STEPS, step=HOLD_STEP, stop=f"{HOLD_STOP:g}",
                                after=f"{HOLD_AFTER:g}", rises=HOLD_RISES, **sizes)
-    stdout = benches.ngspice(deck, folder)
-    return {"hold": benches.bracket(stdout, "hold", HOLD_STEPS, *HOLD_RANGE)}
+    stdout = spice.ngspice(deck, folder)
+    return {"hold": spice.bracket(stdout, "hold", HOLD_STEPS, *HOLD_RANGE)}
 
 
 def run_ripple(sizes, corner, folder, cell, amplitude_v, frequency_hz):

@@ -1,6 +1,4 @@
 import math
-import os
-import re
 import shutil
 import time
 import warnings
@@ -8,11 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from nonfire import benches, corners as corners_module, measure, render
+from nonfire import corners as corners_module, measure, render, spec as spec_module, spice
+from nonfire.lif import seed as seed_module
+from nonfire.lif.space import c1_side, sizes_from, space
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-MIM_FF_PER_UM2 = 2.0        # cap_mim_m3_1 area density
-
 
 
 @dataclass(frozen=True)
@@ -124,10 +122,10 @@ def passives(spec, folder):
         deck = where / "passives.sp"
         side = c1_side(spec)
         deck.write_text(render.render("benches/passives.sp.j2", corner=corner,
-                                      header=benches.model_header(corner, where),
+                                      header=spice.model_header(corner, where),
                                       segment_l=spec.fixed["rs_segment_l"], c1_side=side))
-        stdout = benches.ngspice(deck, where)
-        results[sheet] = (benches.echoed(stdout, "segment_ohm"), benches.echoed(stdout, "c1_f"))
+        stdout = spice.ngspice(deck, where)
+        results[sheet] = (spice.echoed(stdout, "segment_ohm"), spice.echoed(stdout, "c1_f"))
         ohms[sheet] = corners_module.sheet_ohms(SHEET_FILES[sheet] or "nom")
     segment, c1 = results["nominal"]
     for sheet, (r_value, c_value) in results.items():
@@ -135,35 +133,7 @@ def passives(spec, folder):
     return {"factors": factors, "sheet_ohms": ohms, "segment_ohm": segment, "c1_f": c1}
 
 
-def c1_side(spec):
-    return grid(math.sqrt(spec.c1_ff / MIM_FF_PER_UM2))
-
-
 # CANDIDATES
-DRAWN_GRID = 0.01           # the kit's device generators round half of W and L up to 0.005 um
-
-
-def grid(value):
-    return round(round(value / DRAWN_GRID) * DRAWN_GRID, 2)
-
-
-def sizes_from(params, spec, segment_ohm):
-    """A sizes table from the searched values and the spec's fixed parts."""
-    side = c1_side(spec) if spec.c1_ff is not None else grid(math.sqrt(params["c1_ff"] / MIM_FF_PER_UM2))
-    segments = max(1, round(params["rs_mohm"] * 1e6 / segment_ohm))
-    bias = dict(spec.fixed["bias"], i2_units=int(params["i2_units"]))
-    return {
-        "block": "lif",
-        "c1": {"w": side, "l": side},
-        "mirror": {"k": int(params["mirror_k"]), "w": grid(params["mirror_w"]), "l": grid(params["mirror_l"])},
-        "m1": {"w": grid(params["m1_w"]), "l": grid(params["m1_l"])},
-        "m4": {"w": grid(params["m4_w"]), "l": grid(params["m4_l"])},
-        "rs": {"segments": segments, "l": spec.fixed["rs_segment_l"]},
-        "bias": bias,
-        "buffer": dict(spec.fixed["buffer"]),
-    }
-
-
 def scaled_cell(sizes):
     """The candidate's netlist with rS segments and C1 under the deck's scale parameters."""
     scaled = dict(sizes)
@@ -181,7 +151,7 @@ def process_deck(sizes, process, chosen, folder, input_amps, settings=SEARCH, sh
     cell_text, scaled = scaled_cell(sizes)
     (folder / "lif.spice").write_text(cell_text)
     text = render.render("benches/search.sp.j2", process=process, points=chosen,
-                         header=benches.model_header(corner, folder), cell="lif.spice",
+                         header=spice.model_header(corner, folder), cell="lif.spice",
                          input=f"{input_amps:g}", spike_step=settings.spike_step, spike_stop=settings.spike_stop,
                          bisect_step=settings.bisect_step, bisect_stop=settings.bisect_stop,
                          hold_stop=settings.hold_stop, hold_after=f"{settings.hold_after:g}",
@@ -199,12 +169,12 @@ def bisected(stdout, name, steps, low, high):
     probes = [line for line in stdout.splitlines() if line.startswith(f"probe {name} ")]
     if len(probes) != steps:
         raise SearchError(f"{len(probes)} of {steps} bisection runs of {name} printed")
-    return benches.echoed(stdout, f"{name}_low"), benches.echoed(stdout, f"{name}_high")
+    return spice.echoed(stdout, f"{name}_low"), spice.echoed(stdout, f"{name}_high")
 
 
 def read_point(point, stdout, folder, sizes, settings=SEARCH):
-    figures = {"rs_mohm": benches.echoed(stdout, f"{point.label}_rs_ohm") / 1e6,
-               "i2_na": benches.echoed(stdout, f"{point.label}_i2_unit") * sizes["bias"]["i2_units"] * 1e9}
+    figures = {"rs_mohm": spice.echoed(stdout, f"{point.label}_rs_ohm") / 1e6,
+               "i2_na": spice.echoed(stdout, f"{point.label}_i2_unit") * sizes["bias"]["i2_units"] * 1e9}
     if point.kind == "spike":
         table = measure.read_table(Path(folder) / f"{point.label}.txt", measure.SPIKE_COLUMNS)
         figures.update(measure.spike_figures(table))
@@ -222,7 +192,7 @@ def run_process(sizes, process, chosen, folder, input_amps, settings=SEARCH, she
     if folder.exists():
         shutil.rmtree(folder)
     deck = process_deck(sizes, process, chosen, folder, input_amps, settings, sheet)
-    stdout = benches.ngspice(deck, folder, limit=POINT_LIMIT * len(chosen))
+    stdout = spice.ngspice(deck, folder, limit=POINT_LIMIT * len(chosen))
     return {point: read_point(point, stdout, folder, sizes, settings) for point in chosen}
 
 
@@ -305,15 +275,6 @@ class Trial:
     margin: float | None    # worst margin; every target is met when it is not negative
     worst: str
     seconds: float
-
-
-def space(spec):
-    """(name, lowest, highest, whole, logarithmic) of every searched value."""
-    found = []
-    for name, (low, high) in spec.bounds.items():
-        whole = name in ("mirror_k", "i2_units")
-        found.append((name, low, high, whole, not whole and high / low >= 4))
-    return found
 
 
 def suggest(trial, spec):
@@ -458,7 +419,6 @@ def point_table(results, targets):
 
 
 def command(args):
-    from nonfire import seed as seed_module, spec as spec_module
     spec = spec_module.load(args.spec)
     processes = parse_list(args.corners, "corner")
     unknown = [name for name in processes if name not in PROCESSES]

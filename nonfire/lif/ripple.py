@@ -2,7 +2,8 @@ import math
 import sys
 from pathlib import Path
 
-from nonfire import ROOT, benches, measure, render
+from nonfire import ROOT, measure, render, spice
+from nonfire.lif import benches
 
 GRID_OHM = 50               # stated grid resistance between the supply and the rail
 CELL_NAME = "inv_8"
@@ -18,7 +19,7 @@ class RippleError(RuntimeError):
 
 
 def kit_cells():
-    path = Path(benches.pdk_root(), CELLS)
+    path = Path(spice.pdk_root(), CELLS)
     if not path.is_file():
         raise RippleError(f"{path} is not in the kit")
     return path
@@ -44,21 +45,21 @@ def write_deck(folder, sizes, header, netlist, vdd, temp, corner_name, inverters
 
 def run(sizes, corner, folder, cell=None, amplitude_v=ASKED_V, frequency_hz=FREQUENCY):
     """Interval with and without the inverter bank toggling, and the ripple it puts on the pin."""
-    folder = benches.fresh(folder)
+    folder = spice.fresh(folder)
     cell = Path(cell or ROOT / "cells" / f"{sizes['block']}.spice").resolve()
-    deck = write_deck(folder, sizes, benches.model_header(corner, folder), cell, corner["vdd"], corner["temp"],
+    deck = write_deck(folder, sizes, spice.model_header(corner, folder), cell, corner["vdd"], corner["temp"],
                       corner["name"], inverters_for(amplitude_v), frequency_hz)
-    benches.ngspice(deck, folder)
+    spice.ngspice(deck, folder)
     return measure.ripple_report(folder)
 
 
 def signoff_main():
     """The sign-off command bench: one corner, in SIGNOFF_DIR, on SIGNOFF_NETLIST."""
     try:
-        folder, header, netlist, vdd, temp, corner_name = benches.signoff_environment()
+        folder, header, netlist, vdd, temp, corner_name = spice.signoff_environment()
         sizes = render.sizes_for("lif")
         deck = write_deck(folder, sizes, header, netlist, vdd, temp, corner_name)
-        benches.ngspice(deck, folder)
+        spice.ngspice(deck, folder)
         for line in measure.format_figures(measure.ripple_report(folder)):
             print(line)
     except (RuntimeError, measure.MeasureError) as error:

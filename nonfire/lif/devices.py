@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nonfire import benches, measure, render
+from nonfire import measure, render, spice
 
 # BIAS OF THE DEVICE DECK
 # The small-signal copy and M1 alone sit near the fold of the seed at tt;
@@ -107,7 +107,7 @@ class Devices:
 def deck(sizes, corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = render.render("benches/devices.sp.j2", corner=corner, header=benches.model_header(corner, folder),
+    text = render.render("benches/devices.sp.j2", corner=corner, header=spice.model_header(corner, folder),
                          vmem_bias=VMEM_BIAS, ng_bias=NG_BIAS, m4_drain=M4_DRAIN,
                          i_stop=f"{I_STOP:g}", i_step=f"{I_STEP:g}", **sizes)
     path = folder / "devices.sp"
@@ -126,11 +126,11 @@ def read(folder, stdout, corner_name, vdd):
     except measure.MeasureError as error:
         raise DeviceError(str(error)) from None
     try:
-        rs_ohm = benches.echoed(stdout, "rs_ohm")
-        c_ng = benches.echoed(stdout, "c_ng_f")
-        c_vmem = benches.echoed(stdout, "c_vmem_f")
-        c_gates = benches.echoed(stdout, "c_gates_f")
-        c_ndet = benches.echoed(stdout, "c_ndet_f")
+        rs_ohm = spice.echoed(stdout, "rs_ohm")
+        c_ng = spice.echoed(stdout, "c_ng_f")
+        c_vmem = spice.echoed(stdout, "c_vmem_f")
+        c_gates = spice.echoed(stdout, "c_gates_f")
+        c_ndet = spice.echoed(stdout, "c_ndet_f")
     except RuntimeError as error:
         raise DeviceError(str(error)) from None
     for name, value in (("rs_ohm", rs_ohm), ("c_ng_f", c_ng), ("c_vmem_f", c_vmem),
@@ -162,5 +162,5 @@ def run(sizes, corner, folder):
     if folder.exists():
         shutil.rmtree(folder)
     path = deck(sizes, corner, folder)
-    stdout = benches.ngspice(path, folder)
+    stdout = spice.ngspice(path, folder)
     return read(folder, stdout, corner["name"], corner["vdd"])

@@ -13,7 +13,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nonfire import ROOT, benches, corners as corners_module, measure, render, silicon_rs
+from nonfire import ROOT, corners as corners_module, measure, render, spec as spec_module, spice
+from nonfire.lif import benches, silicon_rs, workloads
 
 SLOW_NFET = ("ss", "fs")            # the kit's fs loads a slow nfet and a fast pfet
 FAST_NFET = ("ff", "sf")
@@ -36,7 +37,6 @@ def opposite(sheet):
 
 def supply_range(path=None):
     """(lowest, highest) supply of the spec file, specs/lif.toml unless named."""
-    from nonfire import spec as spec_module
     supplies = spec_module.load(path or ROOT / "specs" / "lif.toml").supplies
     return min(supplies), max(supplies)
 
@@ -115,14 +115,13 @@ def run_case(sizes, one, folder, cell, from_zero=True):
 def silicon_cell(one, folder, cell):
     """A copy of the cell with every xhigh_po length times the silicon's factor at the case; returns its path."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / benches.model_header(one, folder)
+    header = folder / spice.model_header(one, folder)
     return silicon_rs.scaled_cell(folder, header, cell, one["temp"])[0]
 
 
 def run_window(sizes, one, folder, cell, kind):
     """The onset and the holding current of nonfire bench's DC window, with the kit's rS or the silicon's."""
-    from nonfire import workloads
-    folder = benches.fresh(folder)
+    folder = spice.fresh(folder)
     if kind == "silicon":
         cell = silicon_cell(one, folder / "cell", cell)
     found = workloads.run_onset(sizes, one, folder / "onset", cell)
@@ -181,7 +180,6 @@ def table(listed, results, rows):
 def command(args):
     if args.block != "lif":
         raise CrossingError(f"unknown block {args.block!r}; known: lif")
-    from nonfire import workloads
     rows = limits()
     workers = workloads.workers_from(args.workers)
     sizes = render.sizes_for(args.block, args.sizes)

@@ -42,7 +42,7 @@ nonfire size --spec specs/lif.toml --corners tt,ss,ff,sf,fs --temps -40,27,85 [-
 nonfire grid lif                   # onset, hold, swing, energy and output peak over the spec's full grid
 nonfire bench lif --dc 65n,95n,130n --pulses 750n,1u,1.25u@500k --ripple 100m@10meg [--corner tt] [--extracted]
                                    # the neuron's workloads and its DC window at sign-off corners
-python3 -m nonfire.crowbar --corner ff_hot,tt
+python3 -m nonfire.lif.crowbar --corner ff_hot,tt
                                    # the first buffer stage's supply energy per spike beside the equation
 nonfire crossings lif [--extracted] [--workers 4]
                                    # the spike bench at the crossings of process, sheet, cap, temperature and
@@ -60,9 +60,9 @@ make gds                           # build/gds/lif.gds
 |---|---|---|
 | spike | `benches/spike.sp`, measured by `python3 -m nonfire.measure spike` | swing, cycles, interval, energy per spike, lowest output peak |
 | supply | `benches/supply.sp`, measured by `python3 -m nonfire.measure supply` | VTH at vdd = 1.62 V and at 1.98 V in one deck, and `dvth_dvdd_mv_per_v` |
-| ripple | written by `python3 -m nonfire.ripple` around signoff's netlist | the mean interval with the inverter bank idle and toggling, `interval_shift_pct`, `applied_mv` (peak to peak at the vdd pin) and `square_mv` (the droop between the quartiles) |
-| spike_silicon_rs | written by `python3 -m nonfire.silicon_rs` around a copy of signoff's netlist | the spike figures with every xhigh_po length times the silicon's temperature factor, and `rs_factor`, `sheet_ohm_sq`, `rs_ohm` (the scaled copy's rS), `rs_kit_ohm` (the netlist's own), `rs_hand_ohm` and `rs_hand_error_pct` |
-| spike_crossings | written by `python3 -m nonfire.crossings CASES`, once | the spike figures of each crossing case kept in sign-off, with the kit's rS and the silicon's, and the worst of each over the cases |
+| ripple | written by `python3 -m nonfire.lif.ripple` around signoff's netlist | the mean interval with the inverter bank idle and toggling, `interval_shift_pct`, `applied_mv` (peak to peak at the vdd pin) and `square_mv` (the droop between the quartiles) |
+| spike_silicon_rs | written by `python3 -m nonfire.lif.silicon_rs` around a copy of signoff's netlist | the spike figures with every xhigh_po length times the silicon's temperature factor, and `rs_factor`, `sheet_ohm_sq`, `rs_ohm` (the scaled copy's rS), `rs_kit_ohm` (the netlist's own), `rs_hand_ohm` and `rs_hand_error_pct` |
+| spike_crossings | written by `python3 -m nonfire.lif.crossings CASES`, once | the spike figures of each crossing case kept in sign-off, with the kit's rS and the silicon's, and the worst of each over the cases |
 
 ngspice drops the temperature coefficient of the kit's xhigh_po body, so every simulated rS is the same at -40, 27 and 85 C. `spike_silicon_rs` reads the sheet from the `parameters_res_*.spice` file that signoff's model header includes, takes tc1 and tc2 from the kit's model card, and scales the length of every xhigh_po instance of the netlist by 1 + tc1 (T - 25) + tc2 (T - 25)^2. The factor is 1.182 at -40 C on the high sheet, 0.871 at 85 C on the low sheet and 0.995 at 27 C on the nominal sheet; with the sheet corner that is 0.740 to 1.359 of nominal rS. Two chains of copies of the netlist's own strips, scaled and unscaled, each across 0.3 V, print `rs_ohm` and `rs_kit_ohm`; a project row holds `rs_ohm` to the factor times `rs_kit_ohm` within 2 %, so a dropped scale fails. A netlist with no xhigh_po instance, or one whose length is not a plain number, stops the bench with one line before anything runs. Scaling the length also scales the strips' own capacitance to the substrate, which silicon keeps; at a factor of 0.87 the bench carries 13 % less of it.
 
@@ -85,7 +85,7 @@ The reference design's figures (8, 4 and 3 pulses to fire at 750 nA, 1 uA and 1.
 
 ### Hand equations and the NDR check
 
-`nonfire/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
+`nonfire/lif/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
 
 `nonfire ndr` holds vmem with a source and sweeps it up and then down at each VS, with rS returned to VS instead of vss, and prints a row per VS. A jump is one sweep step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up sweep jumps and the down sweep drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). The first rows at tt, from run `runs/2026-12-25-lif-ndr`:
 
@@ -122,7 +122,8 @@ Each evaluation runs one ngspice deck per process corner, side by side, one thre
 
 | Folder | Contents |
 |---|---|
-| `nonfire/` | the package: sizes, rendering, corners, benches, measurements, device decks, hand equations, the NDR check, layout writer |
+| `nonfire/` | the package's shared modules, which serve every block: sizes, spec, units, corners, rendering, measurements, `spice.py` (the one ngspice runner and model-header writer, which imports no bench) and `layout/magic.py` (the Magic writer: grid, boxes, device calls) |
+| `nonfire/lif/` | the neuron's own modules: benches, device decks, hand equations, the NDR check, the sizing space, seed and search, grid, workloads, crossings, the silicon's rS, ripple, crowbar and the placement |
 | `templates/` | Jinja2 sources of the cells and benches; `cells/stage.j2` holds the firing stage, rS and the detector as macros, so the cell and every bench share one copy |
 | `designs/` | sizes files |
 | `cells/`, `benches/`, `layout/` | generated views, committed |
