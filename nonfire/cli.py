@@ -1,8 +1,7 @@
 import argparse
-import os
 import sys
 
-from nonfire import ROOT, render
+from nonfire import ROOT, render, spice
 
 
 def command_render(args):
@@ -64,6 +63,9 @@ def command_bench(args):
 
 
 def command_crossings(args):
+    if args.full:
+        from nonfire.lif import fullgrid
+        return fullgrid.command(args)
     from nonfire.lif import crossings
     return crossings.command(args)
 
@@ -126,7 +128,7 @@ def parser():
     one.add_argument("--seed", type=int, default=1, help="seed of the sampler")
     one.add_argument("--compare-unseeded", action="store_true",
                      help="also run the search from a random start until its first candidate meets every target")
-    one.add_argument("--out", default=str(ROOT / "designs" / "lif.sizes.toml"))
+    one.add_argument("--out", help="sizes file to write (default WORKDIR/lif.sizes.toml)")
     one.add_argument("--workdir", default=str(ROOT / "build" / "size"))
     one.set_defaults(run=command_size)
 
@@ -136,7 +138,7 @@ def parser():
     one.add_argument("--sizes")
     one.add_argument("--corners", default="tt,ss,ff,sf,fs", help="process corners, a comma list")
     one.add_argument("--temps", default="-40,27,85", help="temperatures in C, a comma list")
-    one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes side by side")
+    one.add_argument("--workers", type=int, default=spice.cores(), help="ngspice processes side by side")
     one.add_argument("--workdir", default=str(ROOT / "build" / "grid"))
     one.set_defaults(run=command_grid)
 
@@ -148,7 +150,7 @@ def parser():
     one.add_argument("--corner", default="all", help="a corner name, a comma list, or all")
     one.add_argument("--extracted", action="store_true", help="run on build/extracted/NAME.spice")
     one.add_argument("--sizes")
-    one.add_argument("--workers", default=str(os.cpu_count() or 1), help="ngspice processes side by side")
+    one.add_argument("--workers", default=str(spice.cores()), help="ngspice processes side by side")
     one.add_argument("--workdir", default=str(ROOT / "build" / "bench"))
     one.set_defaults(run=command_bench)
 
@@ -157,7 +159,9 @@ def parser():
     one.add_argument("block", help="the block, lif")
     one.add_argument("--extracted", action="store_true", help="run on build/extracted/NAME.spice")
     one.add_argument("--sizes")
-    one.add_argument("--workers", default=str(os.cpu_count() or 1), help="ngspice processes side by side")
+    one.add_argument("--workers", default=str(spice.cores()), help="ngspice processes side by side")
+    one.add_argument("--full", action="store_true", help="every process, temperature, supply, sheet and cap")
+    one.add_argument("--processes", default="tt,ss,ff,sf,fs", help="with --full: process corners, a comma list")
     one.add_argument("--workdir", default=str(ROOT / "build" / "crossings"))
     one.set_defaults(run=command_crossings)
     return top

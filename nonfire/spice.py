@@ -25,6 +25,11 @@ def model_header(corner, folder):
     return header.name
 
 
+def cores():
+    """The cores this process may run on; taskset narrows them, os.cpu_count() does not see it."""
+    return len(os.sched_getaffinity(0))
+
+
 # RUN FOLDERS AND DECKS
 def fresh(folder):
     """An empty run folder."""

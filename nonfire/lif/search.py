@@ -491,5 +491,8 @@ def command(args):
     record = {"spec": str(args.spec), "corners": args.corners, "temps": args.temps, "seed": args.seed,
               "budget": args.budget, "evaluation": best.number + 1, "score": round(best.score, 4), "margin": round(best.margin, 4),
               "worst": best.worst}
-    render.write(args.out, sizes_text(sizes, record))
+    # the signed-off sizes change only when --out names them
+    out = Path(args.out) if args.out else workdir / "lif.sizes.toml"
+    render.write(out, sizes_text(sizes, record))
+    print(f"sizes written to {out}")
     return 0 if best.margin >= 0 else 1

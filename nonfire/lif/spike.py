@@ -1,8 +1,7 @@
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nonfire import corners as corners_module, measure
+from nonfire import corners as corners_module, measure, spice
 from nonfire.lif import benches, devices, equations
 
 
@@ -24,7 +23,7 @@ def run_spike_with_hand_interval(sizes, corner, folder):
 
 
 def run_corners(sizes, chosen, workdir, workers=None):
-    workers = workers or max(1, min(len(chosen), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(chosen), spice.cores()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {corner["name"]: pool.submit(run_spike_with_hand_interval, sizes, corner,
                                             Path(workdir) / corner["name"])
