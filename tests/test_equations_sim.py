@@ -1,5 +1,4 @@
 import copy
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from nonfire import ROOT, corners, measure, render
+from nonfire import ROOT, corners, measure, render, spice
 from nonfire.lif import benches, devices, equations, ndr
 
 SIZES = render.sizes_for("lif")
@@ -29,11 +28,13 @@ def half_bound_spike(folder):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Every slow run of this module at once, one ngspice process per worker."""
+    """Every slow run of this module, one ngspice process per core this process may use."""
     folder = tmp_path_factory.mktemp("equations")
     jobs = {
         "devices_tt": (devices.run, SIZES, CORNERS["tt"], folder / "devices_tt"),
         "devices_ss_cold": (devices.run, SIZES, CORNERS["ss_cold"], folder / "devices_ss_cold"),
+        "devices_ff_hot": (devices.run, SIZES, CORNERS["ff_hot"], folder / "devices_ff_hot"),
+        "spike_ff_hot": (benches.run_spike, SIZES, CORNERS["ff_hot"], folder / "spike_ff_hot", None, False),
         "rheobase_tt": (benches.run_threshold, SIZES, CORNERS["tt"], folder / "rheobase_tt", "rest"),
         "rheobase_ss_cold": (benches.run_threshold, SIZES, CORNERS["ss_cold"], folder / "rheobase_ss_cold", "rest"),
         "onset_tt": (benches.run_threshold, SIZES, CORNERS["tt"], folder / "onset_tt", "op"),
@@ -42,7 +43,7 @@ def runs(tmp_path_factory):
         "ndr_above": (ndr.characterise, SIZES, CORNERS["tt"], ABOVE, folder / "ndr_above", True),
         "half_bound": (half_bound_spike, folder / "half_bound"),
     }
-    with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as pool:
+    with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -115,11 +116,14 @@ def test_m4_bound_is_on_the_minimum_width(runs):
 
 
 # SPIKE INTERVAL AND FIRST STAGE
-def test_interval_against_the_spike_bench(runs, tt_run):
-    _, figures = tt_run
-    hand, ramp = equations.interval_value(runs["devices_tt"], 100e-9, figures["vth_v"], figures["vrest_v"])
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_interval_against_the_spike_bench(runs, tt_run, corner):
+    # ramp, discharge and hold; at ff_hot 100 nA lies near the holding current, so the hold is long
+    figures = tt_run[1] if corner == "tt" else runs[f"spike_{corner}"]
+    hand, terms = equations.interval_value(runs[f"devices_{corner}"], 100e-9, figures["vth_v"], figures["vrest_v"])
     assert hand * 1e6 == pytest.approx(figures["interval_us"], rel=0.25)
-    assert ramp < hand
+    assert all(term > 0.1 * hand for term in terms.values())
+    assert sum(terms.values()) == pytest.approx(hand)
 
 
 def test_membrane_capacitance_against_the_spike_ramp(runs, tt_run):

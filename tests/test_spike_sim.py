@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nonfire import corners, measure, render, spice
-from nonfire.lif import benches
+from nonfire.lif import benches, devices, equations
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
@@ -13,12 +13,15 @@ def test_tt_fires(tt_run):
     assert figures["cycles"] >= 3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): the seed's interval is about "
-                   "2.2 times C1 (VTH - VREST) / I_in, from the hold phase and the membrane's own parasitics")
-def test_interval_against_hand_formula(tt_run):
+def test_interval_against_hand_formula(tt_run, tmp_path):
+    # the hand interval is the ramp, the discharge and the hold after VREST, so C1 (VTH - VREST) / I_in
+    # alone falls short
     _, figures = tt_run
-    hand = SIZES["c1"]["w"] * SIZES["c1"]["l"] * 2e-15 * figures["swing_v"] / 100e-9
+    found = devices.run(SIZES, CORNERS["tt"], tmp_path / "devices")
+    hand, terms = equations.interval_value(found, 100e-9, figures["vth_v"], figures["vrest_v"])
     assert figures["interval_us"] * 1e-6 == pytest.approx(hand, rel=0.25)
+    plain = SIZES["c1"]["w"] * SIZES["c1"]["l"] * 2e-15 * figures["swing_v"] / 100e-9
+    assert terms["ramp"] > plain
 
 
 def test_replica_current_equals_m5(tt_run):

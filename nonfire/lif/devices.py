@@ -18,6 +18,7 @@ I_STEP = 0.5e-9
 STAGE_COLUMNS = ("i-sweep", "v(vmem)", "v(ng)", "i(vi4)", "i(vir)", "i(vi5)")
 M4_COLUMNS = ("v-sweep", "i(vd4)", "i(vd5)")
 M1_COLUMNS = ("v-sweep", "i(vd1)")
+M3_COLUMNS = ("v-sweep", "i(vs3)")
 MN1_COLUMNS = ("v-sweep", "i(vdn)")
 MP1_COLUMNS = ("v-sweep", "i(vdp)")
 
@@ -90,6 +91,7 @@ class StageSweep:
 @dataclass
 class Devices:
     corner: str
+    k: int                      # M3 units per M2
     rs_ohm: float
     c_ng: float
     c_vmem: float
@@ -99,6 +101,7 @@ class Devices:
     m4: Curve
     m5: Curve
     m1: Curve
+    m3: Curve                   # one mirror unit, gate and drain at vss
     mn1: Curve
     mp1: Curve
     stage: StageSweep
@@ -115,12 +118,13 @@ def deck(sizes, corner, folder):
     return path
 
 
-def read(folder, stdout, corner_name, vdd):
+def read(folder, stdout, corner_name, vdd, k):
     folder = Path(folder)
     try:
         stage = measure.read_table(folder / "stage.txt", STAGE_COLUMNS, axis="i-sweep")
         m4 = measure.read_table(folder / "m4.txt", M4_COLUMNS, axis="v-sweep")
         m1 = measure.read_table(folder / "m1.txt", M1_COLUMNS, axis="v-sweep")
+        m3 = measure.read_table(folder / "m3.txt", M3_COLUMNS, axis="v-sweep")
         mn1 = measure.read_table(folder / "mn1.txt", MN1_COLUMNS, axis="v-sweep")
         mp1 = measure.read_table(folder / "mp1.txt", MP1_COLUMNS, axis="v-sweep", direction=-1)
     except measure.MeasureError as error:
@@ -140,6 +144,7 @@ def read(folder, stdout, corner_name, vdd):
     # ngspice gives the current into the positive node of each source
     return Devices(
         corner=corner_name,
+        k=k,
         rs_ohm=rs_ohm,
         c_ng=c_ng,
         c_vmem=c_vmem,
@@ -149,6 +154,7 @@ def read(folder, stdout, corner_name, vdd):
         m4=Curve(m4["v-sweep"], -m4["i(vd4)"]),
         m5=Curve(m4["v-sweep"], -m4["i(vd5)"]),
         m1=Curve(m1["v-sweep"], m1["i(vd1)"]),
+        m3=Curve(m3["v-sweep"], -m3["i(vs3)"]),
         mn1=Curve(mn1["v-sweep"], -mn1["i(vdn)"]),
         mp1=Curve(vdd - mp1["v-sweep"], mp1["i(vdp)"]),
         stage=StageSweep(stage["i-sweep"], stage["v(vmem)"], stage["v(ng)"],
@@ -163,4 +169,4 @@ def run(sizes, corner, folder):
         shutil.rmtree(folder)
     path = deck(sizes, corner, folder)
     stdout = spice.ngspice(path, folder)
-    return read(folder, stdout, corner["name"], corner["vdd"])
+    return read(folder, stdout, corner["name"], corner["vdd"], sizes["mirror"]["k"])

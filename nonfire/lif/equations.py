@@ -1,12 +1,11 @@
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import sympy as sp
 
-from nonfire import corners as corners_module, render
+from nonfire import corners as corners_module, render, spice
 from nonfire.lif import benches, devices as devices_module
 from nonfire.lif.devices import DeviceError
 
@@ -18,6 +17,8 @@ I_det = sp.Symbol("I_det", positive=True)         # M5 at VG_trig, drain at vdd
 VTH, VREST, v = sp.symbols("VTH VREST v", positive=True)
 vdd, I_starve, I_rise, C_ndet, VTN, VTP = sp.symbols("vdd I_starve I_rise C_ndet VTN VTP", positive=True)
 I_m1 = sp.Function("I_M1")
+I_m3 = sp.Function("I_M3")                        # one mirror unit, gate and drain at vss
+I_m4 = sp.Function("I_M4")
 leak = sp.Function("I_stage")
 VG4 = sp.Function("VG4")
 
@@ -61,11 +62,20 @@ switching_condition = sp.Eq(rS * I_m1(v), VG_trig - nUT - VS)
 critical_vs = sp.solve(switching_condition.subs(I_m1(v), 0), VS)[0]
 
 # SPIKE INTERVAL
-# The ramp from VREST to VTH against the stage's own leak, then the hold while
-# ng falls back through rS. With a constant leak the ramp is C (VTH - VREST) / (I_in - I_leak).
+# ramp: VREST to VTH against the stage's own leak; with a constant leak it is
+# C (VTH - VREST) / (I_in - I_leak)
 ramp_time = sp.Integral(C_m / (I_in - leak(v)), (v, VREST, VTH))
-hold_time = rS * C_ng
-interval = ramp_time + hold_time
+# discharge: VTH back to VREST. M4 is fully on and holds nd near vss, so each
+# of the k M3 units is a diode to vss at Vsg = vmem, and M1 adds its own
+# current. M2 is left out because ng sits close to vmem, which keeps M2 in
+# triode for most of the discharge.
+discharge_time = sp.Integral(C_m / (k * I_m3(v) + I_m1(v) - I_in), (v, VREST, VTH))
+# hold: at VREST the stage takes the whole input, counted here through M4, and
+# ng falls from VG4(I_in) to the fold (VG_trig) through rS against M2's feed
+# I_M4 / k. Without the feed this is rS C_ng ln(VG4(I_in) / VG_trig). The feed
+# lengthens it without bound as I_in nears the holding current.
+hold_time = sp.Integral(C_ng / (v / rS - I_m4(v) / k), (v, VG_trig, VG4(I_in)))
+interval = ramp_time + discharge_time + hold_time
 
 
 def value(expression, **values):
@@ -105,11 +115,41 @@ def hold_m4_current(devices, k_value, above):
     raise DeviceError("no holding current inside the swept M4 range")
 
 
-def interval_value(devices, i_in, vth, vrest):
-    """Spike interval from the equation with the stage leak read from the stage sweep.
+def integral_value(integral, curves, **values):
+    """Trapezoid of a sympy Integral over its variable, each function of it read from a Curve.
 
-    Above the fold the leak is held at the fold's input, which the stage draws
-    while ng runs away.
+    The limits come from the values; a non-positive integrand anywhere on the
+    way means the phase never ends, which is a DeviceError.
+    """
+    variable, low, high = integral.limits[0]
+    integrand = integral.function
+    low, high = (value(limit, **values) if limit.free_symbols else float(limit) for limit in (low, high))
+    if not high > low:
+        raise DeviceError(f"{integral} has limits {low:.4g} to {high:.4g}, not rising")
+    grid = np.linspace(low, high, 400)
+    calls = sorted(integrand.atoms(sp.core.function.AppliedUndef), key=str)
+    placeholders = {call: sp.Symbol(f"curve_{index}") for index, call in enumerate(calls)}
+    constants = {sp.Symbol(name, positive=True): number for name, number in values.items()}
+    expression = integrand.subs(placeholders).subs(constants)
+    arguments = [variable, *placeholders.values()]
+    missing = sorted(map(str, expression.free_symbols - set(arguments)))
+    missing += sorted(call.func.__name__ for call in calls if call.func.__name__ not in curves)
+    if missing:
+        raise DeviceError(f"{integral} lacks {missing}")
+    function = sp.lambdify(arguments, expression, "numpy")
+    sampled = [np.array([curves[call.func.__name__].current_at(x) for x in grid]) for call in placeholders]
+    samples = np.asarray(function(grid, *sampled), dtype=float) * np.ones_like(grid)
+    if not np.all(np.isfinite(samples)) or np.any(samples <= 0):
+        raise DeviceError(f"{integral} has a non-positive integrand between {low:.4g} and {high:.4g}")
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
+def interval_value(devices, i_in, vth, vrest):
+    """Spike interval from the equation, with its ramp, discharge and hold; each term in seconds.
+
+    The ramp's leak is read from the stage sweep and held at the fold's input
+    above the fold, which the stage draws while ng runs away. The discharge
+    and the hold read the M3 unit, M1 and M4 alone.
     """
     curve = devices.stage.leak_against_vmem()
     fold = devices.stage.fold()
@@ -122,7 +162,14 @@ def interval_value(devices, i_in, vth, vrest):
     c_value = devices.c_vmem
     rate = c_value / (i_in - leaks)
     ramp = float(np.sum(0.5 * (rate[1:] + rate[:-1]) * np.diff(grid)))
-    return ramp + value(hold_time, rS=devices.rs_ohm, C_ng=devices.c_ng), ramp
+
+    k_value = devices.k
+    _, vg_trig, _ = stage_quantities(devices, k_value)
+    discharge = integral_value(discharge_time, {"I_M3": devices.m3, "I_M1": devices.m1},
+                               C_m=c_value, k=k_value, I_in=i_in, VREST=vrest, VTH=vth)
+    hold = integral_value(hold_time.subs(VG4(I_in), devices.m4.voltage_at(i_in)), {"I_M4": devices.m4},
+                          C_ng=devices.c_ng, rS=devices.rs_ohm, k=k_value, VG_trig=vg_trig)
+    return ramp + discharge + hold, {"ramp": ramp, "discharge": discharge, "hold": hold}
 
 
 def m4_bound(devices, sizes, common, i_target):
@@ -260,7 +307,7 @@ def command(block, names, workdir, sizes_path=None):
         raise DeviceError(f"unknown block {block!r}; the equations know lif")
     chosen = corners_module.select(corners_module.load(block), names)
     sizes = render.sizes_for(block, sizes_path)
-    with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), spice.cores()))) as pool:
         jobs = [pool.submit(figures_at, sizes, corner, Path(workdir) / corner["name"]) for corner in chosen]
         results = [job.result() for job in jobs]
     print(table({corner["name"]: result for corner, result in zip(chosen, results)}))
@@ -280,7 +327,7 @@ def threshold_command(block, start, names, workdir, sizes_path=None):
     chosen = corners_module.select(corners_module.load(block), names)
     sizes = render.sizes_for(block, sizes_path)
     figure = "rheobase_na" if start == "rest" else "onset_na"
-    with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), (os.cpu_count() or 2) // 2))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), spice.cores() // 2))) as pool:
         jobs = [pool.submit(threshold_at, sizes, corner, Path(workdir) / corner["name"], start) for corner in chosen]
         results = [job.result() for job in jobs]
     label = "rheobase, from vmem = 0" if start == "rest" else "onset, from the operating point"

@@ -17,7 +17,7 @@ def run_spike_with_hand_interval(sizes, corner, folder):
             hand, _ = equations.interval_value(found, 100e-9, figures["vth_v"], figures["vrest_v"])
             figures["interval_hand_us"] = hand * 1e6
         except devices.DeviceError:
-            # 100 nA below the stage's rheobase has no finite hand interval; the column prints "-"
+            # no finite hand interval (below the rheobase, or a discharge or hold that never ends); "-" is printed
             pass
     return figures
 

@@ -85,7 +85,7 @@ The reference design's figures (8, 4 and 3 pulses to fire at 750 nA, 1 uA and 1.
 
 ### Hand equations and the NDR check
 
-`nonfire/lif/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
+`nonfire/lif/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The interval has three terms: the ramp from VREST to VTH against the stage's leak, the discharge back to VREST through the k units of M3 (each a diode to vss while M4 is fully on), and the hold after VREST, while ng falls through rS against M2's feed, from the gate voltage at which M4 carries the input down to the fold. The discharge and the hold read one M3 unit, M1 and M4 from the same deck. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
 
 `nonfire ndr` holds vmem with a source and sweeps it up and then down at each VS, with rS returned to VS instead of vss, and prints a row per VS. A jump is one sweep step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up sweep jumps and the down sweep drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). The first rows at tt, from run `runs/2026-12-25-lif-ndr`:
 

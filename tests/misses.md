@@ -6,7 +6,6 @@ to pass and must then leave this list.
 
 | Test | What it checks | What happens | Why |
 |---|---|---|---|
-| `tests/test_spike_sim.py::test_interval_against_hand_formula` | the spike interval at tt against C1 (VTH - VREST) / I_in within 25 percent | the bench's interval is about 2.2 times the formula | the seed sizes hold the neuron high for about 330 ns after each firing (the collapse of ng through rS), and M1's gate and the membrane well add roughly 40 percent to C1 |
 | `tests/test_spike_sim.py::test_rs_hot_low_sheet` | rS at 85 C on the low sheet is 0.74 of nominal | ngspice gives 0.85 | ngspice drops the temperature coefficient of a resistor whose value depends on its own voltage, which is how the kit writes the xhigh_po body; only the sheet corner reaches the simulation |
 | `tests/test_equations_sim.py::test_m4_bound_half_length_still_fires` | at tt, M4 and M5 at the minimum width and half the length at which the equations put the onset at 100 nA still give at least 3 cycles | the spike bench gives 0 cycles from the operating point | the bound scales VG_trig with W/L and adds the gate area to C_ng, but a long M4 leaves weak inversion near the fold, so its gm falls below I/nUT and the loop needs more current than the equation allows; the bound is not conservative, and the narrow_m4 fault must not be placed from it alone |
 | `tests/test_layout_bounds.py::test_kit_draws_the_sizes_given[middle]` and `[odd_grid]` | M1, M2/M3 and M4/M5 are drawn at exactly the W and L of the sizes file | Magic draws a 3.215 um mirror 3.22 um wide, and 0.425/0.155 um as 0.43/0.16 um; signoff's lvs, run by hand and not in CI, passes `middle` (0.2 percent) and fails `odd_grid` (L 0.155 against 0.16) | the kit's device generators centre each device and round half of W and L up to the 0.005 um grid, so only sizes on a 0.01 um grid are drawn as given; the search steps in 0.005 um |
