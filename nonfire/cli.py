@@ -70,6 +70,11 @@ def command_crossings(args):
     return crossings.command(args)
 
 
+def command_candidate(args):
+    from nonfire.lif import candidate
+    return candidate.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="nonfire", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -164,6 +169,15 @@ def parser():
     one.add_argument("--processes", default="tt,ss,ff,sf,fs", help="with --full: process corners, a comma list")
     one.add_argument("--workdir", default=str(ROOT / "build" / "crossings"))
     one.set_defaults(run=command_crossings)
+
+    one = commands.add_parser("candidate", help="a firing stage at the binding cells, quiet and forced, and over "
+                              "mismatch at ff_hot and ss_cold")
+    one.add_argument("block", help="the block, lif")
+    one.add_argument("--sizes", required=True, help="the candidate's sizes file")
+    one.add_argument("--samples", type=int, default=40, help="mismatch samples per corner")
+    one.add_argument("--workers", default=str(spice.cores()), help="ngspice processes side by side")
+    one.add_argument("--workdir", default=str(ROOT / "build" / "candidate"))
+    one.set_defaults(run=command_candidate)
     return top
 
 

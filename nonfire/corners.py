@@ -32,13 +32,21 @@ def select(corners, names):
 
 
 def header(corner, pdk_root):
-    """Model header for a corner: the process section's files with the sheet set explicitly."""
+    """Model header for a corner: the process section's files with the sheet set explicitly.
+
+    A corner with a mismatch_seed draws the kit's device mismatch with that
+    seed, as signoff's mismatch samples do.
+    """
     base = f"{pdk_root}/{COMBINED}"
     res = SHEETS[corner.get("res")]
     cap = SHEETS[corner.get("cap")]
+    seed = corner.get("mismatch_seed")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"mismatch seed {seed!r} is not a whole number of at least 1")
     lines = [
-        "* kit models for corner " + corner["name"],
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        "* kit models for corner " + corner["name"] + ("" if seed is None else f", mismatch sample {seed}"),
+        f".param MC_MM_SWITCH={0 if seed is None else 1} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
+        "mismatch_factor=1",
         f".include {base}/continuous/parameters_fet_{corner['process']}.spice",
         f".include {base}/continuous/parameters_res_{res}.spice",
         f".include {base}/continuous/parameters_cap_{cap}.spice",
@@ -46,6 +54,8 @@ def header(corner, pdk_root):
     for part in ("global", "fet", "resistors", "capacitors"):
         lines.append(f".include {base}/continuous/models_{part}.spice")
     lines.append(f".include {base}/rescap/sky130_fd_pr__model__res.model.spice")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 

@@ -33,3 +33,13 @@ def write(path, text):
 
 def cell_netlist(sizes):
     return render(f"cells/{sizes['block']}.spice.j2", **sizes)
+
+
+def render_cell(sizes, folder, source=None):
+    """Write the cell of a sizes table to folder/NAME.spice, leaving cells/ alone; returns its path."""
+    values = dict(sizes, generator="nonfire.render.render_cell")
+    if source is not None:
+        values["source"] = source
+    path = Path(folder) / f"{sizes['block']}.spice"
+    write(path, render(f"cells/{sizes['block']}.spice.j2", **values))
+    return path

@@ -38,6 +38,25 @@ LIF_SCHEMA = {
 
 SCHEMAS = {"lif": LIF_SCHEMA}
 
+# FIRING STAGE
+# The [stage] section picks the firing stage and carries the sizes of its
+# extra devices. A sizes file without it means the thyristor stage alone.
+RESET_FIELDS = {
+    "sense_w": (float, 0.42), "sense_l": (float, 0.15),
+    "diode_w": (float, 0.42), "diode_l": (float, 0.15),
+    "hold_w": (float, 0.42), "hold_l": (float, 0.15),
+    "charge_units": (int, 1),
+    "switch_w": (float, 0.42), "switch_l": (float, 0.15),
+    "clear_w": (float, 0.42), "clear_l": (float, 0.15),
+    "reset_w": (float, 0.42), "reset_l": (float, 0.15),
+}
+STAGE_KINDS = {
+    "thyristor": {},
+    "reset": RESET_FIELDS,
+    "reset_vs": dict(RESET_FIELDS, vs_units=(int, 1), vs_w=(float, 0.42), vs_l=(float, 0.15)),
+}
+DEFAULT_STAGE = "thyristor"
+
 GRID = 0.005
 
 
@@ -73,7 +92,7 @@ def load(path):
     if block not in SCHEMAS:
         raise SizesError(f"{path}: unknown or missing block {block!r}")
     schema = SCHEMAS[block]
-    extra = set(data) - set(schema) - {"block", "search"}
+    extra = set(data) - set(schema) - {"block", "search", "stage"}
     if extra:
         raise SizesError(f"{path}: unknown sections {sorted(extra)}")
     sizes = {"block": block}
@@ -89,6 +108,28 @@ def load(path):
             if key not in table:
                 raise SizesError(f"{path}: [{section}] is missing {key}")
             sizes[section][key] = _check_value(f"{path}: {section}.{key}", table[key], kind, lowest)
+    sizes["stage"] = load_stage(path, data.get("stage", {"kind": DEFAULT_STAGE}))
     if "search" in data:
         sizes["search"] = data["search"]
     return sizes
+
+
+def load_stage(path, table):
+    """The [stage] section: its kind and the checked sizes of that kind's devices."""
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: [stage] is not a table")
+    if "kind" not in table:
+        raise SizesError(f"{path}: [stage] is missing kind")
+    kind = table["kind"]
+    if not isinstance(kind, str) or kind not in STAGE_KINDS:
+        raise SizesError(f"{path}: unknown stage kind {kind!r}; known: {', '.join(STAGE_KINDS)}")
+    fields = STAGE_KINDS[kind]
+    unknown = set(table) - set(fields) - {"kind"}
+    if unknown:
+        raise SizesError(f"{path}: [stage] of kind {kind} has unknown keys {sorted(unknown)}")
+    stage = {"kind": kind}
+    for key, (value_kind, lowest) in fields.items():
+        if key not in table:
+            raise SizesError(f"{path}: [stage] of kind {kind} is missing {key}")
+        stage[key] = _check_value(f"{path}: stage.{key}", table[key], value_kind, lowest)
+    return stage

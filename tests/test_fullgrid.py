@@ -147,3 +147,10 @@ def test_bad_option_exits_2_and_writes_nothing(tmp_path, options, said):
     assert result.returncode == 2
     assert said in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert result.stdout == "" and not workdir.exists()
+
+
+@pytest.mark.parametrize("excess, missed", [(0.3, False), (0.301, True), (-0.05, False)])
+def test_reset_node_just_past_a_rail_misses(excess, missed):
+    figures = {"swing_v": 0.2, "cycles": 4, "energy_pj": 0.4, "out_peak_ratio": 1.0, "first_spike_us": 1.0,
+               "rail_excess_v": excess}
+    assert ("beyond a rail" in fullgrid.verdict(figures, {"spikes": 0}, ROWS)) == missed

@@ -62,3 +62,74 @@ def test_off_grid(tmp_path):
 def test_unknown_block(tmp_path):
     with pytest.raises(sizes.SizesError, match="unknown or missing block"):
         sizes.load(copy(tmp_path, 'block = "lif"', 'block = "nokit"'))
+
+
+
+# FIRING STAGE
+RESET = ROOT / "tests" / "cases" / "reset.sizes.toml"           # the seed with the reset of ng
+RESET_VS = ROOT / "tests" / "cases" / "reset_vs.sizes.toml"     # and rS returned to vs
+
+
+def reset_copy(tmp_path, old=None, new=None, source=RESET):
+    return edited_copy(source, tmp_path, old, new)
+
+
+def test_no_stage_section_is_the_thyristor():
+    assert sizes.load(SEED)["stage"] == {"kind": "thyristor"}
+    assert sizes.load(ROOT / "designs" / "lif.sizes.toml")["stage"] == {"kind": "thyristor"}
+
+
+def test_stage_kinds_load(tmp_path):
+    reset = sizes.load(RESET)["stage"]
+    assert reset["kind"] == "reset" and reset["reset_w"] == 0.42 and reset["charge_units"] == 2
+    assert sizes.load(RESET_VS)["stage"]["vs_units"] == 4
+    named = copy(tmp_path, "[c1]", '[stage]\nkind = "thyristor"\n\n[c1]')
+    assert sizes.load(named)["stage"] == {"kind": "thyristor"}
+
+
+def test_candidates_load():
+    for path in sorted((ROOT / "designs" / "candidates").glob("*.sizes.toml")):
+        assert sizes.load(path)["stage"]["kind"] in ("reset", "reset_vs"), path
+
+
+def test_stage_garbled_kind(tmp_path):
+    with pytest.raises(sizes.SizesError, match="unknown stage kind 'nokind'"):
+        sizes.load(reset_copy(tmp_path, 'kind = "reset"', 'kind = "nokind"'))
+    with pytest.raises(sizes.SizesError, match="unknown stage kind 3"):
+        sizes.load(reset_copy(tmp_path, 'kind = "reset"', "kind = 3"))
+
+
+def test_stage_missing_kind(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"\[stage\] is missing kind"):
+        sizes.load(reset_copy(tmp_path, 'kind = "reset"\n', ""))
+
+
+def test_stage_unknown_key(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"kind reset has unknown keys \['vs_w'\]"):
+        sizes.load(reset_copy(tmp_path, "reset_l = 0.5", "reset_l = 0.5\nvs_w = 2.0"))
+    with pytest.raises(sizes.SizesError, match=r"kind thyristor has unknown keys \['reset_w'\]"):
+        sizes.load(copy(tmp_path, "[c1]", '[stage]\nkind = "thyristor"\nreset_w = 0.42\n\n[c1]'))
+
+
+def test_stage_missing_key(tmp_path):
+    with pytest.raises(sizes.SizesError, match="kind reset is missing reset_w"):
+        sizes.load(reset_copy(tmp_path, "reset_w = 0.42\n", ""))
+    with pytest.raises(sizes.SizesError, match="kind reset_vs is missing vs_units"):
+        sizes.load(reset_copy(tmp_path, "vs_units = 4\n", "", source=RESET_VS))
+
+
+def test_stage_values(tmp_path):
+    with pytest.raises(sizes.SizesError, match="stage.reset_w: 0.415 is below the lowest"):
+        sizes.load(reset_copy(tmp_path, "reset_w = 0.42", "reset_w = 0.415"))
+    assert sizes.load(reset_copy(tmp_path, "reset_w = 0.42", "reset_w = 0.425"))["stage"]["reset_w"] == 0.425
+    with pytest.raises(sizes.SizesError, match="stage.sense_l: 0.502 is off the 0.005 um grid"):
+        sizes.load(reset_copy(tmp_path, "sense_l = 0.5", "sense_l = 0.502"))
+    with pytest.raises(sizes.SizesError, match="stage.charge_units: 0 is below the lowest"):
+        sizes.load(reset_copy(tmp_path, "charge_units = 2", "charge_units = 0"))
+    with pytest.raises(sizes.SizesError, match="stage.charge_units: expected a whole number"):
+        sizes.load(reset_copy(tmp_path, "charge_units = 2", "charge_units = 2.0"))
+
+
+def test_stage_not_a_table(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"\[stage\] is not a table"):
+        sizes.load(copy(tmp_path, 'block = "lif"', 'block = "lif"\nstage = "reset"'))

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from nonfire import ROOT, measure, render, spec as spec_module, spice
-from nonfire.lif import benches, crossings, silicon_rs, workloads
+from nonfire.lif import benches, crossings, silicon_rs, stage, workloads
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
@@ -88,10 +88,19 @@ def cell_for(kind, one, folder, cell):
     return cell if kind == "kit" else crossings.silicon_cell(one, Path(folder) / "cell", cell)
 
 
+def stage_kind(sizes):
+    return sizes.get("stage", {}).get("kind", "thyristor")
+
+
 def run_spike(sizes, one, folder, cell, kind):
+    """The spike bench from the operating point, with the reset's timing where the stage has a reset."""
     if kind == "kit":
-        return benches.run_spike(sizes, one, folder, cell, from_zero=False)
-    return silicon_rs.run(sizes, one, folder, cell)
+        figures = benches.run_spike(sizes, one, folder, cell, from_zero=False)
+    else:
+        figures = silicon_rs.run(sizes, one, folder, cell)
+    if stage_kind(sizes) != "thyristor":
+        figures.update(stage.reset_timing(folder, sizes["mirror"]["k"], with_vs=stage_kind(sizes) == "reset_vs"))
+    return figures
 
 
 def run_zero(sizes, one, folder, cell, kind):
@@ -131,30 +140,33 @@ def verdict(figures, zero, rows):
         missed.append("first spike")
     if "error" in zero or zero["spikes"] != 0:
         missed.append("zero input")
+    if figures.get("rail_excess_v", 0.0) > stage.RAIL_LIMIT:
+        missed.append("beyond a rail")
     return "meets" if not missed else "misses " + ", ".join(missed)
 
 
 COLUMNS = (("cycles", "{}"), ("swing_v", "{:.3f}"), ("energy_pj", "{:.3f}"), ("out_peak_ratio", "{:.3f}"),
            ("interval_us", "{:.3f}"), ("first_spike_us", "{:.2f}"))
+RESET_COLUMNS = (("reset_delay_max_ns", "{:.0f}"), ("rail_excess_v", "{:.3f}"))
 
 
 def row(one, kind, figures, zero, rows):
     sheet = lambda value: value or "nom"
     head = [one["name"], one["process"], f"{one['temp']:g}", f"{one['vdd']:g}", sheet(one["res"]), sheet(one["cap"])]
     if "error" in figures:
-        return head + [kind, "failed: " + figures["error"]] + [""] * (len(COLUMNS) + 2)
+        return head + [kind, "failed: " + figures["error"]] + [""] * (len(COLUMNS + RESET_COLUMNS) + 2)
     if kind == "silicon":
         label, rs = f"silicon x{figures['rs_factor']:.3f}", figures["rs_ohm"] / 1e6
     else:
         label, rs = "kit", figures["rs_mohm"]
-    shown = ["-" if figures.get(name) is None else form.format(figures[name]) for name, form in COLUMNS]
+    shown = ["-" if figures.get(name) is None else form.format(figures[name]) for name, form in COLUMNS + RESET_COLUMNS]
     zero_shown = zero["error"] if "error" in zero else str(zero["spikes"])
     return head + [label] + shown + [zero_shown, f"{rs:.2f}", verdict(figures, zero, rows)]
 
 
 def table(listed, results, rows, only_misses=False):
-    head = ["cell", "process", "temp C", "vdd V", "res", "cap", "rS"] + [name for name, _ in COLUMNS] \
-        + ["spikes at 0 nA", "rS Mohm", "rows 1, 2, 5, 6, first spike, zero input"]
+    head = ["cell", "process", "temp C", "vdd V", "res", "cap", "rS"] + [name for name, _ in COLUMNS + RESET_COLUMNS] \
+        + ["spikes at 0 nA", "rS Mohm", "rows 1, 2, 5, 6, first spike, zero input, rails"]
     lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for one in listed:
         for kind in KINDS:
@@ -217,8 +229,7 @@ def command(args):
     if args.extracted:
         cell = workloads.cell_for(args.block, True)
     elif args.sizes:
-        cell = workdir / "cell" / f"{args.block}.spice"
-        render.write(cell, render.cell_netlist(sizes))
+        cell = render.render_cell(sizes, workdir / "cell", source=args.sizes)
     else:
         cell = workloads.cell_for(args.block, False)
     listed = cells(processes, spec_module.load(ROOT / "specs" / "lif.toml").supplies)

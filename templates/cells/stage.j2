@@ -50,3 +50,21 @@ XMN2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w={{ buffer.n2_wn }} l={{ buffer.l }}
 XMP3 out n2 vdd vdd sky130_fd_pr__pfet_01v8 w={{ buffer.out_wp }} l={{ buffer.l }}
 XMN3 out n2 vss vss sky130_fd_pr__nfet_01v8 w={{ buffer.out_wn }} l={{ buffer.l }}
 {%- endmacro %}
+
+{% macro reset_stage(stage, bias) -%}
+XMS nsense nd vmem vmem sky130_fd_pr__pfet_01v8 w={{ stage.sense_w }} l={{ stage.sense_l }}
+XMSD nsense nsense vss vss sky130_fd_pr__nfet_01v8 w={{ stage.diode_w }} l={{ stage.diode_l }}
+XMSH nreset nsense vss vss sky130_fd_pr__nfet_01v8 w={{ stage.hold_w }} l={{ stage.hold_l }}
+XMCS ncharge n2 vdd vdd sky130_fd_pr__pfet_01v8 w={{ stage.switch_w }} l={{ stage.switch_l }}
+{% for i in range(1, stage.charge_units + 1) -%}
+XMC_{{ i }} nreset ibias ncharge vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% endfor -%}
+XMCL nreset n2 vss vss sky130_fd_pr__nfet_01v8 w={{ stage.clear_w }} l={{ stage.clear_l }}
+XMR ng nreset vss vss sky130_fd_pr__nfet_01v8 w={{ stage.reset_w }} l={{ stage.reset_l }}
+{%- endmacro %}
+
+{% macro source_level(stage) -%}
+{% for i in range(1, stage.vs_units + 1) -%}
+XMVS_{{ i }} vs vs vss vss sky130_fd_pr__nfet_01v8 w={{ stage.vs_w }} l={{ stage.vs_l }}
+{% endfor -%}
+{%- endmacro %}

@@ -1,0 +1,85 @@
+import subprocess
+import sys
+
+import pytest
+
+from nonfire import ROOT, corners
+from nonfire.lif import candidate, crossings
+
+ROWS = crossings.limits()
+TT = corners.load("lif")["tt"]
+
+
+# MISMATCH IN THE MODEL HEADER
+def test_header_without_seed_draws_no_mismatch():
+    text = corners.header(TT, "/kit")
+    assert ".param MC_MM_SWITCH=0 " in text and ".option seed" not in text
+
+
+def test_header_with_seed_draws_mismatch_with_it():
+    text = corners.header(dict(TT, mismatch_seed=7), "/kit")
+    assert ".param MC_MM_SWITCH=1 " in text and text.rstrip().endswith(".option seed=7")
+    assert text.index("MC_MM_SWITCH=1") < text.index("models_fet.spice")
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, "3", True])
+def test_bad_seed_fails(seed):
+    with pytest.raises(ValueError, match="mismatch seed"):
+        corners.header(dict(TT, mismatch_seed=seed), "/kit")
+
+
+# CELLS
+def test_binding_cells():
+    names = [one["name"] for one in candidate.binding_cells()]
+    assert names[:4] == ["tt", "ss_cold", "ff_hot", "fs_hot"]
+    assert "sf_85C_1.98V_rhigh_chigh" in names and "fs_85C_1.62V_rlow_chigh" in names
+    assert len(set(names)) == len(names) == 8
+
+
+# MISMATCH TABLE
+def sample(cycles, swing, energy):
+    return {"cycles": cycles, "swing_v": swing, "energy_pj": energy, "out_peak_ratio": 1.0}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_mismatch_picks_the_worst_in_both_orders(order):
+    good, bad = sample(5, 0.25, 0.3), sample(2, 0.16, 0.9)
+    pair = (good, bad) if order == 0 else (bad, good)
+    results = {(name, seed): pair[seed - 1] for name in candidate.MISMATCH_CORNERS for seed in (1, 2)}
+    text = candidate.mismatch_table(2, results, ROWS)
+    assert "| ff_hot | 2 | 1 | 2 | 0.16 | 0.9 | 1 | 0 |" in text
+
+
+def test_failed_sample_is_counted_as_failed():
+    results = {(name, seed): sample(4, 0.2, 0.4) for name in candidate.MISMATCH_CORNERS for seed in (1, 2)}
+    results[("ss_cold", 2)] = {"error": "ngspice exited 1"}
+    text = candidate.mismatch_table(2, results, ROWS)
+    assert "| ss_cold | 2 | 1 | 4 | 0.2 | 0.4 | 0 | 1 |" in text
+
+
+# ROWS OF THE CELL TABLE
+def test_cell_row_with_a_failed_window_and_a_forced_spike():
+    one = candidate.binding_cells()[0]
+    found = {"spike": {"cycles": 4, "swing_v": 0.2, "energy_pj": 0.4, "out_peak_ratio": 1.0, "interval_us": 1.0,
+                       "first_spike_us": 2.0},
+             "window": {"error": "onset is not inside 20 to 200 nA"},
+             "zero": {"spikes": 0}, "zero_forced": {"spikes": 1, "forced": 1},
+             "half": {"error": "no onset, so no half of it"}, "half_forced": {"error": "no onset, so no half of it"}}
+    shown = candidate.cell_row(one, "kit", found)
+    assert shown[8] == "onset is not inside 20 to 200 nA"
+    assert shown[9:13] == ["0", "1 (forced 1)", "failed: no onset, so no half of it", "failed: no onset, so no half of it"]
+    assert shown[-4:] == ["-", "-", "-", "-"]
+
+
+# THE COMMAND
+@pytest.mark.parametrize("options, said", [(["--samples", "0"], "--samples 0 must be at least 1"),
+                                           (["--workers", "0"], "must be at least 1"),
+                                           (["--sizes", "missing.toml"], "sizes file not found")])
+def test_bad_option_exits_2_and_writes_nothing(tmp_path, options, said):
+    workdir = tmp_path / "work"
+    command = [sys.executable, "-m", "nonfire.cli", "candidate", "lif", "--workdir", str(workdir)]
+    if "--sizes" not in options:
+        command += ["--sizes", str(ROOT / "designs" / "lif.sizes.toml")]
+    result = subprocess.run(command + options, cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2 and said in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not workdir.exists()

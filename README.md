@@ -38,12 +38,18 @@ nonfire threshold lif --start rest # bisected rheobase from vmem = 0 (--start op
 nonfire ndr --block lif --vs 0.15:0.35:0.01 [--corner tt] [--without-m1]
                                    # IA-VA curves of the firing stage with rS returned to VS
 nonfire size --spec specs/lif.toml --corners tt,ss,ff,sf,fs --temps -40,27,85 [--budget 48] [--seed 1]
-             [--compare-unseeded]  # search the sizes; writes designs/lif.sizes.toml
+             [--compare-unseeded] [--out FILE]
+                                   # search the sizes; writes build/size/lif.sizes.toml unless --out names a file
 nonfire grid lif                   # onset, hold, swing, energy and output peak over the spec's full grid
 nonfire bench lif --dc 65n,95n,130n --pulses 750n,1u,1.25u@500k --ripple 100m@10meg [--corner tt] [--extracted]
                                    # the neuron's workloads and its DC window at sign-off corners
 python3 -m nonfire.lif.crowbar --corner ff_hot,tt
                                    # the first buffer stage's supply energy per spike beside the equation
+nonfire crossings lif --full [--processes tt,ss,ff,sf,fs] [--sizes FILE] [--extracted] [--workers 4]
+                                   # every cell of the ranges, each with the kit's rS and the silicon's
+nonfire candidate lif --sizes FILE [--samples 40] [--workers 4]
+                                   # a firing stage at the binding cells, quiet and after a forced spike,
+                                   # and over mismatch at ff_hot and ss_cold
 nonfire crossings lif [--extracted] [--workers 4]
                                    # the spike bench at the crossings of process, sheet, cap, temperature and
                                    # supply, each with the kit's rS and with the silicon's
@@ -110,11 +116,15 @@ A garbled or empty `--vs` range, an unknown block or corner, or a failed simulat
 
 1. The device deck of the hand equations runs once at every onset and hold point with the sizes in the middle of the bounds. The equations then cover a grid of k, rS, M1 length and M4 width, with currents scaled by W/L, and the candidate with the best worst hand margin of onset and hold is the seed. I2 goes to the middle of its window.
 2. An optuna CMA-ES search (fixed seed, six candidates per generation, a budget counted in evaluations) starts from that seed and maximises the worst margin. Each margin is relative to its target, and one hundredth of the mean margin (each margin clipped to plus or minus 1) orders candidates that fail alike. A candidate whose deck fails counts as failed and is never chosen.
-3. The best candidate goes to `designs/lif.sizes.toml` with the seed, budget, score and the point where its worst margin lies. `make` then renders the schematic, the benches and the layout from it.
+3. The best candidate goes to `build/size/lif.sizes.toml` (or the file that `--out` names) with the seed, budget, score and the point where its worst margin lies, so a search never replaces the signed-off sizes by itself, even when its margin is negative. Copied to `designs/lif.sizes.toml`, `make` renders the schematic, the benches and the layout from it.
 
 Each evaluation runs one ngspice deck per process corner, side by side, one thread each, in its own folder under `build/size/`. The deck loads the process models once and steps through its points with `alterparam` and `reset`: the temperature, the supply, the sheet and the cap corner change between points. The sheet reaches rS through the length of every segment and the cap corner through the side of C1, with factors taken from the kit's own low, nominal and high files. The onset and holding points also carry the temperature factor of rS that ngspice drops (read from the kit's model card), where it makes the case worse. At each extreme temperature the short spike bench runs from the DC operating point at the lowest supply on the low sheet and at the highest supply on the high sheet, and at 27 C at the lowest supply on the nominal sheet. The onset is bisected from the operating point at the lowest supply on the smallest rS, and the holding current (the largest input at which out still rises twice in the last 5 us) at the highest supply on the largest. A progress line per evaluation gives the evaluations done, the best worst-corner margin and the time. `--compare-unseeded` runs the same search from a random start beside it, until its first candidate that meets every target, and prints both counts and times.
 
 `nonfire crossings lif` runs the spike bench, from the operating point and from vmem = 0, at the crossings of the plan's section 4: the seven sign-off corners; ss at -40 C and ff at 85 C, both at 1.62 V, on both sheets; every process at -40 and 85 C and at 1.62 and 1.98 V with the sheet against the nfet (low sheet with ss and fs, high with ff and sf, both with tt); and each sign-off corner with the cap against its sheet. Every case runs again with the silicon's rS, as `spike_silicon_rs` does. Rows 1, 2, 5 and 6 are judged with the limits read from `signoff/lif.limits.toml`. For every case that misses a row it also bisects the onset from the operating point with the kit's and the silicon's rS, so that a slow start can be told from a stable silence. The tables go to `build/crossings/crossings.md`.
+
+`nonfire crossings lif --full` runs the spike bench from the operating point at every cell that the specification's ranges allow: five processes, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, and the low, nominal and high resistor and cap files (405 cells), each with the kit's rS and with the silicon's. Every cell also runs 10 us at 0 nA from its operating point. A cell meets when rows 1, 2, 5 and 6 hold, the first spike comes within 4 us with no kick, nothing fires at 0 nA and, for a stage with a reset, no reset node goes more than 0.3 V beyond a rail. It prints one line per finished run, and at the end bisects the DC window at the bounding cells (per rS, the three whose first spike comes last, silent ones first, and the three with the longest interval). `--sizes` runs a candidate stage, whose cell it renders into the work folder. The report goes to `build/crossings/fullgrid.md`.
+
+`nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's nodes go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them).
 
 `nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 
