@@ -83,3 +83,15 @@ def test_bad_option_exits_2_and_writes_nothing(tmp_path, options, said):
     result = subprocess.run(command + options, cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 2 and said in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert not workdir.exists()
+
+
+def test_cell_row_of_a_reset_stage_that_could_not_be_timed():
+    one = candidate.binding_cells()[2]
+    quiet = {"spikes": 0, "forced": 1}
+    found = {"spike": {"cycles": 1, "swing_v": 0.02, "out_peak_ratio": 1.0, "first_spike_us": 0.2,
+                       "reset_timing": "fewer than two spikes, so no reset can be timed", "rail_excess_v": 0.12},
+             "window": {"onset": (36.9e-9, 38.3e-9), "hold": (378e-9, 380e-9)},
+             "zero": {"spikes": 0}, "zero_forced": quiet, "half": {"spikes": 0}, "half_forced": quiet}
+    shown = candidate.cell_row(one, "silicon", found)
+    assert shown[8] == "36.9 to 38.3 / 378.0 to 380.0"
+    assert shown[-4:] == ["no reset timed: fewer than two spikes, so no reset can be timed", "-", "0.120", "-"]

@@ -154,3 +154,27 @@ def test_reset_node_just_past_a_rail_misses(excess, missed):
     figures = {"swing_v": 0.2, "cycles": 4, "energy_pj": 0.4, "out_peak_ratio": 1.0, "first_spike_us": 1.0,
                "rail_excess_v": excess}
     assert ("beyond a rail" in fullgrid.verdict(figures, {"spikes": 0}, ROWS)) == missed
+
+
+# A STAGE WITH A RESET
+def write_reset_file(folder, rises, ng_low=0.0):
+    from nonfire.lif import stage
+    table = quiet_table(rises, stop=15e-6)
+    table["v(xdut.nreset)"] = np.zeros_like(table["time"])
+    table["v(xdut.ng)"] = np.full_like(table["time"], ng_low)
+    table[stage.M3_COLUMN] = np.zeros_like(table["time"])
+    synthetic.write(folder / stage.RESET_FILE, table, stage.RESET_COLUMNS)
+
+
+def test_silent_reset_stage_misses_and_keeps_its_figures(tmp_path, monkeypatch):
+    from nonfire.lif import benches
+    silent = {"swing_v": 0.01, "cycles": 0, "out_peak_ratio": 0.0, "first_spike_us": None, "rs_mohm": 20.8}
+    monkeypatch.setattr(benches, "run_spike", lambda sizes, one, folder, cell, from_zero: dict(silent))
+    write_reset_file(tmp_path, [], ng_low=-0.35)
+    sizes = {"mirror": {"k": 2}, "stage": {"kind": "reset"}}
+    figures = fullgrid.run_spike(sizes, {"name": "ff_hot"}, tmp_path, "lif.spice", "kit")
+    assert "no reset can be timed" in figures["reset_timing"]
+    assert figures["rail_excess_v"] == pytest.approx(0.35)
+    assert figures["cycles"] == 0
+    verdict = fullgrid.verdict(figures, {"spikes": 0}, ROWS)
+    assert "reset timing" in verdict and "beyond a rail" in verdict and "reset," in verdict

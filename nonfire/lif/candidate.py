@@ -77,7 +77,9 @@ def cell_row(one, kind, found):
         result = found[name]
         shown.append("failed: " + result["error"] if "error" in result else
                      str(result["spikes"]) + (f" (forced {result['forced']})" if kick else ""))
-    if "reset_delay_max_ns" in spike_figures:
+    if "reset_timing" in spike_figures:
+        shown += ["no reset timed: " + spike_figures["reset_timing"], "-", f"{spike_figures['rail_excess_v']:.3f}"]
+    elif "reset_delay_max_ns" in spike_figures:
         shown += [f"{spike_figures['reset_delay_min_ns']:.0f} to {spike_figures['reset_delay_max_ns']:.0f}",
                   f"{spike_figures['m3_at_latest_rest_na']:.0f}", f"{spike_figures['rail_excess_v']:.3f}"]
     else:
@@ -148,5 +150,6 @@ def command(args):
             + mismatch_table(args.samples, samples, rows) + "\n")
     (workdir / "candidate.md").write_text(text)
     print(text, end="")
-    broken = failed + [key for key, found in samples.items() if "error" in found]
+    broken = [key for key, found in cells.items() if any("error" in part for part in found.values())] + \
+        [key for key, found in samples.items() if "error" in found]
     return 1 if broken else 0

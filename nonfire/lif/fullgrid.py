@@ -99,7 +99,13 @@ def run_spike(sizes, one, folder, cell, kind):
     else:
         figures = silicon_rs.run(sizes, one, folder, cell)
     if stage_kind(sizes) != "thyristor":
-        figures.update(stage.reset_timing(folder, sizes["mirror"]["k"], with_vs=stage_kind(sizes) == "reset_vs"))
+        with_vs = stage_kind(sizes) == "reset_vs"
+        try:
+            figures.update(stage.reset_timing(folder, sizes["mirror"]["k"], with_vs=with_vs))
+        except stage.StageError as error:
+            # a silent or latched run has no reset to time; the cell misses, its other figures stand
+            figures["reset_timing"] = " ".join(str(error).split())
+            figures["rail_excess_v"] = stage.rail_excess(stage.read(folder, with_vs))
     return figures
 
 
@@ -142,6 +148,8 @@ def verdict(figures, zero, rows):
         missed.append("zero input")
     if figures.get("rail_excess_v", 0.0) > stage.RAIL_LIMIT:
         missed.append("beyond a rail")
+    if "reset_timing" in figures:
+        missed.append("reset timing")
     return "meets" if not missed else "misses " + ", ".join(missed)
 
 
