@@ -252,6 +252,59 @@ extraction (``signoff run signoff/lif.toml``).
        of the kit's rS, 0.740 to 1.359 of nominal with the sheet corner).
        ``tests/test_silicon_rs.py`` holds 1.1817075, 0.87052 and 0.9950708
        worked by hand.
+   * - R24
+     - A reset timed by a fixed delay after the spike cannot fit every cell,
+       because vmem reaches VREST 316 ns after VTH at tt and 503 ns at sf,
+       85 C, 1.62 V, high sheet.
+     - serious
+     - The candidate stages reset ng when the discharge ends. A sense pfet
+       on nd copies part of M3's current, and while it is strong it holds
+       the reset's gate node low. The node is cleared while the spike's
+       inverted stage is high, so it starts every cycle low.
+     - ``nonfire candidate`` and ``nonfire crossings --full`` print the
+       reset's arrival after VREST and M3's current at VREST per cell (run
+       ``runs/2026-12-26-lif-stage``). ``tests/test_stage.py`` times
+       synthetic waveforms with the reset before and after VREST, in both
+       orders. ``tests/test_stage_sim.py`` holds the reset of the ``reset``
+       candidate at tt within 100 ns after VREST.
+   * - R25
+     - The energy target of 0.7 pJ after extraction at the binding cells is
+       nearly spent, and the schematic reads 1.4 to 1.5 times low.
+     - serious
+     - Finalists are judged after a quick extraction.
+     - Not covered yet. The candidates have no layout, so no extracted
+       energy exists. Their schematic energy at the binding cells is in run
+       ``runs/2026-12-26-lif-stage``. ``tests/test_stage_sim.py`` holds the
+       ``reset`` candidate's energy at tt to ngspice's own integral of the
+       supply power within 5 percent.
+   * - R26
+     - A kicked onset on the schematic does not secure row 2. Extraction
+       raises the onset and doubles the time to leave the operating point.
+     - serious
+     - Every table prints the first spike from the operating point with no
+       kick, held to 4 us on the schematic, and the onset is aimed at about
+       60 nA.
+     - The first-spike column of run ``runs/2026-12-26-lif-full-grid`` (the
+       signed-off sizes: 73 cells with the kit's rS and 86 with the
+       silicon's leave the operating point later than 4 us) and of run
+       ``runs/2026-12-26-lif-stage``. ``tests/test_fullgrid_sim.py`` holds
+       the first spike to ngspice's own ``meas`` of the same run. The
+       extracted half is not covered yet.
+   * - R28
+     - With a reset on ng, a stage with no off state fires without input,
+       and no row at 100 nA sees it.
+     - serious
+     - Every cell of the full grid runs at 0 nA. At the binding cells each
+       candidate also runs at half its onset, from the operating point and
+       after one forced spike. The onset has a floor of 30 nA, and the
+       replica VS prints its margin to the critical value.
+     - Runs ``runs/2026-12-26-lif-full-grid`` (no cell of the signed-off
+       sizes fires at 0 nA) and ``runs/2026-12-26-lif-stage``.
+       ``tests/test_fullgrid.py`` fails a cell with one spike at 0 nA.
+       ``tests/test_fullgrid_sim.py`` counts the forced spike and what
+       follows it against ngspice's own ``meas``. The sign-off row
+       ``zero_input`` is not built yet. It comes with the layout of the
+       chosen stage.
    * - R27
      - The kept crossing cases share one worst-case row, so one silent case
        hides the others; and moving the modules can leave
