@@ -111,7 +111,7 @@ def test_window_table_prints_brackets_and_failures():
                                   {(first["name"], "silicon"): {"onset": (84.7e-9, 85.7e-9), "hold": (200e-9, 202e-9)},
                                    (second["name"], "kit"): {"error": "bisection undecided"}})
     assert f"| {first['name']} | silicon | 84.7 to 85.7 | 200.0 to 202.0 |" in text
-    assert f"| {second['name']} | kit | failed: bisection undecided | |" in text
+    assert f"| {second['name']} | kit | failed: bisection undecided |  |" in text
     assert f"| {first['name']} | kit |" not in text
 
 

@@ -92,42 +92,37 @@ def test_candidates_load():
         assert sizes.load(path)["stage"]["kind"] in ("reset", "reset_vs"), path
 
 
-def test_stage_garbled_kind(tmp_path):
-    with pytest.raises(sizes.SizesError, match="unknown stage kind 'nokind'"):
-        sizes.load(reset_copy(tmp_path, 'kind = "reset"', 'kind = "nokind"'))
-    with pytest.raises(sizes.SizesError, match="unknown stage kind 3"):
-        sizes.load(reset_copy(tmp_path, 'kind = "reset"', "kind = 3"))
+# BROKEN STAGE SECTIONS: (source, text replaced, replacement, error)
+BROKEN_STAGES = {
+    "garbled kind": (RESET, 'kind = "reset"', 'kind = "nokind"', "unknown stage kind 'nokind'"),
+    "kind not a name": (RESET, 'kind = "reset"', "kind = 3", "unknown stage kind 3"),
+    "missing kind": (RESET, 'kind = "reset"\n', "", r"\[stage\] is missing kind"),
+    "key of another kind": (RESET, "reset_l = 0.5", "reset_l = 0.5\nvs_w = 2.0",
+                            r"kind reset has unknown keys \['vs_w'\]"),
+    "missing key": (RESET, "reset_w = 0.42\n", "", "kind reset is missing reset_w"),
+    "missing source level": (RESET_VS, "vs_units = 4\n", "", "kind reset_vs is missing vs_units"),
+    "width below the kit": (RESET, "reset_w = 0.42", "reset_w = 0.415", "stage.reset_w: 0.415 is below the lowest"),
+    "off the grid": (RESET, "sense_l = 0.5", "sense_l = 0.502", "stage.sense_l: 0.502 is off the 0.005 um grid"),
+    "no charge unit": (RESET, "charge_units = 2", "charge_units = 0", "stage.charge_units: 0 is below the lowest"),
+    "units not whole": (RESET, "charge_units = 2", "charge_units = 2.0",
+                        "stage.charge_units: expected a whole number"),
+}
 
 
-def test_stage_missing_kind(tmp_path):
-    with pytest.raises(sizes.SizesError, match=r"\[stage\] is missing kind"):
-        sizes.load(reset_copy(tmp_path, 'kind = "reset"\n', ""))
+@pytest.mark.parametrize("case", BROKEN_STAGES)
+def test_broken_stage_fails(tmp_path, case):
+    source, old, new, said = BROKEN_STAGES[case]
+    with pytest.raises(sizes.SizesError, match=said):
+        sizes.load(reset_copy(tmp_path, old, new, source=source))
 
 
-def test_stage_unknown_key(tmp_path):
-    with pytest.raises(sizes.SizesError, match=r"kind reset has unknown keys \['vs_w'\]"):
-        sizes.load(reset_copy(tmp_path, "reset_l = 0.5", "reset_l = 0.5\nvs_w = 2.0"))
+def test_thyristor_takes_no_reset_key(tmp_path):
     with pytest.raises(sizes.SizesError, match=r"kind thyristor has unknown keys \['reset_w'\]"):
         sizes.load(copy(tmp_path, "[c1]", '[stage]\nkind = "thyristor"\nreset_w = 0.42\n\n[c1]'))
 
 
-def test_stage_missing_key(tmp_path):
-    with pytest.raises(sizes.SizesError, match="kind reset is missing reset_w"):
-        sizes.load(reset_copy(tmp_path, "reset_w = 0.42\n", ""))
-    with pytest.raises(sizes.SizesError, match="kind reset_vs is missing vs_units"):
-        sizes.load(reset_copy(tmp_path, "vs_units = 4\n", "", source=RESET_VS))
-
-
-def test_stage_values(tmp_path):
-    with pytest.raises(sizes.SizesError, match="stage.reset_w: 0.415 is below the lowest"):
-        sizes.load(reset_copy(tmp_path, "reset_w = 0.42", "reset_w = 0.415"))
+def test_stage_value_on_the_grid_loads(tmp_path):
     assert sizes.load(reset_copy(tmp_path, "reset_w = 0.42", "reset_w = 0.425"))["stage"]["reset_w"] == 0.425
-    with pytest.raises(sizes.SizesError, match="stage.sense_l: 0.502 is off the 0.005 um grid"):
-        sizes.load(reset_copy(tmp_path, "sense_l = 0.5", "sense_l = 0.502"))
-    with pytest.raises(sizes.SizesError, match="stage.charge_units: 0 is below the lowest"):
-        sizes.load(reset_copy(tmp_path, "charge_units = 2", "charge_units = 0"))
-    with pytest.raises(sizes.SizesError, match="stage.charge_units: expected a whole number"):
-        sizes.load(reset_copy(tmp_path, "charge_units = 2", "charge_units = 2.0"))
 
 
 def test_stage_not_a_table(tmp_path):

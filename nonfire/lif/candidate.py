@@ -71,8 +71,7 @@ def cell_row(one, kind, found):
     else:
         shown += ["-" if spike_figures.get(name) is None else form.format(spike_figures[name])
                   for name, form in fullgrid.COLUMNS]
-    shown.append(window["error"] if "error" in window else
-                 " / ".join(f"{low * 1e9:.1f} to {high * 1e9:.1f}" for low, high in (window["onset"], window["hold"])))
+    shown.append(window["error"] if "error" in window else " / ".join(crossings.window_cells(window)))
     for name, _, kick in QUIET:
         result = found[name]
         shown.append("failed: " + result["error"] if "error" in result else

@@ -129,18 +129,20 @@ def run_window(sizes, one, folder, cell, kind):
     return found
 
 
+def window_cells(found):
+    """The onset and holding current of a window as two table cells, or its error."""
+    if "error" in found:
+        return [f"failed: {found['error']}", ""]
+    return [f"{low * 1e9:.1f} to {high * 1e9:.1f}" for low, high in (found["onset"], found["hold"])]
+
+
 def window_table(listed, windows):
     lines = ["| case | rS | onset nA | hold nA |", "|---|---|---|---|"]
     for one, _ in listed:
         for kind in ("kit", "silicon"):
             found = windows.get((one["name"], kind))
-            if found is None:
-                continue
-            if "error" in found:
-                lines.append(f"| {one['name']} | {kind} | failed: {found['error']} | |")
-                continue
-            shown = [f"{low * 1e9:.1f} to {high * 1e9:.1f}" for low, high in (found["onset"], found["hold"])]
-            lines.append(f"| {one['name']} | {kind} | " + " | ".join(shown) + " |")
+            if found is not None:
+                lines.append("| " + " | ".join([one["name"], kind] + window_cells(found)) + " |")
     return "\n".join(lines)
 
 

@@ -281,9 +281,5 @@ def command(args):
 def window_table(windows):
     lines = ["| cell | rS | why | onset nA | hold nA |", "|---|---|---|---|---|"]
     for (name, kind, why), found in sorted(windows.items()):
-        if "error" in found:
-            lines.append(f"| {name} | {kind} | {why} | failed: {found['error']} | |")
-            continue
-        shown = [f"{low * 1e9:.1f} to {high * 1e9:.1f}" for low, high in (found["onset"], found["hold"])]
-        lines.append(f"| {name} | {kind} | {why} | " + " | ".join(shown) + " |")
+        lines.append("| " + " | ".join([name, kind, why] + crossings.window_cells(found)) + " |")
     return "\n".join(lines)

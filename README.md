@@ -126,6 +126,8 @@ Each evaluation runs one ngspice deck per process corner, side by side, one thre
 
 `nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's nodes go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them).
 
+Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. Both use a mirror ratio of 2, not the 10:1 of the specification's description, because the reset ends the high state and a small k lowers the onset. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid` and `runs/2026-12-26-lif-stage`.
+
 `nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 
 ## Layout of the repository
