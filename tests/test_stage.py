@@ -19,7 +19,7 @@ def named(netlist, name):
 
 
 # RENDER
-@pytest.mark.parametrize("name", ["lif-reset", "lif-reset-vs"])
+@pytest.mark.parametrize("name", ["lif-reset", "lif-reset-vs", "lif-reset-i2"])
 def test_candidate_cell_holds_the_reset(tmp_path, name):
     sizes = sizes_module.load(CANDIDATES / f"{name}.sizes.toml")
     path = render.render_cell(sizes, tmp_path, source=f"designs/candidates/{name}.sizes.toml")
@@ -49,6 +49,10 @@ def test_candidate_cell_holds_the_reset(tmp_path, name):
     levels = [fields for fields in instances(netlist) if fields[0].startswith("XMVS_")]
     assert len(levels) == reset.get("vs_units", 0)
     assert all(fields[1:5] == ["vs", "vs", "vss", "vss"] for fields in levels)
+    detector = [fields for fields in instances(netlist) if fields[0].startswith("XMI2_")]
+    assert len(detector) == sizes["bias"]["i2_units"]
+    hysteresis = [fields for fields in instances(netlist) if fields[0].startswith(("XMI3_", "XMSW"))]
+    assert len(hysteresis) == (sizes["bias"]["hysteresis_units"] + 1 if sizes["bias"]["hysteresis_units"] else 0)
 
 
 def test_todays_cell_unchanged(tmp_path):
