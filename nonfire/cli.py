@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from nonfire import ROOT, render, spice
 
@@ -16,8 +17,19 @@ def command_render(args):
 def command_layout(args):
     from nonfire.lif import layout as lif_layout
     sizes = render.sizes_for(args.block, args.sizes)
-    render.write(ROOT / "layout" / f"{args.block}.tcl", lif_layout.tcl(sizes))
+    source = named(args.sizes) if args.sizes else lif_layout.SOURCE
+    if args.out:
+        text = lif_layout.tcl(sizes, source=source, gds=lif_layout.GDS_BESIDE)
+        render.write(args.out, text)
+    else:
+        render.write(ROOT / "layout" / f"{args.block}.tcl", lif_layout.tcl(sizes, source=source))
     return 0
+
+
+def named(path):
+    """A path as the project names it: from its root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def command_measure(args):
@@ -87,6 +99,8 @@ def parser():
     one = commands.add_parser("layout", help="write layout/NAME.tcl for Magic")
     one.add_argument("block", choices=["lif"])
     one.add_argument("--sizes")
+    one.add_argument("--out", help="script to write in place of layout/NAME.tcl; "
+                     "its GDS goes beside it, with the same name")
     one.set_defaults(run=command_layout)
 
     one = commands.add_parser("measure", help="print a bench's figures from its saved waveforms")

@@ -31,7 +31,9 @@ Other commands:
 
 ```
 nonfire render lif                 # cells/lif.spice, benches/spike.sp and benches/supply.sp from the sizes
-nonfire layout lif                 # layout/lif.tcl from the sizes
+nonfire layout lif [--sizes FILE] [--out FILE]
+                                   # layout/lif.tcl from the sizes, with the reset leg for a [stage] of kind
+                                   # reset; --out writes the script elsewhere and Magic writes its GDS beside it
 nonfire spike lif --corner tt      # the spike bench on the schematic at sign-off corners (or all)
 nonfire equations lif --corner all # the hand equations per corner, beside the firing stage's DC sweep
 nonfire threshold lif --start rest # bisected rheobase from vmem = 0 (--start op: onset) beside the equation
