@@ -189,6 +189,7 @@ def parser():
     one.add_argument("block", help="the block, lif")
     one.add_argument("--sizes", required=True, help="the candidate's sizes file")
     one.add_argument("--samples", type=int, default=40, help="mismatch samples per corner")
+    one.add_argument("--netlist", help="run this netlist of the candidate (an extraction) in place of its schematic")
     one.add_argument("--workers", default=str(spice.cores()), help="ngspice processes side by side")
     one.add_argument("--workdir", default=str(ROOT / "build" / "candidate"))
     one.set_defaults(run=command_candidate)

@@ -95,3 +95,35 @@ def test_cell_row_of_a_reset_stage_that_could_not_be_timed():
     shown = candidate.cell_row(one, "silicon", found)
     assert shown[8] == "36.9 to 38.3 / 378.0 to 380.0"
     assert shown[-4:] == ["no reset timed: fewer than two spikes, so no reset can be timed", "-", "0.120", "-"]
+
+
+# A GIVEN NETLIST
+def test_given_netlist_with_the_lif_ports(tmp_path):
+    netlist = tmp_path / "lif.spice"
+    netlist.write_text("* lif, extracted\n.SUBCKT lif vmem out ibias vdd vss\nX0 vmem vss vss res\n.ends\n")
+    assert candidate.given_netlist(netlist) == netlist.resolve()
+
+
+@pytest.mark.parametrize("text, said", [
+    (None, "not found"),
+    ("* nothing here\n", "holds no .subckt lif"),
+    (".subckt lif2 vmem out ibias vdd vss\n.ends\n", "holds no .subckt lif"),
+    (".subckt lif vmem out vdd ibias vss\n.ends\n", "has the ports vmem out vdd ibias vss"),
+    (".subckt lif vmem out ibias vdd\n.ends\n", "has the ports vmem out ibias vdd,"),
+])
+def test_given_netlist_that_cannot_serve_fails(tmp_path, text, said):
+    netlist = tmp_path / "lif.spice"
+    if text is not None:
+        netlist.write_text(text)
+    with pytest.raises(candidate.CandidateError, match=said):
+        candidate.given_netlist(netlist)
+
+
+def test_missing_netlist_exits_2_and_writes_nothing(tmp_path):
+    workdir = tmp_path / "work"
+    command = [sys.executable, "-m", "nonfire.cli", "candidate", "lif", "--workdir", str(workdir),
+               "--sizes", str(ROOT / "designs" / "candidates" / "lif-reset-i2.sizes.toml"),
+               "--netlist", str(tmp_path / "missing.spice")]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2 and "not found" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not workdir.exists()

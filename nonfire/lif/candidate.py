@@ -14,6 +14,7 @@ from nonfire import corners as corners_module, render, spice
 from nonfire.lif import benches, crossings, fullgrid, stage, workloads
 
 MISMATCH_CORNERS = ("ff_hot", "ss_cold")
+PORTS = ("vmem", "out", "ibias", "vdd", "vss")
 SIGNOFF_CELLS = ("tt", "ss_cold", "ff_hot", "fs_hot")
 CROSSING_CELLS = (("sf", 85, 1.62, "high", "high"), ("sf", 85, 1.98, "high", "high"), ("ss", 85, 1.62, "high", "high"),
                   ("fs", 85, 1.62, "low", "high"))
@@ -114,6 +115,20 @@ def mismatch_table(samples, results, rows):
 
 
 # COMMAND
+def given_netlist(path):
+    """A netlist to run in place of the rendered cell, such as an extraction; it must hold the lif subcircuit."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise CandidateError(f"netlist {path} not found")
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "lif"]:
+            if fields[2:] != list(PORTS):
+                raise CandidateError(f"netlist {path}: lif has the ports {' '.join(fields[2:])}, not {' '.join(PORTS)}")
+            return path
+    raise CandidateError(f"netlist {path} holds no .subckt lif")
+
+
 def command(args):
     if args.block != "lif":
         raise CandidateError(f"unknown block {args.block!r}; known: lif")
@@ -123,7 +138,10 @@ def command(args):
     sizes = render.sizes_for(args.block, args.sizes)
     rows = crossings.limits()
     workdir = Path(args.workdir)
-    cell = render.render_cell(sizes, workdir / "cell", source=args.sizes)
+    if args.netlist:
+        cell = given_netlist(args.netlist)
+    else:
+        cell = render.render_cell(sizes, workdir / "cell", source=args.sizes)
     listed = binding_cells()
     signoff = corners_module.load("lif")
     began = time.monotonic()
@@ -141,8 +159,9 @@ def command(args):
     failed = [key for key, found in cells.items() if "error" in found]
     for key in failed:
         cells[key] = {part: cells[key] for part in ("spike", "window") + tuple(name for name, _, _ in QUIET)}
+    view = f"the netlist {args.netlist}" if args.netlist else "the schematic"
     text = (f"Candidate checks of {args.sizes or 'designs/lif.sizes.toml'} (stage "
-            f"{sizes.get('stage', {}).get('kind', 'thyristor')}, k = {sizes['mirror']['k']}) on the schematic; "
+            f"{sizes.get('stage', {}).get('kind', 'thyristor')}, k = {sizes['mirror']['k']}) on {view}; "
             f"{workers} workers, {time.monotonic() - began:.0f} s.\n\n"
             "## Binding cells\n\n" + cell_table(listed, cells) + "\n\n"
             f"## Mismatch, {args.samples} samples per corner, kit's rS\n\n"
