@@ -58,6 +58,31 @@ def test_reset_leg_renders_at_every_bound(path):
     check_reset_leg(sizes)
 
 
+def check_charge_units_beside_reset_nfets(sizes):
+    rows = {fields[1]: fields for fields in placed(layout.tcl(sizes))}
+    units = [f"MC_{index + 1}" for index in range(sizes["stage"]["charge_units"])]
+    assert units and set(units) <= set(rows)
+    hold_x, hold_y = (float(value) for value in rows["MSH"][3:5])
+    row_y = float(rows["MCS"][4])
+    # the vdd pfet row just under the deep n-well
+    assert 2.0 <= hold_y - row_y <= 8.0, (row_y, hold_y)
+    for name in units + ["MCS"]:
+        x, y = (float(value) for value in rows[name][3:5])
+        assert abs(x - hold_x) <= 4.0, (name, x, hold_x)
+        assert abs(y - row_y) <= 1.5, (name, y, row_y)
+
+
+def test_candidate_charge_units_sit_beside_the_reset_nfets():
+    check_charge_units_beside_reset_nfets(render.sizes_for("lif", CANDIDATE))
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_charge_units_sit_beside_the_reset_nfets_at_every_bound(path):
+    sizes = render.sizes_for("lif", path)
+    sizes["stage"] = render.sizes_for("lif", CANDIDATE)["stage"]
+    check_charge_units_beside_reset_nfets(sizes)
+
+
 def test_signed_off_script_has_no_reset_leg():
     sizes = render.sizes_for("lif")
     assert sizes["stage"]["kind"] == "thyristor"

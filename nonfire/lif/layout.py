@@ -188,10 +188,17 @@ def tcl(sizes, source=SOURCE, gds=GDS):
     if stage:
         charge_switch = Mos("pfet", 0, top_p - halve(stage["switch_w"]), stage["switch_w"],
                             stage["switch_l"], bottom=0)
-        # its drain leads the fan, right of the nreset trunk
-        charge_switch.x = max(pfets[-1].x + pfets[-1].half() + 0.6 + charge_switch.half(),
-                              leg["MSH"].contact(0) + 0.8 - charge_switch.pitch / 2)
+        charge_switch.x = pfets[-1].x + pfets[-1].half() + 0.6 + charge_switch.half()
         tops.append(charge_switch)
+        # charge units right of MCS under the reset nfets, gates on the bottom
+        charges = []
+        x_unit = charge_switch.x + charge_switch.half() + 0.4
+        for _ in range(stage["charge_units"]):
+            fet = Mos("pfet", 0, top_p - halve(bw), bw, bias["l"], top=0)
+            fet.x = x_unit + fet.half()
+            x_unit = fet.x + fet.half() + 0.4
+            charges.append(fet)
+        tops += charges
     y_rail = min(f.y - halve(f.w) for f in tops) - 1.4
     # odd counts at the ends
     counts = {"nh": bias["hysteresis_units"], "ndet": bias["i2_units"],
@@ -206,15 +213,10 @@ def tcl(sizes, source=SOURCE, gds=GDS):
         fet.x = x_next + fet.half()
         mirrors.append((group, fet))
         x_next += 2 * fet.half() + 0.4
-    charges = []
-    if stage:
-        for _ in range(stage["charge_units"]):
-            fet = Mos("pfet", 0, y_bias, bw, bias["l"], top=0)
-            fet.x = x_next + fet.half()
-            charges.append(fet)
-            x_next += 2 * fet.half() + 0.4
     bias_right = x_next + 0.2
     right = max(dnw[2] + 0.4, well_right, bias_right) + 0.6
+    if stage:
+        right = max(right, x_unit + 0.6)
     nwell_top = dnw_top + 0.4
     nwell_low = y_rail - 0.6
     d.paint("nwell", left, nwell_low, hole[0], nwell_top)
@@ -272,10 +274,12 @@ def tcl(sizes, source=SOURCE, gds=GDS):
              "ns": (pfets[0], 0, pfets[0].y - halve(pfets[0].w) - 0.3)}
     d.via1(x_ndet, y_ndet)
     d.wire("metal2", [(x_ndet, y_ndet), (x_ndet, low_switch - 0.3)])
+    ends = {net: (fet.contact(j), y) for net, (fet, j, y) in upper.items()}
     if stage:
-        upper["nreset"] = (leg["MSH"], 0, leg["MSH"].y)
-        upper["ncharge"] = (charge_switch, 1, charge_switch.y - halve(charge_switch.w) - 0.3)
-    lower = {net: [] for net in upper}
+        # ibias up to the charge units' gates
+        unit = charges[-1]
+        ends["ibias"] = (unit.x, unit.y - unit.pad)
+    lower = {net: [] for net in ends}
     top_b = y_bias + bw / 2 - 0.3
     for index, (group, fet) in enumerate(mirrors):
         fet.place(d, f"MI{index + 1}")
@@ -286,51 +290,41 @@ def tcl(sizes, source=SOURCE, gds=GDS):
                 fet.extend(d, j, y_supply)
             elif net == "ibias":
                 ibias.append(fet.contact(j))
+                if "ibias" in lower:
+                    d.via1(fet.contact(j), top_b)
+                    lower[net].append(fet.contact(j))
             else:
                 d.via1(fet.contact(j), top_b)
                 lower[net].append(fet.contact(j))
         gate_y = fet.strip(d, -1, ibias)
         for x in ibias:
             d.paint("metal1", x - PAD_HALF, gate_y, x + PAD_HALF, fet.y - halve(fet.w))
-    # charge units: source ncharge, drain nreset
-    for index, fet in enumerate(charges):
-        fet.place(d, f"MC_{index + 1}")
-        fet.strip(d, -1)
-        for j, net in enumerate(("ncharge", "nreset")):
-            d.via1(fet.contact(j), top_b)
-            lower[net].append(fet.contact(j))
-    # levels over the bias row; ncharge lowest, on metal3 under the nreset stubs
-    used = sorted((net for net in upper if lower[net]), key=lambda net: (net == "ncharge", min(lower[net])))
-    fanned = sorted(used, key=lambda net: -upper[net][0].contact(upper[net][1]))
+    # levels over the bias row
+    used = sorted((net for net in ends if lower[net]), key=lambda net: min(lower[net]))
+    fanned = sorted(used, key=lambda net: -ends[net][0])
     # the fan stays right of the row's stubs
     stubs = [x for xs in lower.values() for x in xs]
-    x_fan = max([fet.contact(j) for fet, j, y in upper.values()] + stubs)
+    x_fan = max([x for x, y in ends.values()] + stubs)
     for level, net in enumerate(used):
-        fet, j, y = upper[net]
-        x = fet.contact(j)
+        x, y = ends[net]
         rank = fanned.index(net)
         x_m3, y_m3 = x_fan + 0.8 * (rank + 1), y_rail - 0.5 - 0.45 * rank
         y_level = y_supply + 0.45 * (len(used) - level)
-        fet.extend(d, j, y)
+        if net in upper:
+            fet, j, _ = upper[net]
+            fet.extend(d, j, y)
         d.via1(x, y)
         d.wire("metal2", [(x, y), (x, y_m3), (x_m3, y_m3)])
         d.via2(x_m3, y_m3)
         d.wire("metal3", [(x_m3, y_m3), (x_m3, y_level)], 0.3)
-        if net == "ncharge":
-            d.wire("metal3", [(min(lower[net]), y_level), (x_m3, y_level)], 0.3)
-            for x in lower[net]:
-                d.via2(x, y_level)
-                d.wire("metal2", [(x, y_level), (x, top_b)])
-            continue
         d.via2(x_m3, y_level)
         d.wire("metal2", [(min(lower[net] + [x_m3]), y_level),
                           (max(lower[net] + [x_m3]), y_level)])
         for x in lower[net]:
             d.wire("metal2", [(x, y_level), (x, top_b)])
     first, last = mirrors[0][1], mirrors[-1][1]
-    end = charges[-1] if charges else last
     d.paint("metal1", first.gate(0) - first.reach, gate_y - 0.115,
-            end.gate(end.nf - 1) + end.reach, gate_y + 0.115)
+            last.gate(last.nf - 1) + last.reach, gate_y + 0.115)
     d.label("ibias", "metal1", last.gate(last.nf - 1), last.y - last.pad)
 
     # RESET LEG
@@ -384,6 +378,35 @@ def tcl(sizes, source=SOURCE, gds=GDS):
         charge_switch.extend(d, 0, y_rail)
         out = pfets[-1]
         d.wire("metal1", [(out.x, out.y + out.pad), (charge_switch.x, charge_switch.y + charge_switch.pad)], 0.17)
+        # charge units turn about, so neighbours share ncharge or nreset
+        nets = [("ncharge", "nreset") if index % 2 == 0 else ("nreset", "ncharge")
+                for index in range(len(charges))]
+        y_gate = charges[0].y - charges[0].pad
+        for index, fet in enumerate(charges):
+            fet.place(d, f"MC_{index + 1}")
+            fet.strip(d, -1)
+        if len(charges) > 1:
+            d.paint("metal1", charges[0].gate(0), y_gate - 0.115, charges[-1].gate(0), y_gate + 0.115)
+        # ncharge from MCS's drain on metal1, between the units on metal2 below nreset
+        y_charge = charge_switch.y
+        d.wire("metal1", [(charge_switch.contact(1), y_charge), (charges[0].contact(0), y_charge)], 0.23)
+        taps = {"ncharge": [], "nreset": []}
+        for fet, sides in zip(charges, nets):
+            for j, net in enumerate(sides):
+                taps[net].append(fet.contact(j))
+        y_nreset = top_p - 0.35
+        y_ncharge = y_nreset - 0.6
+        if len(taps["ncharge"]) > 1:
+            for x in taps["ncharge"]:
+                d.via1(x, y_ncharge)
+            d.wire("metal2", [(min(taps["ncharge"]), y_ncharge), (max(taps["ncharge"]), y_ncharge)])
+        # nreset down from MSH's drain
+        x_hold = hold.contact(0)
+        for x in taps["nreset"]:
+            d.via1(x, y_nreset)
+        d.via1(x_hold, hold.y)
+        d.wire("metal2", [(x_hold, hold.y), (x_hold, y_nreset)])
+        d.wire("metal2", [(min(taps["nreset"] + [x_hold]), y_nreset), (max(taps["nreset"] + [x_hold]), y_nreset)])
 
     d.say("select top cell")
     d.say(f"gds write {gds}")
