@@ -49,7 +49,7 @@ python3 -m nonfire.lif.crowbar --corner ff_hot,tt
                                    # the first buffer stage's supply energy per spike beside the equation
 nonfire crossings lif --full [--processes tt,ss,ff,sf,fs] [--sizes FILE] [--extracted] [--workers 4]
                                    # every cell of the ranges, each with the kit's rS and the silicon's
-nonfire candidate lif --sizes FILE [--samples 40] [--workers 4]
+nonfire candidate lif --sizes FILE [--netlist FILE] [--samples 40] [--workers 4]
                                    # a firing stage at the binding cells, quiet and after a forced spike,
                                    # and over mismatch at ff_hot and ss_cold
 nonfire crossings lif [--extracted] [--workers 4]
@@ -126,9 +126,9 @@ Each evaluation runs one ngspice deck per process corner, side by side, one thre
 
 `nonfire crossings lif --full` runs the spike bench from the operating point at every cell that the specification's ranges allow: five processes, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, and the low, nominal and high resistor and cap files (405 cells), each with the kit's rS and with the silicon's. Every cell also runs 10 us at 0 nA from its operating point. A cell meets when rows 1, 2, 5 and 6 hold, the first spike comes within 4 us with no kick, nothing fires at 0 nA and, for a stage with a reset, no reset node goes more than 0.3 V beyond a rail. It prints one line per finished run, and at the end bisects the DC window at the bounding cells (per rS, the three whose first spike comes last, silent ones first, and the three with the longest interval). `--sizes` runs a candidate stage, whose cell it renders into the work folder. The report goes to `build/crossings/fullgrid.md`.
 
-`nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's nodes go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them).
+`nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's nodes go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them). `--netlist` runs all of it on a given netlist of the candidate, such as its extraction, in place of the rendered schematic. The netlist must hold `lif` with the ports vmem, out, ibias, vdd and vss, and the reset's timing reads M3's current from an instance named `XM3_1`.
 
-Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. Both use a mirror ratio of 2, not the 10:1 of the specification's description, because the reset ends the high state and a small k lowers the onset. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid` and `runs/2026-12-26-lif-stage`.
+Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. `lif-reset-i2` is the `reset` stage with the detector at one bias unit and no hysteresis unit. `nonfire layout lif --sizes FILE --out FILE` draws the `reset` stage as well. All three use a mirror ratio of 2, not the 10:1 of the specification's description, because the reset ends the high state and a small k lowers the onset. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid` and `runs/2026-12-26-lif-stage`.
 
 `nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 
