@@ -272,11 +272,16 @@ extraction (``signoff run signoff/lif.toml``).
        nearly spent, and the schematic reads 1.4 to 1.5 times low.
      - serious
      - Finalists are judged after a quick extraction.
-     - Not covered yet. The candidates have no layout, so no extracted
-       energy exists. Their schematic energy at the binding cells is in run
-       ``runs/2026-12-26-lif-stage``. ``tests/test_stage_sim.py`` holds the
-       ``reset`` candidate's energy at tt to ngspice's own integral of the
-       supply power within 5 percent.
+     - Run ``runs/2026-12-26-lif-stage`` extracts the ``reset-i2``
+       candidate (``nonfire layout --out``, signoff's drc, lvs and pex
+       groups, ``nonfire candidate --netlist``). After extraction it draws
+       0.714 pJ at sf, 85 C, 1.98 V, high sheet and 0.822 pJ at ff_hot, 1.8
+       to 1.9 times its schematic figures, so the budget is missed. The
+       slow ndet edge of its one-unit detector is the cause.
+       ``tests/test_stage_sim.py`` holds the ``reset`` candidate's energy at
+       tt to ngspice's own integral of the supply power within 5 percent.
+       ``tests/test_layout_reset.py`` holds the reset leg's devices and the
+       place of its charge units in the layout script.
    * - R26
      - A kicked onset on the schematic does not secure row 2. Extraction
        raises the onset and doubles the time to leave the operating point.
@@ -288,8 +293,11 @@ extraction (``signoff run signoff/lif.toml``).
        signed-off sizes: 73 cells with the kit's rS and 86 with the
        silicon's leave the operating point later than 4 us) and of run
        ``runs/2026-12-26-lif-stage``. ``tests/test_fullgrid_sim.py`` holds
-       the first spike to ngspice's own ``meas`` of the same run. The
-       extracted half is not covered yet.
+       the first spike to ngspice's own ``meas`` of the same run. For the
+       extracted half, the same run gives the ``reset-i2`` candidate's onset
+       after extraction at the binding cells (31.2 to 66.4 nA, under the
+       70 nA budget) and its first spike (up to 7.38 us, against 4.99 us on
+       the schematic).
    * - R28
      - With a reset on ng, a stage with no off state fires without input,
        and no row at 100 nA sees it.

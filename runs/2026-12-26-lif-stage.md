@@ -1,6 +1,6 @@
-# Firing stage candidates on the schematic
+# Firing stage candidates
 
-Two candidate stages were built as `[stage]` kinds of the sizes file and run against the plan's list for the next stage (section 1.5). Both keep the specification's stage (M4 driving the M3/M2 mirror, M2 into rS of res_xhigh_po, M1, M5 matched to M4 with I2, and the output buffer) and add a reset of ng that the end of the discharge triggers. Neither meets the list. The signed-off sizes (k = 4, 38 strips) are the reference, from run `runs/2026-12-26-lif-full-grid`.
+Three candidate stages were built as `[stage]` kinds of the sizes file and run against the plan's list for the next stage (section 1.5). All three keep the specification's stage (M4 driving the M3/M2 mirror, M2 into rS of res_xhigh_po, M1, M5 matched to M4 with I2, and the output buffer) and add a reset of ng that the end of the discharge triggers. None meets the list. The first two ran on the schematic only. The third, `reset-i2`, also has a layout and ran after extraction at the binding cells. The signed-off sizes (k = 4, 38 strips) are the reference, from run `runs/2026-12-26-lif-full-grid`.
 
 ## The candidates
 
@@ -13,7 +13,7 @@ Two candidate stages were built as `[stage]` kinds of the sizes file and run aga
 | rS | 50 strips of 56.5 um, about 20.8 Mohm at tt | 14 strips, about 5.8 Mohm at tt, returned to vs |
 | source level | none | 16 diode-connected nfets 0.58/0.41 from vs to vss, which carry the rS current only |
 
-Both add the same reset leg (`templates/cells/stage.j2`, `reset_stage`):
+Both add the same reset leg (`templates/cells/stage.j2`, `reset_stage`), and so does the third attempt below:
 
 | Device | Type, W/L um | Connection | Purpose |
 |---|---|---|---|
@@ -187,19 +187,325 @@ A reset that ends every high state must be armed by the stage's own state, not b
 
 **The swing at sf, 85 C, high sheet.** Both candidates keep row 1 there, but not the plan's 0.18 V: `reset` gives 0.158 to 0.173 V, and `reset_vs` 0.168 to 0.179 V. At ss_cold `reset_vs` gives 0.177 V. A scratch variant of `reset_vs` (mirror units 4.0 um, 32 diodes, 15 strips) reached 0.181 V at ss_cold, but then the first spike at fs_hot with the silicon's rS came at 4.70 us.
 
+## The third attempt: `reset-i2`
+
+The silent latch sits where M5's copy of the stage's DC current stays under the detector's threshold while out is low. While ndet is high, n1 is low and MSW adds the hysteresis unit to I2, so in `reset` and `reset_vs` that threshold is three bias units, about 150 nA. `designs/candidates/lif-reset-i2.sizes.toml` is `reset` with I2 at one bias unit and no hysteresis unit, so the threshold is one unit, about 50 nA, whether ndet is high or low. Everything else is unchanged.
+
+### The silent band
+
+The sweep script above, on the working tree of 442aacc with scratch copies of `lif-reset.sizes.toml` that differ from the committed `lif-reset-i2.sizes.toml` only in their first line. Spikes in 10 us from the operating point:
+
+| cell | rS | detector | spikes at each DC input |
+|---|---|---|---|
+| ss, 85 C, 1.62 V, high sheet, high cap | silicon | I2 one unit, hysteresis one unit | 40 nA: 0; 60: 2; 80: 8; 100: 8; **105: 0**; 110: 12; 115: 12; 120: 13; 160: 16; 300: 22 |
+| ss, 85 C, 1.62 V, high sheet, high cap | silicon | I2 one unit, no hysteresis (`reset-i2`) | 40 nA: 0; 60: 3; 80: 7; 100: 11; 105: 12; 110: 12; 115: 12; 120: 13; 160: 16; 300: 22 |
+| sf, 85 C, 1.62 V, high sheet, high cap | kit | I2 one unit, no hysteresis (`reset-i2`) | 30 and 40 nA: 0; 50: 3; 60: 6; 80: 11; 100: 14; 105: 14; 110: 15; 115: 15; 120: 16; 140: 18 |
+| ff_hot | silicon | I2 one unit, hysteresis one unit | 30 and 50 nA: 0; 70: 6; 90: 7; 100: 11; 105: 11; 110: 12; 115: 12; 120: 13; 160: 16 |
+
+With I2 at one unit and the hysteresis unit kept, the threshold while out is low is still two units, and the band moves down to 105 nA. Without the hysteresis unit no band is left at either cell where `reset` and `reset_vs` had one.
+
+### Binding cells and mismatch
+
+```
+taskset -c 6,7 nonfire candidate lif --sizes designs/candidates/lif-reset-i2.sizes.toml --workers 3   # on a worktree of 3615ca6; 3564 s, on 3 cores after the first 2000 s
+```
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 6 | 0.222 | 0.277 | 1.009 | 0.840 | 0.25 | 39.7 to 41.1 / 382.0 to 384.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 64 to 68 | 72 | 0.258 | - |
+| tt | silicon | 6 | 0.223 | 0.281 | 1.008 | 0.841 | 0.27 | 41.1 to 42.5 / 382.0 to 384.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 65 to 68 | 77 | 0.259 | - |
+| ss_cold | kit | 7 | 0.200 | 0.204 | 1.008 | 0.747 | 0.40 | 52.3 to 53.8 / 366.0 to 368.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 59 to 64 | 67 | 0.226 | - |
+| ss_cold | silicon | 7 | 0.197 | 0.202 | 1.009 | 0.723 | 0.14 | 46.7 to 48.1 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 56 to 63 | 67 | 0.225 | - |
+| ff_hot | kit | 6 | 0.224 | 0.442 | 1.006 | 0.914 | 0.09 | 32.7 to 34.1 / 374.0 to 376.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 68 to 78 | 92 | 0.252 | - |
+| ff_hot | silicon | 5 | 0.231 | 0.446 | 1.006 | 0.943 | 0.29 | 36.9 to 38.3 / 378.0 to 380.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 69 to 76 | 81 | 0.263 | - |
+| fs_hot | kit | 6 | 0.254 | 0.249 | 1.008 | 0.900 | 2.98 | 52.3 to 53.8 / 330.0 to 332.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 66 to 78 | 71 | 0.221 | - |
+| fs_hot | silicon | 5 | 0.257 | 0.250 | 1.008 | 0.920 | 3.76 | 56.6 to 58.0 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 65 to 81 | 68 | 0.227 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 7 | 0.184 | 0.224 | 1.008 | 0.755 | 0.06 | 28.4 to 29.8 / 304.0 to 306.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 51 to 58 | 105 | 0.235 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 6 | 0.193 | 0.229 | 1.009 | 0.789 | 0.08 | 32.7 to 34.1 / 512.0 to 514.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 53 to 58 | 108 | 0.234 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 7 | 0.182 | 0.371 | 1.006 | 0.741 | 0.07 | 28.4 to 29.8 / 496.0 to 498.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 42 to 69 | 105 | 0.258 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 6 | 0.189 | 0.375 | 1.007 | 0.772 | 0.06 | 32.7 to 34.1 / 522.0 to 524.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 29 to 69 | 107 | 0.256 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 5 | 0.213 | 0.242 | 1.008 | 0.901 | 0.10 | 36.9 to 38.3 / 436.0 to 438.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 62 to 72 | 104 | 0.216 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 5 | 0.219 | 0.242 | 1.008 | 0.935 | 0.34 | 41.1 to 42.5 / 442.0 to 444.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 61 to 65 | 91 | 0.218 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 4 | 0.247 | 0.272 | 1.008 | 1.104 | 3.67 | 55.2 to 56.6 / 330.0 to 332.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 66 to 81 | 72 | 0.215 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.251 | 0.274 | 1.008 | 1.133 | 4.99 | 60.8 to 62.2 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 67 to 75 | 74 | 0.207 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 39 | 0 | 0.18 | 0.479 | 1 | 0 |
+| ss_cold | 40 | 40 | 6 | 0.173 | 0.219 | 1 | 0 |
+
+Every binding cell fires, and none sits in a latch. The reset comes 29 to 81 ns after VREST, later than in `reset` (28 to 50 ns), because ndet now rises on one bias unit. The onset falls to 28.4 to 29.8 nA at sf, 85 C, high sheet with the kit's rS, under the 30 nA floor, and the first spike at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS comes at 4.99 us.
+
+The two samples that miss come from ngspice's default tolerance, not from the stage. At ff_hot, sample 16 starts from an operating point inside a spike (out high, nreset at 0.32 V). In its last cycle, with out still high and nreset at 1.80 V, vmem jumps from 0.717 V to 9.06 V in one time step of 0.76 ns, with 222 uA through one M3 unit. A 100 nA input cannot do that to 200 fF. The run ends at vmem 58.7 V. At ss_cold, sample 19 also starts inside a spike (out at 0.29 V, vmem at 1.17 V), and its first pulse peaks at 0.55 of vdd. Both decks run again with `.option reltol=1e-4` added: sample 16 then gives 6 cycles, swing 0.211 V, energy 0.418 pJ, and sample 19 gives 7 cycles with an output peak of 1.038. The same tolerance over all 80 samples:
+
+```
+python3 runs/2026-12-26-lif-stage-reltol.py designs/candidates/lif-reset-i2.sizes.toml ff_hot 40 1e-4 FOLDER 5
+python3 runs/2026-12-26-lif-stage-reltol.py designs/candidates/lif-reset-i2.sizes.toml ss_cold 40 1e-4 FOLDER 5
+python3 runs/2026-12-26-lif-stage-reltol.py designs/candidates/lif-reset.sizes.toml ff_hot 40 1e-4 FOLDER 5
+```
+
+| stage | corner | default reltol (1e-3), at least 3 cycles | reltol 1e-4, at least 3 cycles | reltol 1e-4, samples that miss rows 1, 2, 5 or 6 |
+|---|---|---|---|---|
+| `reset-i2` | ff_hot | 39 of 40 | 40 of 40 | 0 |
+| `reset-i2` | ss_cold | 40 of 40 (one misses row 6) | 40 of 40 | 0 |
+| `reset` | ff_hot | 28 of 40 | 31 of 40 | 9 |
+
+The tighter tolerance does not mend a real latch. The nine `reset` samples that still miss at reltol 1e-4 are the ones whose operating point is the silent latch (samples 2, 7, 16, 17, 22, 25, 27, 35 and 36, vmem 0.646 to 0.669 V with out low). The three that it mends are those whose operating point lay outside the rails, so those were numerical too. Scratch operating points of `reset` at ff_hot showed how fragile the start is. Without help, samples 14 and 20 land outside the rails after ngspice's gmin and source stepping fail and its transient operating point takes over. A `.nodeset` of nreset, or of the buffer's nodes in the state with out low, moves the wrong solution to other samples (15 and 24, vmem 55 to 66 V) instead of removing it.
+
+### The fs and sf cells of the full grid
+
+```
+taskset -c 3,4,5,6,7 nonfire crossings lif --full --processes fs,sf --sizes designs/candidates/lif-reset-i2.sizes.toml --workers 5   # on a worktree of 3615ca6; 3351 s
+```
+
+| rS | cells | meet all | worst cycles | worst swing_v | worst energy_pj | worst out_peak_ratio | worst interval_us | worst first_spike_us | spikes at 0 nA |
+|---|---|---|---|---|---|---|---|---|---|
+| kit | 162 | 155 | 4 (fs_-40C_1.62V_rlow_chigh) | 0.165 (sf_-40C_1.98V_rhigh_chigh) | 0.449 (fs_85C_1.98V_rlow_chigh) | 1 (sf_85C_1.98V_rnom_chigh) | 1.12 (fs_85C_1.98V_rlow_chigh) | 4.02 (fs_85C_1.8V_rlow_cnom) | 0 cells fire or failed |
+| silicon | 162 | 151 | 4 (fs_-40C_1.62V_rnom_chigh) | 0.161 (sf_-40C_1.98V_rhigh_chigh) | 0.457 (fs_85C_1.98V_rlow_chigh) | 1 (sf_27C_1.98V_rnom_chigh) | 1.14 (fs_85C_1.98V_rlow_chigh) | 4.99 (fs_85C_1.62V_rlow_chigh) | 0 cells fire or failed |
+
+| rS | check | cells that miss it |
+|---|---|---|
+| kit | beyond a rail | 6 |
+| kit | first spike | 1 |
+| silicon | beyond a rail | 4 |
+| silicon | first spike | 7 |
+
+DC window at the bounding cells:
+
+| cell | rS | why | onset nA | hold nA |
+|---|---|---|---|---|
+| fs_27C_1.8V_rlow_chigh | kit | longest interval | 56.6 to 58.0 | 308.0 to 310.0 |
+| fs_27C_1.98V_rlow_chigh | kit | longest interval | 56.6 to 58.0 | 310.0 to 312.0 |
+| fs_85C_1.62V_rlow_chigh | silicon | last first spike and longest interval | 60.8 to 62.2 | 336.0 to 338.0 |
+| fs_85C_1.8V_rlow_chigh | kit | last first spike | 55.2 to 56.6 | 334.0 to 336.0 |
+| fs_85C_1.8V_rlow_chigh | silicon | last first spike and longest interval | 60.8 to 62.2 | 338.0 to 340.0 |
+| fs_85C_1.8V_rlow_cnom | kit | last first spike | 53.8 to 55.2 | 332.0 to 334.0 |
+| fs_85C_1.98V_rlow_chigh | kit | last first spike and longest interval | 55.2 to 56.6 | 336.0 to 338.0 |
+| fs_85C_1.98V_rlow_chigh | silicon | last first spike and longest interval | 60.8 to 62.2 | 340.0 to 342.0 |
+
+Cells that miss a check:
+
+| cell | process | temp C | vdd V | res | cap | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | reset_delay_max_ns | rail_excess_v | spikes at 0 nA | rS Mohm | rows 1, 2, 5, 6, first spike, zero input, rails |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fs_-40C_1.62V_rnom_clow | fs | -40 | 1.62 | nom | low | kit | 4 | 0.226 | 0.219 | 1.009 | 0.827 | 2.19 | 77 | 1.316 | 0 | 20.82 | misses beyond a rail |
+| fs_-40C_1.98V_rnom_clow | fs | -40 | 1.98 | nom | low | kit | 6 | 0.226 | 0.328 | 1.008 | 0.832 | 2.18 | 94 | 0.303 | 0 | 20.82 | misses beyond a rail |
+| fs_-40C_1.98V_rhigh_clow | fs | -40 | 1.98 | high | low | kit | 6 | 0.224 | 0.324 | 1.009 | 0.806 | 1.55 | 94 | 0.307 | 0 | 23.95 | misses beyond a rail |
+| fs_-40C_1.98V_rhigh_clow | fs | -40 | 1.98 | high | low | silicon x1.182 | 6 | 0.221 | 0.322 | 1.007 | 0.785 | 0.89 | 102 | 0.302 | 0 | 28.30 | misses beyond a rail |
+| fs_27C_1.98V_rnom_clow | fs | 27 | 1.98 | nom | low | silicon x0.995 | 5 | 0.250 | 0.358 | 1.006 | 0.873 | 1.87 | 93 | 0.303 | 0 | 20.72 | misses beyond a rail |
+| fs_27C_1.98V_rhigh_clow | fs | 27 | 1.98 | high | low | kit | 6 | 0.245 | 0.361 | 1.006 | 0.843 | 0.12 | 85 | 0.302 | 0 | 23.95 | misses beyond a rail |
+| fs_27C_1.98V_rhigh_clow | fs | 27 | 1.98 | high | low | silicon x0.995 | 6 | 0.245 | 0.359 | 1.005 | 0.841 | 0.13 | 85 | 0.304 | 0 | 23.82 | misses beyond a rail |
+| fs_85C_1.62V_rlow_cnom | fs | 85 | 1.62 | low | nom | silicon x0.871 | 5 | 0.254 | 0.262 | 1.009 | 1.025 | 4.02 | 79 | 0.216 | 0 | 15.41 | misses first spike |
+| fs_85C_1.62V_rlow_chigh | fs | 85 | 1.62 | low | high | silicon x0.871 | 4 | 0.251 | 0.274 | 1.008 | 1.133 | 4.99 | 75 | 0.207 | 0 | 15.41 | misses first spike |
+| fs_85C_1.8V_rlow_clow | fs | 85 | 1.8 | low | low | silicon x0.871 | 5 | 0.257 | 0.316 | 1.008 | 0.921 | 4.25 | 84 | 0.258 | 0 | 15.41 | misses first spike |
+| fs_85C_1.8V_rlow_cnom | fs | 85 | 1.8 | low | nom | kit | 5 | 0.251 | 0.329 | 1.007 | 1.004 | 4.02 | 83 | 0.242 | 0 | 17.70 | misses first spike |
+| fs_85C_1.8V_rlow_cnom | fs | 85 | 1.8 | low | nom | silicon x0.871 | 5 | 0.255 | 0.332 | 1.007 | 1.028 | 4.15 | 88 | 0.245 | 0 | 15.41 | misses first spike |
+| fs_85C_1.8V_rlow_chigh | fs | 85 | 1.8 | low | high | silicon x0.871 | 4 | 0.252 | 0.345 | 1.007 | 1.138 | 4.93 | 82 | 0.231 | 0 | 15.41 | misses first spike |
+| fs_85C_1.98V_rlow_cnom | fs | 85 | 1.98 | low | nom | silicon x0.871 | 4 | 0.255 | 0.443 | 1.006 | 1.032 | 4.62 | 86 | 0.266 | 0 | 15.41 | misses first spike |
+| fs_85C_1.98V_rlow_chigh | fs | 85 | 1.98 | low | high | silicon x0.871 | 4 | 0.253 | 0.457 | 1.006 | 1.144 | 4.88 | 86 | 0.246 | 0 | 15.41 | misses first spike |
+| sf_-40C_1.98V_rnom_clow | sf | -40 | 1.98 | nom | low | kit | 9 | 0.172 | 0.280 | 1.008 | 0.589 | 0.05 | 75 | 0.304 | 0 | 20.82 | misses beyond a rail |
+| sf_-40C_1.98V_rhigh_clow | sf | -40 | 1.98 | high | low | kit | 9 | 0.169 | 0.277 | 1.007 | 0.566 | 0.10 | 76 | 0.307 | 0 | 23.95 | misses beyond a rail |
+| sf_-40C_1.98V_rhigh_clow | sf | -40 | 1.98 | high | low | silicon x1.182 | 8 | 0.166 | 0.274 | 1.009 | 0.552 | 0.06 | 74 | 0.303 | 0 | 28.30 | misses beyond a rail |
+
+No cell fails, latches or fires at 0 nA. Rows 1, 2, 5 and 6 hold at all 324 rows: the smallest swing is 0.161 V (sf, -40 C, 1.98 V, high sheet, high cap, silicon rS), against 0.148 V for `reset`. Below the plan's 0.18 V lie 53 rows, every one of them sf at -40 C. The first spike comes later than 4 us at 8 rows, all fs at 85 C on the low sheet (at most 4.99 us). Ten rows pass the 0.3 V rail limit. Nine of them by 2 to 7 mV, and one by 1.316 V: at fs, -40 C, 1.62 V, nominal sheet, low cap with the kit's rS, ng steps from 0 to -1.18 V in 0.6 ns while out is still high and nreset is at 1.53 V. Run again with reltol 1e-4, ng stays above -0.159 V there.
+
+### The tt, ss and ff cells of the full grid
+
+```
+nonfire crossings lif --full --processes tt,ss,ff --sizes designs/candidates/lif-reset-i2.sizes.toml --workers 7   # on a worktree of 3615ca6; 4411 s, sharing the machine's cores with the runs above
+```
+
+| rS | cells | meet all | worst cycles | worst swing_v | worst energy_pj | worst out_peak_ratio | worst interval_us | worst first_spike_us | spikes at 0 nA |
+|---|---|---|---|---|---|---|---|---|---|
+| kit | 243 | 229 | 0 (ss_-40C_1.8V_rlow_clow) | 0 (ss_-40C_1.8V_rlow_clow) | 0.454 (ff_85C_1.98V_rlow_chigh) | 0 (ss_-40C_1.8V_rlow_clow) | 0.998 (ss_85C_1.8V_rlow_chigh) | 2.58 (ff_-40C_1.62V_rlow_chigh) | 0 cells fire or failed |
+| silicon | 243 | 235 | 0 (ff_-40C_1.8V_rnom_clow) | 1.52e-05 (ff_-40C_1.8V_rnom_clow) | 0.448 (ff_85C_1.98V_rnom_chigh) | 1 (ff_85C_1.98V_rnom_chigh) | 1.03 (ss_85C_1.8V_rlow_chigh) | 0.897 (ss_-40C_1.62V_rnom_chigh) | 0 cells fire or failed |
+
+| rS | check | cells that miss it |
+|---|---|---|
+| kit | beyond a rail | 12 |
+| kit | energy | 3 |
+| kit | first spike | 3 |
+| kit | output | 5 |
+| kit | reset | 3 |
+| kit | reset timing | 6 |
+| kit | swing | 3 |
+| silicon | beyond a rail | 8 |
+| silicon | energy | 1 |
+| silicon | reset | 1 |
+| silicon | reset timing | 1 |
+| silicon | swing | 1 |
+
+DC window at the bounding cells:
+
+| cell | rS | why | onset nA | hold nA |
+|---|---|---|---|---|
+| ss_-40C_1.62V_rhigh_clow | silicon | last first spike | 34.1 to 35.5 | 346.0 to 348.0 |
+| ss_-40C_1.62V_rhigh_cnom | silicon | last first spike | 34.1 to 35.5 | 336.0 to 338.0 |
+| ss_-40C_1.62V_rnom_chigh | silicon | last first spike | 41.1 to 42.5 | 352.0 to 354.0 |
+| ss_-40C_1.8V_rlow_chigh | kit | last first spike | 55.2 to 56.6 | 372.0 to 374.0 |
+| ss_-40C_1.8V_rlow_clow | kit | last first spike | 52.3 to 53.8 | 372.0 to 374.0 |
+| ss_-40C_1.8V_rlow_cnom | kit | last first spike | 53.8 to 55.2 | 372.0 to 374.0 |
+| ss_85C_1.62V_rlow_chigh | silicon | longest interval | 55.2 to 56.6 | 454.0 to 456.0 |
+| ss_85C_1.8V_rlow_chigh | kit | longest interval | 49.5 to 50.9 | 452.0 to 454.0 |
+| ss_85C_1.8V_rlow_chigh | silicon | longest interval | 55.2 to 56.6 | 458.0 to 460.0 |
+| ss_85C_1.98V_rlow_chigh | kit | longest interval | 49.5 to 50.9 | 454.0 to 456.0 |
+| ss_85C_1.98V_rlow_chigh | silicon | longest interval | 55.2 to 56.6 | 462.0 to 464.0 |
+| tt_85C_1.98V_rlow_chigh | kit | longest interval | 46.7 to 48.1 | 416.0 to 418.0 |
+
+Cells that miss a check:
+
+| cell | process | temp C | vdd V | res | cap | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | reset_delay_max_ns | rail_excess_v | spikes at 0 nA | rS Mohm | rows 1, 2, 5, 6, first spike, zero input, rails |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_-40C_1.8V_rlow_chigh | tt | -40 | 1.8 | low | high | kit | 5 | 0.202 | 0.270 | 0.638 | 0.915 | 1.70 | - | 0.232 | 0 | 17.70 | misses output, reset timing |
+| tt_-40C_1.98V_rlow_clow | tt | -40 | 1.98 | low | low | kit | 7 | 0.206 | 0.305 | 1.008 | 0.745 | 1.36 | - | 0.301 | 0 | 17.70 | misses beyond a rail, reset timing |
+| tt_-40C_1.98V_rlow_cnom | tt | -40 | 1.98 | low | nom | kit | 6 | 0.204 | 0.323 | 0.687 | 0.830 | 1.49 | - | 0.286 | 0 | 17.70 | misses output, reset timing |
+| tt_-40C_1.98V_rnom_clow | tt | -40 | 1.98 | nom | low | kit | 7 | 0.202 | 0.305 | 1.007 | 0.713 | 0.09 | 78 | 0.306 | 0 | 20.82 | misses beyond a rail |
+| tt_-40C_1.98V_rnom_clow | tt | -40 | 1.98 | nom | low | silicon x1.172 | 7 | 0.199 | 0.302 | 1.008 | 0.692 | 0.13 | 81 | 0.301 | 0 | 24.41 | misses beyond a rail |
+| tt_-40C_1.98V_rhigh_clow | tt | -40 | 1.98 | high | low | kit | 3 | 0.199 | 0.302 | 1.007 | 0.687 | 0.05 | 76 | 22.622 | 0 | 23.95 | misses beyond a rail |
+| tt_-40C_1.98V_rhigh_clow | tt | -40 | 1.98 | high | low | silicon x1.182 | 8 | 0.195 | 0.299 | 1.008 | 0.669 | 0.06 | 75 | 0.304 | 0 | 28.30 | misses beyond a rail |
+| tt_27C_1.98V_rhigh_clow | tt | 27 | 1.98 | high | low | kit | 7 | 0.220 | 0.327 | 1.007 | 0.728 | 0.08 | 75 | 0.305 | 0 | 23.95 | misses beyond a rail |
+| tt_27C_1.98V_rhigh_clow | tt | 27 | 1.98 | high | low | silicon x0.995 | 7 | 0.219 | 0.334 | 1.007 | 0.725 | 0.08 | 75 | 0.304 | 0 | 23.82 | misses beyond a rail |
+| ss_-40C_1.8V_rlow_clow | ss | -40 | 1.8 | low | low | kit | 0 | 0.000 | - | 0.000 | - | - | - | 1.031 | 0 | 17.70 | misses swing, reset, energy, output, first spike, beyond a rail, reset timing |
+| ss_-40C_1.8V_rlow_cnom | ss | -40 | 1.8 | low | nom | kit | 0 | 0.000 | - | 0.000 | - | - | - | 1.031 | 0 | 17.70 | misses swing, reset, energy, output, first spike, beyond a rail, reset timing |
+| ss_-40C_1.8V_rlow_chigh | ss | -40 | 1.8 | low | high | kit | 0 | 0.000 | - | 0.000 | - | - | - | 1.031 | 0 | 17.70 | misses swing, reset, energy, output, first spike, beyond a rail, reset timing |
+| ss_-40C_1.98V_rnom_clow | ss | -40 | 1.98 | nom | low | kit | 7 | 0.196 | 0.295 | 1.008 | 0.708 | 0.28 | 74 | 0.301 | 0 | 20.82 | misses beyond a rail |
+| ss_-40C_1.98V_rhigh_clow | ss | -40 | 1.98 | high | low | kit | 7 | 0.192 | 0.293 | 1.007 | 0.679 | 0.07 | 79 | 0.310 | 0 | 23.95 | misses beyond a rail |
+| ss_-40C_1.98V_rhigh_clow | ss | -40 | 1.98 | high | low | silicon x1.182 | 7 | 0.189 | 0.292 | 1.007 | 0.660 | 0.08 | 78 | 0.301 | 0 | 28.30 | misses beyond a rail |
+| ss_27C_1.98V_rhigh_clow | ss | 27 | 1.98 | high | low | silicon x0.995 | 7 | 0.214 | 0.317 | 1.007 | 0.725 | 0.07 | 79 | 0.301 | 0 | 23.82 | misses beyond a rail |
+| ff_-40C_1.8V_rnom_clow | ff | -40 | 1.8 | nom | low | silicon x1.172 | 0 | 0.000 | - | 1.014 | - | 0.06 | - | 1.153 | 0 | 24.41 | misses swing, reset, energy, beyond a rail, reset timing |
+| ff_-40C_1.98V_rlow_clow | ff | -40 | 1.98 | low | low | kit | 6 | 0.212 | 0.321 | 1.008 | 0.750 | 1.54 | 103 | 0.304 | 0 | 17.70 | misses beyond a rail |
+| ff_-40C_1.98V_rnom_clow | ff | -40 | 1.98 | nom | low | kit | 7 | 0.208 | 0.315 | 1.007 | 0.717 | 0.14 | 85 | 0.309 | 0 | 20.82 | misses beyond a rail |
+| ff_-40C_1.98V_rnom_clow | ff | -40 | 1.98 | nom | low | silicon x1.172 | 7 | 0.205 | 0.316 | 1.007 | 0.699 | 0.06 | 76 | 0.303 | 0 | 24.41 | misses beyond a rail |
+| ff_-40C_1.98V_rhigh_clow | ff | -40 | 1.98 | high | low | kit | 7 | 0.204 | 0.317 | 1.008 | 0.693 | 0.06 | 75 | 0.313 | 0 | 23.95 | misses beyond a rail |
+| ff_-40C_1.98V_rhigh_clow | ff | -40 | 1.98 | high | low | silicon x1.182 | 7 | 0.201 | 0.307 | 1.008 | 0.675 | 0.08 | 77 | 0.308 | 0 | 28.30 | misses beyond a rail |
+
+Of the 486 rows, 482 fire, and 480 meet rows 1, 2, 5 and 6. The 482 give at least 3 cycles, a swing of at least 0.184 V, the first spike within 2.58 us, at most 0.454 pJ and no spike at 0 nA. The reset comes at most 103 ns after VREST. Every row that passes the rail limit by a few mV is at 1.98 V with the low cap (15 rows, 1 to 13 mV).
+
+The other misses come from the simulator's tolerance. The four silent rows start from an operating point outside the rails. At ss, -40 C, 1.8 V on the low sheet with the kit's rS (all three caps) ng sits at -1.031 V for the whole run, and at ff, -40 C, 1.8 V, nominal sheet, low cap with the silicon's rS ng steps to -1.153 V. At tt, -40 C, 1.98 V, high sheet, low cap with the kit's rS vmem steps to 23.8 V. At tt, -40 C on the low sheet the first output pulse peaks at 0.64 and 0.69 of vdd, and the reset cannot be timed in seven rows. Four of these decks were run again with reltol 1e-4, and each then meets rows 1, 2, 5 and 6 with ng and vmem inside the rails:
+
+| row | default reltol | reltol 1e-4 |
+|---|---|---|
+| ss, -40 C, 1.8 V, low sheet, low cap, kit | 0 cycles, ng at -1.031 V | 6 cycles, swing 0.200 V, output 1.024, ng down to -0.176 V |
+| ff, -40 C, 1.8 V, nominal sheet, low cap, silicon | 0 cycles, ng at -1.153 V | 7 cycles, swing 0.204 V, output 1.024, ng down to -0.166 V |
+| tt, -40 C, 1.8 V, low sheet, high cap, kit | output 0.638 | 5 cycles, swing 0.202 V, output 0.969 |
+| tt, -40 C, 1.98 V, high sheet, low cap, kit | vmem at 23.8 V | 7 cycles, swing 0.198 V, output 1.017, ng down to -0.185 V |
+
+### The I2 window
+
+With I2 at one unit the window's lower side narrows. The largest M5 current before the fold, from the spike bench's own figures at the binding cells of the run above, against 50 nA:
+
+| cell | rS | M5 before the fold nA | I2 over it | discharge peak nA | peak over I2 |
+|---|---|---|---|---|---|
+| sf, 85 C, 1.98 V, high sheet, high cap | kit | 22.9 | 2.19 | 8302 | 166 |
+| sf, 85 C, 1.62 V, high sheet, high cap | kit | 22.1 | 2.26 | 7962 | 159 |
+| sf, 85 C, 1.98 V, high sheet, high cap | silicon | 20.8 | 2.40 | 8557 | 171 |
+| ff_hot | kit | 18.5 | 2.70 | 6012 | 120 |
+| ss_cold | kit | 0.7 | 77 | 12959 | 259 |
+
+The plan asks for 2.5 to each side, which the sf cells on the high sheet miss. The output also loses the regenerative ndet edge that the hysteresis unit gave. Row 6 holds at every cell of the grid and at every mismatch sample at reltol 1e-4, but the first stage's crowbar share of the energy was not measured here.
+
+### After extraction
+
+The layout of `reset-i2` comes from `nonfire layout lif --sizes designs/candidates/lif-reset-i2.sizes.toml --out FILE` and Magic, outside the project, with signoff's drc, lvs and pex groups run on a scratch configuration that names the candidate's GDS and rendered netlist. Two layouts were drawn:
+
+| layout | commit | drc, lvs, pex | wiring on nreset | on ncharge | bounding box |
+|---|---|---|---|---|---|
+| charge units at the end of the bias row | fa4095d | pass, pass (77 devices, 5 ports), pass (192.7 fF of wiring) | 17.8 fF | 13.1 fF | 65.955 x 70.215 um, 4631 um2 |
+| charge units beside MCS under the reset nfets | f752c58 | pass, pass (77 devices, 5 ports), pass (182.0 fF of wiring) | 2.60 fF | 1.85 fF | 66.045 x 70.215 um, 4637 um2 |
+
+The signed-off layout is 49.895 x 70.215 um (3503 um2). The 50 strips of rS account for about 8 um of the extra width and the reset leg for about 8 um. In a copy of each extracted netlist the instance of one M3 unit with its drain on nd and its source on vmem was renamed `XM3_1`, because the bench reads M3's current from that name. The candidate command then ran on each copy:
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-i2.sizes.toml --netlist FILE --workers 3   # first layout, on a worktree of 003f1c4; 2879 s
+nonfire candidate lif --sizes designs/candidates/lif-reset-i2.sizes.toml --netlist FILE --workers 4   # second layout, same worktree; 2902 s
+```
+
+With the first layout the reset never comes. The charge units reach nreset through 17.8 fF of wiring, so it peaks at 0.04 to 0.28 V, and the stage falls back on the thyristor's own end of the high state: swing 0.116 to 0.146 V, which misses row 1 everywhere, and 0.76 pJ at ff_hot.
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 7 | 0.124 | 0.383 | 1.004 | 0.651 | 0.23 | 43.9 to 45.3 / 378.0 to 380.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.229 us ends with no reset (gate peak 0.234 V) | - | 0.086 | - |
+| tt | silicon | 7 | 0.124 | 0.383 | 1.003 | 0.651 | 0.23 | 43.9 to 45.3 / 380.0 to 382.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.226 us ends with no reset (gate peak 0.264 V) | - | 0.085 | - |
+| ss_cold | kit | 9 | 0.142 | 0.251 | 1.006 | 0.608 | 0.84 | 56.6 to 58.0 / 366.0 to 368.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 1.537 us ends with no reset (gate peak 0.041 V) | - | 0.050 | - |
+| ss_cold | silicon | 8 | 0.145 | 0.256 | 1.006 | 0.613 | 0.86 | 49.5 to 50.9 / 358.0 to 360.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 1.563 us ends with no reset (gate peak 0.039 V) | - | 0.046 | - |
+| ff_hot | kit | 7 | 0.146 | 0.759 | 1.003 | 0.679 | 0.36 | 35.5 to 36.9 / 372.0 to 374.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.359 us ends with no reset (gate peak 0.076 V) | - | 0.070 | - |
+| ff_hot | silicon | 6 | 0.133 | 0.749 | 1.003 | 0.677 | 0.35 | 39.7 to 41.1 / 378.0 to 380.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.351 us ends with no reset (gate peak 0.109 V) | - | 0.067 | - |
+| fs_hot | kit | 7 | 0.142 | 0.327 | 1.005 | 0.675 | 5.73 | 56.6 to 58.0 / 330.0 to 332.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 6.461 us ends with no reset (gate peak 0.278 V) | - | 0.079 | - |
+| fs_hot | silicon | 6 | 0.138 | 0.330 | 1.006 | 0.668 | 6.28 | 63.6 to 65.0 / 336.0 to 338.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 6.916 us ends with no reset (gate peak 0.267 V) | - | 0.055 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 7 | 0.116 | 0.305 | 1.007 | 0.618 | 0.73 | 31.2 to 32.7 / 502.0 to 504.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.728 us ends with no reset (gate peak 0.259 V) | - | 0.076 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 7 | 0.118 | 0.307 | 1.007 | 0.631 | 0.79 | 35.5 to 36.9 / 512.0 to 514.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 1.346 us ends with no reset (gate peak 0.270 V) | - | 0.071 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 8 | 0.132 | 0.621 | 1.004 | 0.598 | 0.48 | 31.2 to 32.7 / 512.0 to 514.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.478 us ends with no reset (gate peak 0.085 V) | - | 0.077 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 8 | 0.134 | 0.622 | 1.003 | 0.608 | 0.30 | 35.5 to 36.9 / 516.0 to 518.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.298 us ends with no reset (gate peak 0.109 V) | - | 0.074 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 6 | 0.127 | 0.319 | 1.006 | 0.698 | 0.25 | 39.7 to 41.1 / 434.0 to 436.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.938 us ends with no reset (gate peak 0.282 V) | - | 0.070 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 6 | 0.128 | 0.320 | 1.006 | 0.708 | 0.24 | 45.3 to 46.7 / 440.0 to 442.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 0.922 us ends with no reset (gate peak 0.274 V) | - | 0.071 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 5 | 0.121 | 0.342 | 1.006 | 0.798 | 6.56 | 59.4 to 60.8 / 330.0 to 332.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 7.321 us ends with no reset (gate peak 0.283 V) | - | 0.064 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 6 | 0.142 | 0.346 | 1.006 | 0.777 | 7.43 | 65.0 to 66.4 / 336.0 to 338.0 | 0 | 1 (forced 1) | 0 | 1 (forced 1) | no reset timed: the spike at 8.105 us ends with no reset (gate peak 0.279 V) | - | 0.078 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 40 | 5 | 0.124 | 0.905 | 40 | 0 |
+| ss_cold | 40 | 40 | 3 | 0.127 | 0.425 | 17 | 0 |
+
+With the second layout the reset fires after extraction as on the schematic, about 110 ns after the spike at tt. ng is pulled to vss within a few ns of VREST, as on the schematic. The output pulse then lasts about 450 ns longer than on the schematic, and the column "reset after VREST" reads that instead of the reset. The bench takes the peak of the reset's gate as its arrival, on the assumption that the gate is cleared soon after the reset has ended the spike. Here the gate keeps rising slowly to vdd until out falls, so its peak comes at the end of the pulse. ndet carries 21.5 fF of wiring from M5 to the buffer and the bias row, and one bias unit charges it without help from a hysteresis unit, so ndet rises past the first stage's threshold only about 450 ns after M5 turns off. While ndet crosses, the starved first stage conducts, and the energy rises to 0.82 pJ at ff_hot and 0.71 pJ at sf, 85 C, 1.98 V, high sheet (0.442 and 0.371 pJ on the schematic). One ff_hot mismatch sample (13) stopped with an ngspice error in the xhigh_po body model (`5.99507e+205 out of range`) during gmin stepping, and counts as failed.
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 4 | 0.241 | 0.498 | 1.007 | 1.096 | 0.58 | 43.9 to 45.3 / 382.0 to 384.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 454 to 472 | 50 | 0.106 | - |
+| tt | silicon | 4 | 0.241 | 0.496 | 1.007 | 1.094 | 0.58 | 43.9 to 45.3 / 382.0 to 384.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 454 to 474 | 52 | 0.106 | - |
+| ss_cold | kit | 5 | 0.219 | 0.333 | 1.007 | 1.052 | 0.66 | 56.6 to 58.0 / 366.0 to 368.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 460 to 466 | 44 | 0.088 | - |
+| ss_cold | silicon | 4 | 0.219 | 0.331 | 1.009 | 1.035 | 0.34 | 49.5 to 50.9 / 358.0 to 360.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 452 to 462 | 46 | 0.087 | - |
+| ff_hot | kit | 4 | 0.245 | 0.822 | 1.006 | 1.144 | 0.37 | 35.5 to 36.9 / 374.0 to 376.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 466 to 516 | 54 | 0.125 | - |
+| ff_hot | silicon | 3 | 0.247 | 0.821 | 1.006 | 1.156 | 0.60 | 39.7 to 41.1 / 378.0 to 380.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 464 to 508 | 58 | 0.110 | - |
+| fs_hot | kit | 4 | 0.273 | 0.444 | 1.006 | 1.178 | 5.76 | 56.6 to 58.0 / 330.0 to 332.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 442 to 492 | 47 | 0.125 | - |
+| fs_hot | silicon | 3 | 0.273 | 0.445 | 1.007 | 1.189 | 6.23 | 62.2 to 63.6 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 428 to 442 | 39 | 0.141 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 4 | 0.219 | 0.402 | 1.007 | 1.025 | 0.28 | 31.2 to 32.7 / 506.0 to 508.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 380 to 432 | 63 | 0.109 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 4 | 0.220 | 0.405 | 1.007 | 1.038 | 0.36 | 35.5 to 36.9 / 512.0 to 514.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 380 to 428 | 61 | 0.115 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 5 | 0.213 | 0.714 | 1.005 | 1.004 | 0.20 | 31.2 to 32.7 / 516.0 to 518.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 420 to 452 | 75 | 0.117 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 4 | 0.215 | 0.714 | 1.005 | 1.020 | 0.24 | 35.5 to 36.9 / 522.0 to 524.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 418 to 462 | 66 | 0.116 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 4 | 0.240 | 0.419 | 1.007 | 1.193 | 0.57 | 39.7 to 41.1 / 436.0 to 438.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 428 to 450 | 50 | 0.103 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 4 | 0.242 | 0.421 | 1.008 | 1.215 | 0.68 | 45.3 to 46.7 / 442.0 to 444.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 428 to 446 | 52 | 0.105 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 3 | 0.267 | 0.473 | 1.006 | 1.408 | 6.82 | 59.4 to 60.8 / 330.0 to 332.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 438 to 498 | 60 | 0.117 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 3 | 0.268 | 0.476 | 1.007 | 1.427 | 7.38 | 65.0 to 66.4 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 440 to 468 | 44 | 0.137 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 39 | 3 | 0.224 | 0.886 | 0 | 1 |
+| ss_cold | 40 | 40 | 4 | 0.203 | 0.36 | 0 | 0 |
+
+Against the plan's budgets after extraction (R25, R26):
+
+| budget | `reset-i2`, second layout, extracted |
+|---|---|
+| onset at most 70 nA at every binding cell | met: 31.2 to 66.4 nA, the highest at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS |
+| energy at most 0.7 pJ at sf, 85 C, 1.98 V, high sheet and at ff_hot | missed: 0.714 and 0.822 pJ (row 5's 1 pJ holds, at most 0.886 pJ over mismatch) |
+| at least 3 cycles | met at every binding cell (3 to 5) and in 39 of 40 samples at ff_hot (one failed to run) and 40 of 40 at ss_cold |
+| first spike | 7.38 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, against 4.99 us on the schematic |
+| reset within about 100 ns of VREST | ng reaches vss about at VREST at tt (from the waveform); the bench's column gives 380 to 516 ns because the gate peaks only when out falls |
+
+The extracted runs show that the missing hysteresis unit costs more than the I2 window. A detector with a regenerative edge is needed for the energy, and the threshold while out is low must stay under the latch current. That points to the next attempt named in the doc of the choice.
+
 ## Where each candidate stands against the list
 
-| plan's aim | `reset` | `reset_vs` |
-|---|---|---|
-| reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns |
-| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V |
-| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run |
-| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) |
-| onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) |
-| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS |
-| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) |
-| 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) |
-| energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) |
-| holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA |
+| plan's aim | `reset` | `reset_vs` | `reset-i2` |
+|---|---|---|---|
+| reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns | 29 to 81 ns at the binding cells, 56 to 120 ns over the fs and sf grid (14 rows over 100 ns); after extraction ng reaches vss about at VREST (the column reads the end of the pulse) |
+| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step |
+| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 |
+| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid |
+| onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) | 28.4 to 62.2 nA at the binding cells; under 30 nA at sf, 85 C, high sheet (kit's rS); 31.2 to 66.4 nA after extraction |
+| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction |
+| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid |
+| 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) | 39 at ff_hot and 40 at ss_cold, and 40 and 40 with reltol 1e-4; after extraction 39 (one failed to run) and 40 |
+| energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) | 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V, high sheet after extraction |
+| holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA | 304 to 514 nA at the binding cells, 330 to 524 nA after extraction |
 
-Scaled by 1.41 to 1.49, the ratio of extracted to schematic energy that the design review of the next design step (R25) gives for the signed-off sizes, both would stay under 0.7 pJ (0.56 to 0.62 pJ). That is an estimate, not an extraction.
+Scaled by 1.41 to 1.49, the ratio of extracted to schematic energy that the design review of the next design step (R25) gives for the signed-off sizes, the first two would stay under 0.7 pJ (0.56 to 0.62 pJ). That is an estimate, not an extraction. The extraction of `reset-i2` gave 1.8 to 1.9 times its schematic energy, because of its slow ndet edge, so the estimate holds only for a stage whose detector keeps a regenerative edge.
+
+## CI time
+
+Main at 442aacc, which holds the full grid command, the interval equation and the first two candidates, passed `.ci/run` on a clean clone in 2574 s on two cores with an empty HOME, while every core of the machine was busy (runs/2026-12-26-package-move).
