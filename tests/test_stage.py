@@ -220,3 +220,23 @@ def test_vs_margin_against_the_critical_value():
     # VG_trig 0.50 V and nUT 34 mV put the critical VS at 0.466 V
     assert stage.margin(0.50, 0.034, 0.40) == pytest.approx({"critical_vs_v": 0.466, "vs_margin_v": 0.066})
     assert stage.margin(0.50, 0.034, 0.467)["vs_margin_v"] == pytest.approx(-0.001)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the arrival is the gate's peak, which comes when out falls "
+                   "if the gate keeps rising after the reset has pulled ng to vss (tests/misses.md)")
+def test_reset_that_acts_before_its_gate_peaks():
+    # the gate reaches 1.2 V 20 ns after VREST and pulls ng to vss, then creeps to vdd
+    # until out falls 400 ns later, as in the extracted reset-i2 at tt
+    table, rests = waveform([20, 20, 20], [300, 300, 300])
+    time = table["time"]
+    out, gate, ng = np.zeros(time.size), np.zeros(time.size), np.full(time.size, 0.1)
+    for rise in (1.0e-6, 2.0e-6, 3.0e-6, 4.0e-6):
+        rest = rise + 100e-9
+        out[(time >= rise - 0.5e-9) & (time < rest + 420e-9)] = VDD
+        gate += np.interp(time, rest + np.array([0, 20e-9, 420e-9, 421e-9]), [0, 1.2, VDD, 0], 0, 0)
+        ng[(time >= rise) & (time < rest + 20e-9)] = 0.6
+        ng[(time >= rest + 20e-9) & (time < rest + 420e-9)] = 0.0
+    table.update({"v(out)": out, "v(xdut.nreset)": gate, "v(xdut.ng)": ng})
+    cycles = stage.spike_timing(table, K)
+    assert len(cycles) == 2
+    assert [cycle["delay_ns"] for cycle in cycles] == pytest.approx([20, 20], abs=10)
