@@ -77,11 +77,15 @@ one bias unit with no hysteresis unit pulls it up about 450 ns after the
 spike, while the first buffer stage conducts.
 
 Three attempts are recorded with their figures and the analysis of what
-blocks each. The next step is a detector whose threshold while out is low
-lies between 2.5 times M5's current before the fold (57 nA at sf, 85 C, high
-sheet) and the smallest M5 current of a latch, for example I2 at one unit
-with a hysteresis device of half a unit. The benches need care as well. With
-a reset, ngspice at its default tolerance can step to a state outside the
+blocks each. The detector's threshold while out is low has almost no room
+above one bias unit. In scratch runs with a hysteresis device of half a
+unit, which puts that threshold at 75 nA, the silent band came back at 70 to
+80 nA at sf, 85 C on the high sheet and at 105 nA at ss, 85 C (run
+``runs/2026-12-26-lif-stage``). The regenerative edge must therefore come
+from a path with no effect at DC, for example a small capacitor from the
+buffer back to ndet, and the layout should keep ndet short by placing the I2
+unit beside M5 and the first stage. The benches need care as well. With a
+reset, ngspice at its default tolerance can step to a state outside the
 rails in one time step, so the spike deck of the chosen stage should carry a
 tighter reltol.
 

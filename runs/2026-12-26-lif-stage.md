@@ -487,7 +487,18 @@ Against the plan's budgets after extraction (R25, R26):
 | first spike | 7.38 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, against 4.99 us on the schematic |
 | reset within about 100 ns of VREST | ng reaches vss about at VREST at tt (from the waveform); the bench's column gives 380 to 516 ns because the gate peaks only when out falls |
 
-The extracted runs show that the missing hysteresis unit costs more than the I2 window. A detector with a regenerative edge is needed for the energy, and the threshold while out is low must stay under the latch current. That points to the next attempt named in the doc of the choice.
+The extracted runs show that the missing hysteresis unit costs more than the I2 window. A detector with a regenerative edge is needed for the energy, and the threshold while out is low must stay under the latch current.
+
+A scratch check asked whether a smaller hysteresis device leaves room between the two. The rendered cell of `reset-i2` with one hysteresis device at half a unit's width (1.0/3.0, so the threshold while out is low is about 75 nA) ran the quiet bench of the sweep script, edited to take that cell, on the working tree of 611e8e0. The script and the cells were not kept. Spikes in 10 us from the operating point:
+
+| cell | rS | spikes at each DC input |
+|---|---|---|
+| ss, 85 C, 1.62 V, high sheet, high cap | silicon | 40 nA: 0; 60: 2; 80: 8; 100: 9; **105: 0**; 110: 11; 115: 13; 120: 12; 160: 16; 300: 21 |
+| sf, 85 C, 1.62 V, high sheet, high cap | kit | 30 and 40 nA: 0; 50: 3; 60: 6; **80: 0**; 100: 13; 105: 14; 110: 14; 115: 15; 120: 16; 140: 17 |
+| sf, 85 C, 1.98 V, high sheet, high cap | kit | 30 nA: 0; 50: 4; **70: 0**; 90: 13; 100: 14; 105: 14; 110: 15; 115: 16; 120: 16; 160: 19 |
+| ff_hot | silicon | 30 and 50 nA: 0; 70: 6; 90: 7; 100: 11; 105: 12; 110: 12; 115: 12; 120: 12; 160: 15 |
+
+The band comes back, at 70 to 80 nA on the sf cells. A latch there holds M5 under 75 nA, and with a threshold of 50 nA no band was seen, so the latch's M5 current lies between 50 and 75 nA, against the 57 nA that the I2 window asks for as the least threshold. That leaves at most a few nA between the two, so the regenerative edge should come from a path with no effect at DC.
 
 ## Where each candidate stands against the list
 
