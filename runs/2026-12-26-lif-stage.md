@@ -519,4 +519,4 @@ Scaled by 1.41 to 1.49, the ratio of extracted to schematic energy that the desi
 
 ## CI time
 
-Main at 442aacc, which holds the full grid command, the interval equation and the first two candidates, passed `.ci/run` on a clean clone in 2574 s on two cores with an empty HOME, while every core of the machine was busy (runs/2026-12-26-package-move).
+Main at 442aacc, which holds the full grid command, the interval equation and the first two candidates, passed `.ci/run` on a clean clone in 2574 s on two cores with an empty HOME, while every core of the machine was busy (runs/2026-12-26-package-move). The clean clone of 611e8e0, which adds the third attempt, its layout, `candidate --netlist` and the listed miss of the reset's timing, passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2467 s, with the rest of the machine idle but for four scratch runs in its first minutes. pytest took 900 s (562 passed, 8 listed misses) and signoff's spec group 1557 s, ending SIGNOFF OPEN with the same failures and figures as before, each on the pending list.
