@@ -51,11 +51,15 @@ def test_candidate_script_names_every_reset_device_once():
     check_reset_leg(render.sizes_for("lif", CANDIDATE))
 
 
-@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
-def test_reset_leg_renders_at_every_bound(path):
+def with_candidate_stage(path):
     sizes = render.sizes_for("lif", path)
     sizes["stage"] = render.sizes_for("lif", CANDIDATE)["stage"]
-    check_reset_leg(sizes)
+    return sizes
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_reset_leg_renders_at_every_bound(path):
+    check_reset_leg(with_candidate_stage(path))
 
 
 def check_charge_units_beside_reset_nfets(sizes):
@@ -78,9 +82,7 @@ def test_candidate_charge_units_sit_beside_the_reset_nfets():
 
 @pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
 def test_charge_units_sit_beside_the_reset_nfets_at_every_bound(path):
-    sizes = render.sizes_for("lif", path)
-    sizes["stage"] = render.sizes_for("lif", CANDIDATE)["stage"]
-    check_charge_units_beside_reset_nfets(sizes)
+    check_charge_units_beside_reset_nfets(with_candidate_stage(path))
 
 
 def test_signed_off_script_has_no_reset_leg():
