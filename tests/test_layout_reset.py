@@ -85,6 +85,42 @@ def test_charge_units_sit_beside_the_reset_nfets_at_every_bound(path):
     check_charge_units_beside_reset_nfets(with_candidate_stage(path))
 
 
+def check_i2_units_beside_the_first_stage(sizes):
+    rows = {fields[1]: fields for fields in placed(layout.tcl(sizes))}
+    detector = rows["MDET"]
+    assert detector[2] == "sky130_fd_pr__pfet_01v8"
+    assert (parameter(detector, "w"), parameter(detector, "l"), parameter(detector, "nf")) == (
+        sizes["bias"]["w"], sizes["bias"]["l"], sizes["bias"]["i2_units"])
+    x, y = (float(value) for value in detector[3:5])
+    x1, y1 = (float(value) for value in rows["MP1"][3:5])
+    x2 = float(rows["MP2"][3])
+    # in the vdd pfet row, between the first and the second buffer stage
+    assert x1 < x < x2, (x1, x, x2)
+    assert abs(y - y1) <= 1.5, (y, y1)
+    assert "MSW" not in rows
+
+
+def test_candidate_i2_unit_sits_beside_the_first_stage():
+    sizes = render.sizes_for("lif", CANDIDATE)
+    assert sizes["bias"]["hysteresis_units"] == 0
+    check_i2_units_beside_the_first_stage(sizes)
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_i2_units_sit_beside_the_first_stage_at_every_bound(path):
+    sizes = with_candidate_stage(path)
+    sizes["bias"] = dict(sizes["bias"], hysteresis_units=0)
+    check_i2_units_beside_the_first_stage(sizes)
+
+
+def test_i2_units_stay_in_the_bias_row_beside_a_hysteresis_switch():
+    sizes = with_candidate_stage(CASES[0])
+    assert sizes["bias"]["hysteresis_units"] > 0
+    names = {fields[1] for fields in placed(layout.tcl(sizes))}
+    assert "MSW" in names
+    assert "MDET" not in names
+
+
 def test_signed_off_script_has_no_reset_leg():
     sizes = render.sizes_for("lif")
     assert sizes["stage"]["kind"] == "thyristor"
