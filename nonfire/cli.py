@@ -60,6 +60,13 @@ def command_threshold(args):
 
 
 def command_size(args):
+    if args.candidate:
+        from nonfire.lif import stagesearch
+        return stagesearch.command(args)
+    given = [option for option, value in (("--stage-spec", args.stage_spec), ("--samples", args.samples),
+                                          ("--workers", args.workers)) if value is not None]
+    if given:
+        raise ValueError(f"{given[0]} goes with --candidate")
     from nonfire.lif import search
     return search.command(args)
 
@@ -147,6 +154,12 @@ def parser():
     one.add_argument("--seed", type=int, default=1, help="seed of the sampler")
     one.add_argument("--compare-unseeded", action="store_true",
                      help="also run the search from a random start until its first candidate meets every target")
+    one.add_argument("--candidate", help="search this sizes file's firing stage of kind reset from its own sizes, "
+                     "at the hardest cells of its full grid (--corners and --temps do not apply)")
+    one.add_argument("--stage-spec", help="with --candidate: bounds and extra targets "
+                     "(default specs/lif-stage.toml)")
+    one.add_argument("--samples", type=int, help="with --candidate: mismatch samples per corner (default 2)")
+    one.add_argument("--workers", help="with --candidate: ngspice processes side by side (default: the cores)")
     one.add_argument("--out", help="sizes file to write (default WORKDIR/lif.sizes.toml)")
     one.add_argument("--workdir", default=str(ROOT / "build" / "size"))
     one.set_defaults(run=command_size)

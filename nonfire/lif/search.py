@@ -277,9 +277,9 @@ class Trial:
     seconds: float
 
 
-def suggest(trial, spec):
+def suggest(trial, spec, searched=None):
     params = {}
-    for name, low, high, whole, logarithmic in space(spec):
+    for name, low, high, whole, logarithmic in space(spec) if searched is None else searched:
         if whole:
             params[name] = trial.suggest_int(name, low, high)
         else:
@@ -290,12 +290,12 @@ def suggest(trial, spec):
 POPULATION = 6             # candidates per CMA-ES generation
 
 
-def random_start(spec, seed):
+def random_start(spec, seed, searched=None):
     """A start drawn inside the bounds, log-uniform where the bound spans a factor of 4 or more."""
     import numpy as np
     generator = np.random.default_rng(seed)
     params = {}
-    for name, low, high, whole, logarithmic in space(spec):
+    for name, low, high, whole, logarithmic in space(spec) if searched is None else searched:
         if whole:
             params[name] = int(generator.integers(low, high + 1))
         elif logarithmic:
@@ -305,17 +305,20 @@ def random_start(spec, seed):
     return params
 
 
-def run(spec, evaluator, budget, seed, start=None, stop_when_met=False, progress=None, label="search"):
+def run(spec, evaluator, budget, seed, start=None, stop_when_met=False, progress=None, label="search",
+        searched=None):
     """Ask-and-tell CMA-ES search that maximises the score.
 
     evaluator(params, number) returns (score, worst margin, where) or raises
     SearchError for a failed candidate, which is told to the sampler as
     failed. The first candidate is start (the equation seed) or, without it,
-    a point drawn inside the bounds; the search is centred on it.
+    a point drawn inside the bounds; the search is centred on it. searched
+    is a list of (name, lowest, highest, whole, logarithmic) in place of the
+    spec's space.
     """
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    start = dict(start) if start is not None else random_start(spec, seed)
+    start = dict(start) if start is not None else random_start(spec, seed, searched)
     with warnings.catch_warnings():
         # x0 still works in optuna 5 and is pinned there; with_margin handles k and I2 units
         warnings.simplefilter("ignore")
@@ -326,7 +329,7 @@ def run(spec, evaluator, budget, seed, start=None, stop_when_met=False, progress
     trials, began, best = [], time.monotonic(), None
     for number in range(budget):
         trial = study.ask()
-        params = suggest(trial, spec)
+        params = suggest(trial, spec, searched)
         clock = time.monotonic()
         try:
             value, margin, worst = evaluator(params, number)
