@@ -9,7 +9,8 @@ RESET_FILE = "spike_reset.txt"
 M3_COLUMN = "@m.xdut.xm3_1.msky130_fd_pr__pfet_01v8[id]"
 RESET_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)", "v(xdut.nreset)", "v(xdut.ng)", M3_COLUMN)
 VS_COLUMN = "v(xdut.vs)"
-RAIL_NODES = ("v(xdut.nreset)", "v(xdut.ng)")
+# vmem too: ngspice at its default reltol can start or step it far outside the rails, a state no input can cause
+RAIL_NODES = ("v(xdut.nreset)", "v(xdut.ng)", "v(vmem)")
 RAIL_LIMIT = 0.3            # V beyond either rail before a junction conducts
 REST_TOLERANCE = 1e-3       # vmem within this of its low counts as at VREST
 GATE_LEAST = 0.3            # of vdd: the lowest gate peak that counts as a reset
