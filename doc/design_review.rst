@@ -277,7 +277,11 @@ extraction (``signoff run signoff/lif.toml``).
        groups, ``nonfire candidate --netlist``). After extraction it draws
        0.714 pJ at sf, 85 C, 1.98 V, high sheet and 0.822 pJ at ff_hot, 1.8
        to 1.9 times its schematic figures, so the budget is missed. The
-       slow ndet edge of its one-unit detector is the cause.
+       slow ndet edge of its one-unit detector is the cause: 10.1 of the
+       21.5 fF on ndet lay beside ns. With the I2 unit beside MP1 (third
+       layout, commit 0191fa3, 2.65 fF on ndet) the same run gives 0.504
+       and 0.569 pJ, and at most 0.613 pJ over 40 mismatch samples at
+       ff_hot, inside the budget.
        ``tests/test_stage_sim.py`` holds the ``reset`` candidate's energy at
        tt to ngspice's own integral of the supply power within 5 percent.
        ``tests/test_layout_reset.py`` holds the reset leg's devices and the
@@ -296,8 +300,11 @@ extraction (``signoff run signoff/lif.toml``).
        the first spike to ngspice's own ``meas`` of the same run. For the
        extracted half, the same run gives the ``reset-i2`` candidate's onset
        after extraction at the binding cells (31.2 to 66.4 nA, under the
-       70 nA budget) and its first spike (up to 7.38 us, against 4.99 us on
-       the schematic).
+       70 nA budget) and its first spike (up to 7.38 us with the second
+       layout and 8.49 us with the third, against 4.99 us on the
+       schematic). ``nonfire size --candidate`` holds the first spike to
+       4 us and the onset to at least 30 nA at the hard cells of the
+       candidate's full grid.
    * - R28
      - With a reset on ng, a stage with no off state fires without input,
        and no row at 100 nA sees it.

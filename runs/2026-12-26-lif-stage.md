@@ -500,6 +500,66 @@ A scratch check asked whether a smaller hysteresis device leaves room between th
 
 The band comes back, at 70 to 80 nA on the sf cells. A latch there holds M5 under 75 nA, and with a threshold of 50 nA no band was seen, so the latch's M5 current lies between 50 and 75 nA, against the 57 nA that the I2 window asks for as the least threshold. That leaves at most a few nA between the two, so the regenerative edge should come from a path with no effect at DC.
 
+## The fourth attempt: `reset-i2` with ndet kept short
+
+The energy of the third attempt after extraction came from ndet's wiring. Scratch copies of its extracted netlist (second layout), edited and run with the spike bench from the operating point with the kit's rS on the working tree of 848ddf0, gave:
+
+| edit of the extracted netlist | energy at ff_hot pJ | at sf, 85 C, 1.98 V, high sheet, high cap pJ | reset after VREST at ff_hot ns |
+|---|---|---|---|
+| none | 0.822 | 0.714 | 516 |
+| every wiring capacitor on ndet at a quarter of its value | 0.585 | 0.512 | 216 |
+| ndet's 10.1 fF to ns removed | 0.659 | 0.583 | 300 |
+| ndet's 3.9 fF to ibias removed | 0.798 | 0.698 | 468 |
+| both removed | 0.632 | 0.553 | 234 |
+| a cap_mim_m3_1 of 1.5 x 1.5 um from n2 back to ndet | 0.716 | 0.637 | 538 |
+| the same, 2 x 2 um | 0.706 | 0.656 | 584 |
+| the same, 3 x 3 um | 0.779 | 0.721 | 716 |
+
+Of the 21.5 fF on ndet, 10.1 fF lay beside ns, the starved supply of the first stage, along the 50 um from the pfet row down to the I2 unit in the bias row. A capacitor from n2 back to ndet does give the edge some regeneration, but it loads ndet before the first stage moves, so the edge starts later and the energy falls only to about 0.71 pJ. Shortening ndet does more, and costs nothing at DC.
+
+Commit 0191fa3 draws, for a reset stage with no hysteresis unit, the I2 units as one pfet (`MDET`) beside MP1 in the vdd pfet row, in the place the hysteresis switch would take, and brings ibias to its gate on metal3 from the charge units' gates. ndet then runs a few um from M5's drain to the first stage's gates and the I2 drain. Nothing else moves, and the signed-off layout is unchanged.
+
+| layout | commit | drc, lvs, pex | wiring on ndet | on nreset | on ncharge | bounding box |
+|---|---|---|---|---|---|---|
+| second, I2 unit in the bias row | f752c58 | pass, pass (77 devices, 5 ports), pass (182.0 fF of wiring) | 21.5 fF | 2.60 fF | 1.85 fF | 66.045 x 70.215 um, 4637 um2 |
+| third, I2 unit beside MP1 | 0191fa3 | pass, pass (77 devices, 5 ports), pass (177.5 fF of wiring) | 2.65 fF | 2.60 fF | 1.88 fF | 68.69 x 70.215 um, 4823 um2 |
+
+The third layout was run through signoff's drc, lvs and pex groups on a scratch configuration as before, and, with `i2_units = 2` in a scratch copy of the sizes, once more (pass, pass, pass). Its extracted netlist, with one M3 unit renamed `XM3_1`, ran the candidate command:
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-i2.sizes.toml --netlist FILE --workers 6   # on a worktree of 0191fa3; 2046 s
+```
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 4 | 0.249 | 0.393 | 1.009 | 1.128 | 0.47 | 43.9 to 45.3 / 382.0 to 384.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 124 | 44 | 0.129 | - |
+| tt | silicon | 4 | 0.249 | 0.393 | 1.009 | 1.129 | 0.47 | 43.9 to 45.3 / 382.0 to 384.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 124 | 44 | 0.130 | - |
+| ss_cold | kit | 4 | 0.221 | 0.286 | 1.008 | 1.035 | 0.62 | 56.6 to 58.0 / 366.0 to 368.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 122 to 126 | 39 | 0.100 | - |
+| ss_cold | silicon | 5 | 0.219 | 0.284 | 1.008 | 1.005 | 0.28 | 49.5 to 50.9 / 358.0 to 360.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 118 to 124 | 39 | 0.100 | - |
+| ff_hot | kit | 4 | 0.252 | 0.565 | 1.006 | 1.195 | 0.24 | 35.5 to 36.9 / 374.0 to 376.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 119 to 174 | 66 | 0.129 | - |
+| ff_hot | silicon | 4 | 0.257 | 0.569 | 1.008 | 1.227 | 0.44 | 39.7 to 41.1 / 378.0 to 380.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 119 to 168 | 66 | 0.129 | - |
+| fs_hot | kit | 4 | 0.276 | 0.352 | 1.008 | 1.212 | 6.55 | 56.6 to 58.0 / 330.0 to 332.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 114 to 144 | 57 | 0.139 | - |
+| fs_hot | silicon | 4 | 0.278 | 0.355 | 1.008 | 1.236 | 7.16 | 62.2 to 63.6 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 114 to 144 | 57 | 0.139 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 4 | 0.221 | 0.318 | 1.009 | 1.041 | 0.18 | 31.2 to 32.7 / 506.0 to 508.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 106 to 124 | 56 | 0.152 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 4 | 0.227 | 0.322 | 1.008 | 1.075 | 0.23 | 35.5 to 36.9 / 512.0 to 514.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 106 to 124 | 57 | 0.152 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 5 | 0.215 | 0.504 | 1.005 | 1.002 | 0.13 | 31.2 to 32.7 / 514.0 to 516.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 138 | 67 | 0.158 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 5 | 0.221 | 0.502 | 1.007 | 1.036 | 0.16 | 35.5 to 36.9 / 522.0 to 524.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 156 | 68 | 0.162 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 4 | 0.245 | 0.338 | 1.009 | 1.218 | 0.39 | 39.7 to 41.1 / 436.0 to 438.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 116 to 122 | 47 | 0.137 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 3 | 0.250 | 0.343 | 1.007 | 1.258 | 0.21 | 45.3 to 46.7 / 442.0 to 444.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 62 to 118 | 50 | 0.138 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 3 | 0.269 | 0.378 | 1.008 | 1.430 | 6.72 | 59.4 to 60.8 / 328.0 to 330.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 162 | 63 | 0.135 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 3 | 0.272 | 0.382 | 1.008 | 1.467 | 8.49 | 65.0 to 66.4 / 336.0 to 338.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 122 to 142 | 60 | 0.138 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 40 | 3 | 0.236 | 0.613 | 0 | 0 |
+| ss_cold | 40 | 40 | 4 | 0.21 | 0.313 | 1 | 0 |
+
+Against the plan's budgets after extraction, the energy now holds: at most 0.569 pJ at ff_hot and 0.504 pJ at sf, 85 C, 1.98 V, high sheet (0.822 and 0.714 pJ with the second layout), and at most 0.613 pJ over the 40 samples at ff_hot. The onset stays at 31.2 to 66.4 nA. Every binding cell gives 3 to 5 cycles, and every sample at least 3. The reset now peaks 62 to 174 ns after VREST, because ndet rises within about 100 ns of M5 turning off and out falls soon after. Sample 18 at ss_cold misses row 6: its first output pulse peaks at 0.725 of vdd, after an operating point inside a spike at ngspice's default tolerance. Its deck run again with `.option reltol=1e-4` gives 4 cycles, swing 0.226 V, 0.288 pJ and an output peak of 1.025.
+
+What the layout does not mend is the first spike with no kick. After extraction it comes at 6.55 and 7.16 us at fs_hot and at 6.72 and 8.49 us at fs, 85 C, 1.62 V, low sheet, high cap (kit's and silicon's rS), against 3.67 and 4.99 us on the schematic. The operating point there has out low, nreset at 0 and vmem at 0.81 V (schematic, silicon's rS, from the waveform), with M3 at 19.5 nA per unit, so M4 carries about 39 nA against an I2 of 50 nA: an equilibrium of the stage below the detector's threshold. At 100 nA it is unstable, but it grows so slowly that the run leaves it only after microseconds, from whatever offset the simulator's tolerance leaves, so the figure is partly the simulator's. The extracted membrane carries more capacitance and slows it further. The swing at sf, -40 C and the onset floor at sf, 85 C are schematic figures, and the layout does not change them.
+
 ## Where each candidate stands against the list
 
 | plan's aim | `reset` | `reset_vs` | `reset-i2` |
