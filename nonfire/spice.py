@@ -83,13 +83,21 @@ def echoed(stdout, name):
     raise RuntimeError(f"ngspice printed no {name}")
 
 
-def bracket(stdout, name, steps, low, high):
-    """The last (low, high) of a bisection printed by ngspice; a bracket still at an end is undecided."""
+def bracket(stdout, name, steps, low, high, open_high=False):
+    """The last (low, high) of a bisection printed by ngspice; a bracket still at an end is undecided.
+
+    With open_high, a bracket at the top end reads as (low, inf): every probe
+    up to the top gave the same answer, which decides a least target.
+    """
     probes = [line for line in stdout.splitlines() if line.startswith(f"probe {name} ")]
     if len(probes) != steps:
         raise RuntimeError(f"{len(probes)} of {steps} bisection runs of {name} printed")
     found = echoed(stdout, f"{name}_low"), echoed(stdout, f"{name}_high")
-    if math.isclose(found[0], low, rel_tol=1e-6, abs_tol=0.0) or math.isclose(found[1], high, rel_tol=1e-6):
+    at_low = math.isclose(found[0], low, rel_tol=1e-6, abs_tol=0.0)
+    at_high = math.isclose(found[1], high, rel_tol=1e-6)
+    if open_high and at_high and not at_low:
+        return found[0], math.inf
+    if at_low or at_high:
         raise RuntimeError(f"{name} is not inside {low:g} to {high:g} A: the bisection ended at {found}")
     return found
 

@@ -44,6 +44,23 @@ def test_threshold_below_the_range_is_undecided(tmp_path):
         spice.bracket(run(tmp_path, "0.5m", "1m"), "trip", 12, 0.5e-3, 1e-3)
 
 
+def test_threshold_above_the_range_opens_the_top_when_asked(tmp_path):
+    # 0.3 mA lies above 0.2 mA: every probe stays under the trip, so at least 0.2 mA is decided
+    low, high = spice.bracket(run(tmp_path, "0", "0.2m"), "trip", 12, 0.0, 0.2e-3, open_high=True)
+    assert low == pytest.approx(0.2e-3, rel=1e-3)
+    assert high == float("inf")
+
+
+def test_threshold_below_the_range_stays_undecided_with_the_top_open(tmp_path):
+    with pytest.raises(RuntimeError, match="not inside"):
+        spice.bracket(run(tmp_path, "0.5m", "1m"), "trip", 12, 0.5e-3, 1e-3, open_high=True)
+
+
+def test_threshold_inside_the_range_is_the_same_with_the_top_open(tmp_path):
+    stdout = run(tmp_path, "0", "1m")
+    assert spice.bracket(stdout, "trip", 12, 0.0, 1e-3, open_high=True) == spice.bracket(stdout, "trip", 12, 0.0, 1e-3)
+
+
 def test_missing_bisection_lines_fail():
     with pytest.raises(RuntimeError, match="0 of 7"):
         spice.bracket("rheobase_low = 1e-8\nrheobase_high = 2e-8\n", "rheobase", 7, 0.0, 1e-7)

@@ -375,3 +375,8 @@ def test_spike_with_no_rail_figure_fails_the_reset():
     figures = spike()
     del figures["rail_excess_v"]
     assert margin("spike", figures, "reset") == -1.0
+
+
+def test_hold_above_the_bisection_range_meets_its_least_target():
+    figures = window(hold=(562e-9, float("inf")))
+    assert margin("window", figures, "hold") == pytest.approx((562 - 130) / 130)

@@ -119,13 +119,16 @@ def silicon_cell(one, folder, cell):
     return silicon_rs.scaled_cell(folder, header, cell, one["temp"])[0]
 
 
-def run_window(sizes, one, folder, cell, kind):
-    """The onset and the holding current of nonfire bench's DC window, with the kit's rS or the silicon's."""
+def run_window(sizes, one, folder, cell, kind, open_high=False):
+    """The onset and the holding current of nonfire bench's DC window, with the kit's rS or the silicon's.
+
+    open_high lets a holding current above the bisection's range read as (its top, inf).
+    """
     folder = spice.fresh(folder)
     if kind == "silicon":
         cell = silicon_cell(one, folder / "cell", cell)
     found = workloads.run_onset(sizes, one, folder / "onset", cell)
-    found.update(workloads.run_hold(sizes, one, folder / "hold", cell))
+    found.update(workloads.run_hold(sizes, one, folder / "hold", cell, open_high))
     return found
 
 

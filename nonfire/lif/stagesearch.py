@@ -197,7 +197,9 @@ def jobs(samples):
     return listed
 
 
-RUNS = {"spike": fullgrid.run_spike, "zero": fullgrid.run_zero, "window": crossings.run_window}
+# a holding current above the bisection's range meets a least target, so the window keeps its top open
+RUNS = {"spike": fullgrid.run_spike, "zero": fullgrid.run_zero,
+        "window": lambda *args: crossings.run_window(*args, open_high=True)}
 
 
 def run_job(job, sizes, folder, cell):

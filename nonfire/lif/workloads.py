@@ -170,13 +170,13 @@ def run_onset(sizes, corner, folder, cell):
     return {"onset": found, "rs_mohm": rs_ohm / 1e6}
 
 
-def run_hold(sizes, corner, folder, cell):
+def run_hold(sizes, corner, folder, cell, open_high=False):
     folder = spice.fresh(folder)
     deck = spice.corner_deck("benches/hold.sp.j2", "hold.sp", corner, folder, cell, low=f"{HOLD_RANGE[0]:g}",
                                high=f"{HOLD_RANGE[1]:g}", steps=HOLD_STEPS, step=HOLD_STEP, stop=f"{HOLD_STOP:g}",
                                after=f"{HOLD_AFTER:g}", rises=HOLD_RISES, **sizes)
     stdout = spice.ngspice(deck, folder)
-    return {"hold": spice.bracket(stdout, "hold", HOLD_STEPS, *HOLD_RANGE)}
+    return {"hold": spice.bracket(stdout, "hold", HOLD_STEPS, *HOLD_RANGE, open_high=open_high)}
 
 
 def run_ripple(sizes, corner, folder, cell, amplitude_v, frequency_hz):
