@@ -47,8 +47,11 @@ def check_reset_leg(sizes):
         assert (parameter(fields, "w"), parameter(fields, "l"), parameter(fields, "nf")) == (w, l, 1), name
 
 
-def test_candidate_script_names_every_reset_device_once():
-    check_reset_leg(render.sizes_for("lif", CANDIDATE))
+@pytest.mark.parametrize("name", ["lif-reset-i2", "lif-reset-k3"])
+def test_candidate_script_names_every_reset_device_once(name):
+    sizes = render.sizes_for("lif", ROOT / "designs" / "candidates" / f"{name}.sizes.toml")
+    check_reset_leg(sizes)
+    check_i2_units_beside_the_first_stage(sizes)
 
 
 def with_candidate_stage(path):
