@@ -558,7 +558,99 @@ Mismatch, 40 samples per corner, kit's rS:
 
 Against the plan's budgets after extraction, the energy now holds: at most 0.569 pJ at ff_hot and 0.504 pJ at sf, 85 C, 1.98 V, high sheet (0.822 and 0.714 pJ with the second layout), and at most 0.613 pJ over the 40 samples at ff_hot. The onset stays at 31.2 to 66.4 nA. Every binding cell gives 3 to 5 cycles, and every sample at least 3. The reset now peaks 62 to 174 ns after VREST, because ndet rises within about 100 ns of M5 turning off and out falls soon after. Sample 18 at ss_cold misses row 6: its first output pulse peaks at 0.725 of vdd, after an operating point inside a spike at ngspice's default tolerance. Its deck run again with `.option reltol=1e-4` gives 4 cycles, swing 0.226 V, 0.288 pJ and an output peak of 1.025.
 
-What the layout does not mend is the first spike with no kick. After extraction it comes at 6.55 and 7.16 us at fs_hot and at 6.72 and 8.49 us at fs, 85 C, 1.62 V, low sheet, high cap (kit's and silicon's rS), against 3.67 and 4.99 us on the schematic. The operating point there has out low, nreset at 0 and vmem at 0.81 V (schematic, silicon's rS, from the waveform), with M3 at 19.5 nA per unit, so M4 carries about 39 nA against an I2 of 50 nA: an equilibrium of the stage below the detector's threshold. At 100 nA it is unstable, but it grows so slowly that the run leaves it only after microseconds, from whatever offset the simulator's tolerance leaves, so the figure is partly the simulator's. The extracted membrane carries more capacitance and slows it further. The swing at sf, -40 C and the onset floor at sf, 85 C are schematic figures, and the layout does not change them.
+What the layout does not mend is the first spike with no kick. After extraction it comes at 6.55 and 7.16 us at fs_hot and at 6.72 and 8.49 us at fs, 85 C, 1.62 V, low sheet, high cap (kit's and silicon's rS), against 3.67 and 4.99 us on the schematic. The operating point there has out low, nreset at 0 and vmem at 0.81 V (schematic, silicon's rS, from the waveform), with M3 at 19.5 nA per unit, so M4 carries about 39 nA against an I2 of 50 nA: an equilibrium of the stage below the detector's threshold. At 100 nA it is unstable, but it grows so slowly that the run leaves it only after microseconds. The same schematic deck run again with `.option reltol=1e-4` leaves it at 4.985 us, as at the default tolerance, so the figure is the circuit's and not the tolerance's. The extracted membrane carries more capacitance and slows it further. The swing at sf, -40 C and the onset floor at sf, 85 C are schematic figures, and the layout does not change them.
+
+## The search with the candidates in its objective
+
+`nonfire size --candidate` (commit e08e600) searches a stage with a reset from its own sizes, with the CMA-ES search of `nonfire size`. Each evaluation runs 26 jobs: the spike bench from the operating point and 10 us at 0 nA at the five hardest cells of the `reset-i2` full grid above, each with both rS, the DC window at sf, 85 C, 1.62 V, high sheet (kit's rS) and at fs, 85 C, 1.62 V, low sheet (silicon's rS), and two mismatch samples at ff_hot and at ss_cold. Its bounds and the two targets beyond `specs/lif.toml` (first spike within 4 us, onset at least 30 nA) are in `specs/lif-stage.toml`.
+
+```
+nonfire size --spec specs/lif.toml --candidate designs/candidates/lif-reset-i2.sizes.toml --budget 12 --samples 2 --workers 4 --seed 1   # on a worktree of e08e600; 4519 s on 4 cores
+```
+
+| evaluation | score | worst margin | worst | k | M3 unit W/L | M1 W/L | M4 W/L | rS segments | rS Mohm | sense L | charge units | s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -0.2427 | -0.246 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 2 | 1.63/0.52 | 0.76/6.38 | 0.42/0.5 | 50 | 20.83 | 0.52 | 2 | 495 |
+| 2 | -0.8497 | -0.853 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 2 | 2.19/0.52 | 0.71/6.15 | 0.44/0.38 | 48 | 19.99 | 0.43 | 2 | 419 |
+| 3 | -1.0007 | -1.000 | cycles at fs_85C_1.62V_rlow_chigh kit | 3 | 1.12/0.48 | 0.84/5.02 | 0.47/0.37 | 55 | 22.91 | 0.31 | 2 | 365 |
+| 4 | -0.4742 | -0.478 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 2 | 1.19/0.44 | 0.74/5.53 | 0.45/0.65 | 47 | 19.58 | 0.42 | 2 | 321 |
+| 5 | -1.6428 | -1.646 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 3 | 1.87/0.55 | 0.74/7.63 | 0.45/0.57 | 66 | 27.49 | 0.41 | 2 | 400 |
+| 6 | -1.6807 | -1.683 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 3 | 2.14/0.44 | 0.75/8.21 | 0.44/0.37 | 51 | 21.24 | 0.39 | 2 | 369 |
+| 7 | -0.1419 | -0.146 | onset_floor at sf_85C_1.62V_rhigh_chigh kit | 2 | 1.62/0.38 | 0.85/6.98 | 0.45/0.69 | 49 | 20.41 | 0.73 | 1 | 354 |
+| 8 | -0.9966 | -1.000 | failed window run at sf_85C_1.62V_rhigh_chigh kit | 2 | 2.28/0.33 | 0.86/9.64 | 0.59/0.73 | 54 | 22.49 | 0.52 | 2 | 425 |
+| 9 | -1.2848 | -1.288 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 2 | 2.63/0.43 | 0.85/5.07 | 0.58/0.74 | 36 | 14.99 | 0.41 | 2 | 261 |
+| 10 | -0.9966 | -1.000 | failed window run at sf_85C_1.62V_rhigh_chigh kit | 2 | 1.28/0.47 | 0.83/5.48 | 0.51/0.53 | 46 | 19.16 | 0.65 | 2 | 338 |
+| 11 | -0.4614 | -0.465 | first_spike at fs_85C_1.62V_rlow_chigh silicon | 2 | 1.72/0.49 | 0.84/3.54 | 0.45/0.63 | 54 | 22.49 | 0.46 | 2 | 354 |
+| 12 | -0.9964 | -1.000 | failed window run at sf_85C_1.62V_rhigh_chigh kit | 2 | 1.67/0.43 | 0.95/8.61 | 0.57/0.85 | 56 | 23.33 | 0.58 | 2 | 418 |
+
+Evaluations 8, 10 and 12 count as failed at the DC window of sf, 85 C, because their holding current lay above the top of the bisection's range (562 nA), which this commit read as undecided. Commit 44fb779 reads such a bracket as open above, which meets a least target. The onsets in those runs' own logs are 22.8 to 24.2, 28.4 to 29.8 and 24.2 to 25.6 nA at that cell, and evaluations 8 and 10 also lost the window at fs, 85 C the same way. With the fix their worst margins would be at most -0.19, -0.24 and -0.19, so evaluation 7 stays the best.
+
+The best evaluation, 7, has one charge unit, M1 at 0.85/6.98 and a sense device of 0.42/0.73. It meets the swing, the first spike and every mismatch sample, and misses the onset floor (25.6 to 27.0 nA at sf, 85 C, high sheet, kit's rS) and, by 4 to 6 mV, the 0.3 V rail limit at the same cell:
+
+| cell | why | rS | rS Mohm | cycles | swing V | energy pJ | out peak | interval us | first spike us | latest reset ns | beyond a rail V | spikes at 0 nA | worst margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_-40C_1.98V_rhigh_chigh | smallest swing | kit | 23.47 | 6 | 0.191 | 0.285 | 1.007 | 0.758 | 0.07 | 76 | 0.291 | 0 | +0.000 |
+| sf_-40C_1.98V_rhigh_chigh | smallest swing | silicon x1.182 | 27.74 | 6 | 0.187 | 0.282 | 1.007 | 0.734 | 0.25 | 69 | 0.291 | 0 | +0.000 |
+| fs_85C_1.62V_rlow_chigh | last first spike, longest interval, highest onset | kit | 17.35 | 5 | 0.258 | 0.250 | 1.008 | 1.082 | 0.53 | 67 | 0.277 | 0 | +0.000 |
+| fs_85C_1.62V_rlow_chigh | last first spike, longest interval, highest onset | silicon x0.871 | 15.10 | 4 | 0.262 | 0.252 | 1.008 | 1.112 | 0.33 | 69 | 0.278 | 0 | +0.000 |
+| sf_85C_1.62V_rhigh_chigh | lowest onset and holding current | kit | 23.47 | 6 | 0.208 | 0.215 | 1.008 | 0.804 | 0.06 | 69 | 0.304 | 0 | -0.013 |
+| sf_85C_1.62V_rhigh_chigh | lowest onset and holding current | silicon x0.853 | 20.01 | 6 | 0.217 | 0.219 | 1.009 | 0.841 | 0.07 | 67 | 0.306 | 0 | -0.019 |
+| sf_85C_1.98V_rhigh_chigh | narrowest I2 window | kit | 23.47 | 6 | 0.204 | 0.348 | 1.007 | 0.785 | 0.40 | 68 | 0.234 | 0 | +0.000 |
+| sf_85C_1.98V_rhigh_chigh | narrowest I2 window | silicon x0.853 | 20.01 | 6 | 0.212 | 0.361 | 1.005 | 0.823 | 0.06 | 68 | 0.238 | 0 | +0.000 |
+| ff_85C_1.98V_rlow_chigh | largest energy | kit | 17.35 | 5 | 0.259 | 0.428 | 1.004 | 1.017 | 0.06 | 69 | 0.169 | 0 | +0.000 |
+| ff_85C_1.98V_rlow_chigh | largest energy | silicon x0.871 | 15.10 | 4 | 0.264 | 0.430 | 1.006 | 1.044 | 0.08 | 68 | 0.166 | 0 | +0.000 |
+
+DC window:
+
+| cell | rS | onset nA | hold nA | judged on | worst margin |
+|---|---|---|---|---|---|
+| sf_85C_1.62V_rhigh_chigh | kit | 25.6 to 27.0 | 496.0 to 498.0 | onset_floor, hold | -0.146 |
+| fs_85C_1.62V_rlow_chigh | silicon | 49.5 to 50.9 | 550.0 to 552.0 | onset | +0.272 |
+
+Mismatch, kit's rS:
+
+| corner | sample | cycles | swing V | energy pJ | out peak | worst margin |
+|---|---|---|---|---|---|---|
+| ff_hot | 1 | 5 | 0.261 | 0.436 | 1.006 | +0.448 |
+| ff_hot | 2 | 5 | 0.243 | 0.386 | 1.006 | +0.349 |
+| ss_cold | 1 | 5 | 0.235 | 0.203 | 1.008 | +0.307 |
+| ss_cold | 2 | 6 | 0.230 | 0.190 | 1.008 | +0.280 |
+
+With the silicon's rS at fs, 85 C, low sheet, the first spike came within 4 us in evaluations 7, 8, 10 and 12 (0.20 to 0.55 us, all with k = 2), whose onsets at sf, 85 C lay at 22.8 to 29.8 nA, and late in the others (up to 10.7 us, in evaluations 5 and 6 with k = 3). Two generations of six did not find the onset floor and the first spike together. The sweep of single changes below, made beside the search, found a point that meets both at those cells.
+
+## The fifth attempt: `reset-k3`
+
+Single changes of `reset-i2` were run by hand on the schematic at its two worst cells, with scratch copies of its sizes file and a scratch script that calls the spike bench and the window of `nonfire candidate` (`fullgrid.run_spike`, `crossings.run_window`), on the working trees of 0191fa3 to 44fb779, whose rendered cells do not differ. Spike bench from the operating point with the silicon's rS:
+
+| change from `reset-i2` | swing V at sf, -40 C, 1.98 V, high sheet, high cap | first spike us at fs, 85 C, 1.62 V, low sheet, high cap |
+|---|---|---|
+| none | 0.161 | 4.99 |
+| one charge unit | 0.172 | 4.95 |
+| sense device 0.42/1.0 | 0.123 | 0.20 |
+| sense device 0.42/0.3 | 0.182 | none in 15 us |
+| k = 3 | 0.167 | 8.26, and no reset timed |
+| rS of 60 strips | 0.158 | 3.10 |
+| M1 0.42/6.38 | 0.131 | 4.99 |
+| M1 0.76/8 | 0.184 | 4.87 |
+| M1 0.76/10 | 0.199 | 3.68 |
+| M1 0.76/12 | 0.212 | none in 15 us |
+| M1 0.76/10, rS of 60 strips | 0.194 | 1.45 |
+| k = 3, rS of 75 strips | 0.160 | 0.37 |
+| k = 3, rS of 75 strips, M1 0.76/8 | 0.183 | 0.40 |
+| k = 3, rS of 75 strips, M1 0.76/10 | 0.198 | 0.46 |
+| k = 3, rS of 65 strips, M1 0.76/10 | 0.201 | 0.12 |
+
+The onset from the operating point, bisected as `nonfire bench` does:
+
+| change from `reset-i2` | sf, 85 C, 1.62 V, high sheet, high cap, kit's rS nA | fs, 85 C, 1.62 V, low sheet, high cap, silicon's rS nA |
+|---|---|---|
+| none | 28.4 to 29.8 | 60.8 to 62.2 |
+| M1 0.76/10 | 27.0 to 28.4 | 56.6 to 58.0 |
+| M1 0.76/10, rS of 60 strips | 24.2 to 25.6 | 50.9 to 52.3 |
+| k = 3, rS of 70 strips, M1 0.76/10 | 27.0 to 28.4 | 55.2 to 56.6 |
+| k = 3, rS of 65 strips, M1 0.76/10 | 29.8 to 31.2 | 58.0 to 59.4 |
+
+A longer M1 widens the swing at sf, -40 C, and a larger k with rS grown in step brings the first spike at fs, 85 C under 1 us. With k and rS raised together the onset moves little, and its spread narrows: the onset at fs, 85 C over that at sf, 85 C falls from about 2.1 to 1.9. `designs/candidates/lif-reset-k3.sizes.toml` (commit 2a9500a) is `reset-i2` with k = 3, rS of 63 strips (26.2 Mohm at tt) and M1 at 0.76/10, which puts the onset at sf, 85 C about 3 percent above the 65-strip point.
 
 ## Where each candidate stands against the list
 
