@@ -115,6 +115,11 @@ def test_window_table_prints_brackets_and_failures():
     assert f"| {first['name']} | kit |" not in text
 
 
+def test_window_cells_print_a_hold_open_above():
+    found = {"onset": (29.8e-9, 31.2e-9), "hold": (560e-9, float("inf"))}
+    assert crossings.window_cells(found) == ["29.8 to 31.2", "above 560.0"]
+
+
 @pytest.mark.parametrize("listed", ["[1.62, 1.8, 1.98]", "[1.98, 1.8, 1.62]"])
 def test_supplies_come_from_the_spec_file_in_either_order(tmp_path, listed):
     from nonfire import ROOT

@@ -48,7 +48,7 @@ def run_cell(sizes, one, folder, cell, kind):
     """Every check at one cell and rS; the quiet runs at half the onset take the top of its bracket."""
     folder = spice.fresh(folder)
     found = {"spike": fullgrid.attempt(spike_with_timing, sizes, one, folder / "spike", cell, kind),
-             "window": fullgrid.attempt(crossings.run_window, sizes, one, folder / "window", cell, kind)}
+             "window": fullgrid.attempt(crossings.run_window, sizes, one, folder / "window", cell, kind, True)}
     run_cell_of = fullgrid.cell_for(kind, one, folder, cell)
     for name, share, kick in QUIET:
         if share and "error" in found["window"]:

@@ -6,6 +6,7 @@ temperature factor of rS, which ngspice drops. Each case runs twice: with the
 kit's rS, and with every xhigh_po length scaled as the bench spike_silicon_rs
 does. Rows 1, 2, 5 and 6 are judged with the limits of signoff/lif.limits.toml.
 """
+import math
 import os
 import sys
 import time
@@ -136,7 +137,8 @@ def window_cells(found):
     """The onset and holding current of a window as two table cells, or its error."""
     if "error" in found:
         return [f"failed: {found['error']}", ""]
-    return [f"{low * 1e9:.1f} to {high * 1e9:.1f}" for low, high in (found["onset"], found["hold"])]
+    return [f"above {low * 1e9:.1f}" if math.isinf(high) else f"{low * 1e9:.1f} to {high * 1e9:.1f}"
+            for low, high in (found["onset"], found["hold"])]
 
 
 def window_table(listed, windows):

@@ -260,8 +260,10 @@ def command(args):
             late, slow = bounding(listed, results, kind)
             for one, why in [(one, "last first spike") for one in late] + [(one, "longest interval") for one in slow]:
                 reasons.setdefault((one["name"], kind), []).append(why)
+        # a holding current above the bisection's range is open above, not undecided
         window_jobs = {pool.submit(attempt, crossings.run_window, sizes, known[name], workdir / name / f"window_{kind}",
-                                   cell, kind): (name, kind, " and ".join(why)) for (name, kind), why in reasons.items()}
+                                   cell, kind, True): (name, kind, " and ".join(why))
+                       for (name, kind), why in reasons.items()}
         for future in as_completed(window_jobs):
             windows[window_jobs[future]] = future.result()
     view = "extracted netlist" if args.extracted else "schematic"
