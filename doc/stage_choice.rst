@@ -19,10 +19,11 @@ on the high sheet. Their mismatch row stays open in ``signoff/pending``.
 The candidates
 --------------
 
-Three stages with a reset of ng, triggered by the end of the discharge, were
-run at eight binding cells with both rS, over 40 mismatch samples at ff_hot
-and ss_cold, and over the fs and sf cells of the full grid (run
-``runs/2026-12-26-lif-stage``).
+Stages with a reset of ng, triggered by the end of the discharge, were run
+at eight binding cells with both rS, over 40 mismatch samples at ff_hot and
+ss_cold, and over the fs and sf cells of the full grid (run
+``runs/2026-12-26-lif-stage``). Five attempts are recorded there: three
+stages, a layout of the third, and the third resized.
 
 * ``reset`` (k = 2, 50 strips) ends the high state 28 to 50 ns after vmem
   reaches VREST, keeps its nodes within 0.23 V of the rails, and holds
@@ -33,8 +34,10 @@ and ss_cold, and over the fs and sf cells of the full grid (run
   keeps 34 of 40 at ff_hot and 31 of 40 at ss_cold, and leaves the operating
   point only at 8.7 us at sf, 85 C on the high sheet.
 * ``reset-i2`` is ``reset`` with the detector at one bias unit and no
-  hysteresis unit. It is the nearest to the plan's list, and no stage meets
-  the list yet.
+  hysteresis unit.
+* ``reset-k3`` is ``reset-i2`` with k = 3, rS of 63 strips and M1 at
+  0.76/10. It is the nearest to the plan's list, and no stage meets the
+  list yet.
 
 The first two share one fault that the rows at 100 nA do not show. The
 reset is armed by the spike, so a DC latch whose M5 current stays below the
@@ -69,33 +72,63 @@ The layout of ``reset-i2`` is drawn by ``nonfire layout --out`` and passes
 signoff's drc, lvs and pex groups. Its first draft put the charge units of
 the reset at the far end of the bias row, and the 17.8 fF of wiring on their
 node kept the reset from firing after extraction. With the units beside the
-reset's nfets (2.6 fF) the reset fires as on the schematic. The onset after
-extraction stays under 70 nA at every binding cell (at most 66.4 nA), but
-the energy reaches 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V on
-the high sheet, over the 0.7 pJ budget. ndet carries 21.5 fF of wiring, and
-one bias unit with no hysteresis unit pulls it up about 450 ns after the
-spike, while the first buffer stage conducts.
+reset's nfets (2.6 fF) the reset fires as on the schematic, but the energy
+after extraction reached 0.822 pJ at ff_hot. ndet carried 21.5 fF of
+wiring, 10.1 fF of it beside ns on the way down to the I2 unit in the bias
+row, and one bias unit with no hysteresis unit pulled it past the first
+stage's threshold only about 450 ns after the spike. A capacitor from n2
+back to ndet, tried in the extracted netlist, loads ndet before the edge and
+took the energy only to about 0.71 pJ.
 
-Three attempts are recorded with their figures and the analysis of what
-blocks each. The detector's threshold while out is low has almost no room
-above one bias unit. In scratch runs with a hysteresis device of half a
-unit, which puts that threshold at 75 nA, the silent band came back at 70 to
-80 nA at sf, 85 C on the high sheet and at 105 nA at ss, 85 C (run
-``runs/2026-12-26-lif-stage``). The regenerative edge must therefore come
-from a path with no effect at DC, for example a small capacitor from the
-buffer back to ndet, and the layout should keep ndet short by placing the I2
-unit beside M5 and the first stage. The benches need care as well. With a
-reset, ngspice at its default tolerance can step to a state outside the
-rails in one time step, so the spike deck of the chosen stage should carry a
-tighter reltol.
+The fourth attempt is a layout one. With no hysteresis unit the I2 units
+now stand beside MP1 in the vdd pfet row, so ndet carries 2.65 fF. After
+extraction ``reset-i2`` then draws at most 0.569 pJ at the binding cells
+and 0.613 pJ over 40 samples at ff_hot, keeps its onset at 31.2 to 66.4 nA
+and gives at least 3 cycles in all 80 samples (one at ss_cold misses row 6
+at the default tolerance and meets at reltol 1e-4). Its first spike after
+extraction comes at up to 8.49 us at fs, 85 C on the low sheet.
+
+``nonfire size --candidate`` searches a candidate's sizes with the hard
+cells of its full grid, the DC window, two mismatch samples per corner, the
+first spike and the zero-input count in its objective. Twelve evaluations
+from ``reset-i2`` (run ``runs/2026-12-26-lif-stage``) did not meet the onset
+floor and the first spike together; the best, with one charge unit, left
+the onset at 25.6 to 27.0 nA at sf, 85 C.
+
+The fifth attempt, ``reset-k3``, came from a sweep of single changes beside
+the search: k = 3 with rS grown to 63 strips brings the first spike at fs,
+85 C under 1 us, and M1 at 0.76/10 widens the swing at sf, -40 C to about
+0.20 V, while the onset's spread narrows. At the binding cells on the
+schematic it meets every aim of the plan's list: 4 to 6 cycles, swing of at
+least 0.221 V, first spike within 0.36 us, no spike at 0 nA or half the
+onset, holding current above 418 nA, and an onset of 29.8 to 31.2 nA at
+sf, 85 C on the high sheet (the bisection's step cannot place it on either
+side of 30) up to 60.8 nA. All 80 mismatch samples give at least 3 cycles,
+but three miss row 1 (swing down to 0.021 V), the same at reltol 1e-4:
+under mismatch the detector can trip on M5's copy of the pre-fold current,
+which is the I2 window of the plan, narrower with k = 3. After extraction
+its energy (at most 0.590 pJ at the binding cells), onset (34.1 to
+66.4 nA) and first spike (within 0.76 us) hold, but its interval grows to
+1.60 us at fs, 85 C on the low sheet, and one of 40 extracted samples at
+ff_hot gives 2 cycles.
+
+No candidate meets the whole list yet. The next step is the I2 window under
+mismatch with the interval in hand: M4 and M5 of a larger area at the same
+W/L, which narrows their mismatch, and an M1 between 8 and 10 um, which
+trades some of the swing for a shorter interval. The benches need care as
+well. With a reset, ngspice at its default tolerance can step to a state
+outside the rails in one time step, so the spike deck of the chosen stage
+should carry a tighter reltol.
 
 The mirror ratio
 ----------------
 
 The specification's description gives a mirror of about 10:1. The signed-off
-sizes use k = 4 and all three candidates k = 2. Without a reset, a larger k
+sizes use k = 4, the first three candidates k = 2 and ``reset-k3`` k = 3. Without a reset, a larger k
 shortens the hold but raises the fold current k nUT / rS and with it the
 onset. The plan's section 1.5 found k near 8 needed for the hold with rS
 returned to VS, and the onset then at 75 to 82 nA. With the high state ended
 by the reset, a small k lowers the onset without lengthening the hold, which
-is why the candidates use 2.
+is why the first candidates use 2. ``reset-k3`` goes to 3 with rS grown in
+step, because at k = 2 the stage can rest at 100 nA with M5 under I2 for
+microseconds at fs, 85 C before it fires (run ``runs/2026-12-26-lif-stage``).

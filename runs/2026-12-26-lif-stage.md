@@ -652,6 +652,82 @@ The onset from the operating point, bisected as `nonfire bench` does:
 
 A longer M1 widens the swing at sf, -40 C, and a larger k with rS grown in step brings the first spike at fs, 85 C under 1 us. With k and rS raised together the onset moves little, and its spread narrows: the onset at fs, 85 C over that at sf, 85 C falls from about 2.1 to 1.9. `designs/candidates/lif-reset-k3.sizes.toml` (commit 2a9500a) is `reset-i2` with k = 3, rS of 63 strips (26.2 Mohm at tt) and M1 at 0.76/10, which puts the onset at sf, 85 C about 3 percent above the 65-strip point.
 
+### `reset-k3` on the schematic
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-k3.sizes.toml --workers 4   # on a worktree of 2a9500a; 2725 s
+```
+
+That commit failed the DC window of the sf and ss cells at 85 C on the high sheet, because their holding current lay above the bisection's 562 nA, and so also lost the runs at half the onset there. Commit 1cb36e9 keeps such a bracket open above ("above 560.0"). The six rows of those cells below come from the same checks run again on the working tree of 1cb36e9 (`candidate.run_cell` called by a scratch script); the other rows are as the command printed them.
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 5 | 0.263 | 0.287 | 1.006 | 0.947 | 0.06 | 38.3 to 39.7 / 432.0 to 434.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 60 to 68 | 106 | 0.261 | - |
+| tt | silicon | 5 | 0.263 | 0.287 | 1.008 | 0.949 | 0.06 | 39.7 to 41.1 / 492.0 to 494.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 62 to 68 | 106 | 0.258 | - |
+| ss_cold | kit | 5 | 0.243 | 0.210 | 1.009 | 0.847 | 0.09 | 46.7 to 48.1 / 462.0 to 464.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 53 to 65 | 83 | 0.229 | - |
+| ss_cold | silicon | 6 | 0.240 | 0.208 | 1.008 | 0.823 | 0.09 | 42.5 to 43.9 / 456.0 to 458.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 36 to 65 | 87 | 0.225 | - |
+| ff_hot | kit | 5 | 0.263 | 0.452 | 1.006 | 1.028 | 0.36 | 32.7 to 34.1 / 486.0 to 488.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 70 to 74 | 119 | 0.258 | - |
+| ff_hot | silicon | 4 | 0.269 | 0.458 | 1.006 | 1.054 | 0.05 | 35.5 to 36.9 / 490.0 to 492.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | -294 to 72 | 117 | 0.274 | - |
+| fs_hot | kit | 5 | 0.291 | 0.256 | 1.010 | 0.991 | 0.07 | 49.5 to 50.9 / 418.0 to 420.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 22 to 68 | 97 | 0.226 | - |
+| fs_hot | silicon | 4 | 0.295 | 0.259 | 1.007 | 1.013 | 0.15 | 53.8 to 55.2 / 422.0 to 424.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 67 to 78 | 113 | 0.229 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 6 | 0.225 | 0.237 | 1.008 | 0.885 | 0.33 | 29.8 to 31.2 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 57 to 60 | 142 | 0.276 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 5 | 0.232 | 0.239 | 1.008 | 0.913 | 0.06 | 32.7 to 34.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 43 to 59 | 142 | 0.283 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 5 | 0.221 | 0.393 | 1.007 | 0.862 | 0.21 | 29.8 to 31.2 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 68 to 74 | 136 | 0.246 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 6 | 0.227 | 0.394 | 1.006 | 0.890 | 0.30 | 32.7 to 34.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 68 to 71 | 136 | 0.252 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 4 | 0.252 | 0.252 | 1.008 | 1.024 | 0.08 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 63 to 67 | 142 | 0.258 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 4 | 0.258 | 0.252 | 1.007 | 1.052 | 0.18 | 41.1 to 42.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 63 to 66 | 106 | 0.261 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 4 | 0.283 | 0.281 | 1.010 | 1.206 | 0.06 | 53.8 to 55.2 / 418.0 to 420.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 21 to 69 | 106 | 0.216 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.288 | 0.283 | 1.010 | 1.238 | 0.16 | 59.4 to 60.8 / 422.0 to 424.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 68 to 71 | 96 | 0.212 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 40 | 4 | 0.131 | 0.483 | 1 | 0 |
+| ss_cold | 40 | 40 | 5 | 0.0208 | 0.224 | 2 | 0 |
+
+Every binding cell fires 4 to 6 cycles with a swing of 0.221 to 0.295 V, leaves its operating point within 0.36 us, draws at most 0.458 pJ, and fires neither at 0 nA nor at half its onset, from the operating point or after a forced spike. The onset runs from 29.8 to 31.2 nA (sf, 85 C, high sheet, kit's rS; the bisection's 1.4 nA step does not place it on either side of 30) to 59.4 to 60.8 nA (fs, 85 C, low sheet, silicon's rS), and the holding current stays above 418 nA. The reset comes 21 to 78 ns after VREST, except in the first cycle of ff_hot with the silicon's rS (-294 ns), which starts 0.1 us after the operating point.
+
+All 80 samples give at least 3 cycles, but three miss row 1: sample 22 at ff_hot (0.131 V) and samples 2 and 22 at ss_cold (0.127 V and 0.021 V, the last with 18 cycles). Their decks run again with `.option reltol=1e-4` give the same swings (0.131, 0.128 and 0.022 V), so they are the circuit's. In sample 22 at ss_cold vmem stays near 1.22 V and out fires while one M3 unit carries under 35 nA, which points to the detector tripping before the stage regenerates, with M5's copy of the pre-fold current reaching I2 under mismatch. That is the I2 window again (not measured per sample here). With k = 3 and 63 strips k / rS is about 19 percent above that of `reset-i2`, so the window's lower side, already 2.19 there, narrows further.
+
+### `reset-k3` after extraction
+
+`nonfire layout lif --sizes designs/candidates/lif-reset-k3.sizes.toml --out FILE` on the working tree of 2a9500a, with signoff's drc, lvs and pex groups on a scratch configuration: pass, pass (91 devices, 5 ports), pass (197.2 fF of wiring, 2.65 fF on ndet, 2.60 fF on nreset, 27.96 fF on vmem); 81.1 x 70.215 um, 5694 um2. One M3 unit renamed `XM3_1` in a copy of the extracted netlist, as before:
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-k3.sizes.toml --netlist FILE --workers 4   # on a worktree of 2a9500a; 2590 s
+```
+
+The six rows of the sf and ss cells at 85 C on the high sheet come, as on the schematic, from the checks run again on the working tree of 1cb36e9 with the holding current open above.
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 4 | 0.291 | 0.406 | 1.007 | 1.262 | 0.20 | 42.5 to 43.9 / 492.0 to 494.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 122 to 138 | 52 | 0.154 | - |
+| tt | silicon | 4 | 0.291 | 0.407 | 1.008 | 1.264 | 0.59 | 42.5 to 43.9 / 492.0 to 494.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 122 to 126 | 56 | 0.154 | - |
+| ss_cold | kit | 4 | 0.266 | 0.298 | 1.009 | 1.159 | 0.19 | 50.9 to 52.3 / 462.0 to 464.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 118 to 128 | 48 | 0.128 | - |
+| ss_cold | silicon | 4 | 0.264 | 0.294 | 1.009 | 1.130 | 0.18 | 45.3 to 46.7 / 454.0 to 456.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 80 to 128 | 48 | 0.128 | - |
+| ff_hot | kit | 3 | 0.291 | 0.584 | 1.006 | 1.329 | 0.13 | 36.9 to 38.3 / 486.0 to 488.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 126 to 158 | 79 | 0.151 | - |
+| ff_hot | silicon | 3 | 0.296 | 0.590 | 1.007 | 1.361 | 0.16 | 39.7 to 41.1 / 490.0 to 492.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 126 to 160 | 77 | 0.150 | - |
+| fs_hot | kit | 4 | 0.315 | 0.362 | 1.009 | 1.329 | 0.72 | 55.2 to 56.6 / 418.0 to 420.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 124 | 55 | 0.143 | - |
+| fs_hot | silicon | 3 | 0.319 | 0.365 | 1.008 | 1.360 | 0.25 | 60.8 to 62.2 / 422.0 to 424.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 122 to 158 | 79 | 0.144 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 4 | 0.263 | 0.334 | 1.010 | 1.199 | 0.15 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 108 to 124 | 73 | 0.180 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 4 | 0.268 | 0.338 | 1.007 | 1.229 | 0.17 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 108 to 124 | 73 | 0.179 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 4 | 0.253 | 0.526 | 1.004 | 1.143 | 0.11 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 106 to 134 | 77 | 0.178 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 4 | 0.259 | 0.531 | 1.005 | 1.178 | 0.12 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 108 to 133 | 75 | 0.177 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 3 | 0.286 | 0.354 | 1.010 | 1.369 | 0.24 | 41.1 to 42.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 120 to 130 | 61 | 0.166 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 4 | 0.291 | 0.355 | 1.007 | 1.405 | 0.30 | 45.3 to 46.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 118 to 126 | 59 | 0.164 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 3 | 0.307 | 0.389 | 1.010 | 1.562 | 0.76 | 59.4 to 60.8 / 418.0 to 420.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 126 to 128 | 68 | 0.141 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 3 | 0.311 | 0.391 | 1.005 | 1.600 | 0.25 | 65.0 to 66.4 / 422.0 to 424.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 128 to 138 | 79 | 0.143 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 39 | 2 | 0.263 | 0.667 | 1 | 0 |
+| ss_cold | 40 | 40 | 3 | 0.255 | 0.323 | 0 | 0 |
+
+Against the plan's budgets after extraction (R25, R26) `reset-k3` holds the energy (at most 0.590 pJ at the binding cells and 0.667 pJ over the 40 samples at ff_hot) and the onset (34.1 to 66.4 nA), and its first spike comes within 0.76 us at every binding cell. Every binding cell gives 3 or 4 cycles, with the interval grown to 1.13 to 1.60 us (0.82 to 1.24 us on the schematic), and one extracted sample at ff_hot (7) gives only 2 cycles at an interval of 1.55 us. The three samples that miss row 1 on the schematic do not miss here, but the mismatch draws of the extracted netlist fall on other instance names and are not the same samples. The reset comes 80 to 160 ns after VREST.
+
 ## Where each candidate stands against the list
 
 | plan's aim | `reset` | `reset_vs` | `reset-i2` |
