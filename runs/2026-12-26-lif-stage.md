@@ -730,18 +730,18 @@ Against the plan's budgets after extraction (R25, R26) `reset-k3` holds the ener
 
 ## Where each candidate stands against the list
 
-| plan's aim | `reset` | `reset_vs` | `reset-i2` |
-|---|---|---|---|
-| reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns | 29 to 81 ns at the binding cells, 56 to 120 ns over the fs and sf grid (14 rows over 100 ns); after extraction ng reaches vss about at VREST (the column reads the end of the pulse) |
-| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step |
-| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 |
-| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid |
-| onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) | 28.4 to 62.2 nA at the binding cells; under 30 nA at sf, 85 C, high sheet (kit's rS); 31.2 to 66.4 nA after extraction |
-| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction |
-| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid |
-| 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) | 39 at ff_hot and 40 at ss_cold, and 40 and 40 with reltol 1e-4; after extraction 39 (one failed to run) and 40 |
-| energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) | 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V, high sheet after extraction |
-| holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA | 304 to 514 nA at the binding cells, 330 to 524 nA after extraction |
+| plan's aim | `reset` | `reset_vs` | `reset-i2` | `reset-k3` |
+|---|---|---|---|---|
+| reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns | 29 to 81 ns at the binding cells, 56 to 120 ns over the fs and sf grid (14 rows over 100 ns); after extraction ng reaches vss about at VREST (the column reads the end of the pulse) | 21 to 78 ns at the binding cells, except -294 ns in the first cycle after the operating point at ff_hot (silicon's rS); 80 to 160 ns after extraction |
+| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step | at most 0.283 V at the binding cells, vmem included; at most 0.180 V after extraction |
+| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 | 4 to 6 at the binding cells, 3 or 4 after extraction |
+| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid | at least 0.221 V at the binding cells and 0.201 V at sf, -40 C, high sheet, high cap (both supplies' ends, both rS) |
+| onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) | 28.4 to 62.2 nA at the binding cells; under 30 nA at sf, 85 C, high sheet (kit's rS); 31.2 to 66.4 nA after extraction | 29.8 to 31.2 nA at sf, 85 C, high sheet (kit's rS) up to 59.4 to 60.8 nA at fs, 85 C, low sheet (silicon's rS); 34.1 to 66.4 nA after extraction |
+| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction | within 0.36 us at the binding cells, 0.76 us after extraction |
+| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid | none at the binding cells, on the schematic or after extraction |
+| 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) | 39 at ff_hot and 40 at ss_cold, and 40 and 40 with reltol 1e-4; after extraction 39 (one failed to run) and 40 | 40 and 40, but three samples miss row 1 (down to 0.021 V), the same at reltol 1e-4; after extraction 39 and 40 |
+| energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) | 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V, high sheet after extraction; with ndet kept short (fourth attempt) 0.569 and 0.504 pJ | at most 0.590 pJ at the binding cells and 0.667 pJ over 40 samples at ff_hot |
+| holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA | 304 to 514 nA at the binding cells, 330 to 524 nA after extraction | 418 to 494 nA, and above 560 nA at the sf and ss cells at 85 C on the high sheet |
 
 Scaled by 1.41 to 1.49, the ratio of extracted to schematic energy that the design review of the next design step (R25) gives for the signed-off sizes, the first two would stay under 0.7 pJ (0.56 to 0.62 pJ). That is an estimate, not an extraction. The extraction of `reset-i2` gave 1.8 to 1.9 times its schematic energy, because of its slow ndet edge, so the estimate holds only for a stage whose detector keeps a regenerative edge.
 
