@@ -114,8 +114,10 @@ ff_hot gives 2 cycles.
 
 No candidate meets the whole list yet. The next step is the I2 window under
 mismatch with the interval in hand: M4 and M5 of a larger area at the same
-W/L, which narrows their mismatch, and an M1 between 8 and 10 um, which
-trades some of the swing for a shorter interval. The benches need care as
+W/L, which narrows their mismatch (at 0.84/1.0 the three samples that miss
+row 1 meet it, in a scratch check on the schematic, while the interval at
+fs, 85 C grows to 1.31 us), and an M1 between 8 and 10 um, which trades
+some of the swing for a shorter interval. The benches need care as
 well. With a reset, ngspice at its default tolerance can step to a state
 outside the rails in one time step, so the spike deck of the chosen stage
 should carry a tighter reltol.

@@ -690,6 +690,18 @@ Every binding cell fires 4 to 6 cycles with a swing of 0.221 to 0.295 V, leaves 
 
 All 80 samples give at least 3 cycles, but three miss row 1: sample 22 at ff_hot (0.131 V) and samples 2 and 22 at ss_cold (0.127 V and 0.021 V, the last with 18 cycles). Their decks run again with `.option reltol=1e-4` give the same swings (0.131, 0.128 and 0.022 V), so they are the circuit's. In sample 22 at ss_cold vmem stays near 1.22 V and out fires while one M3 unit carries under 35 nA, which points to the detector tripping before the stage regenerates, with M5's copy of the pre-fold current reaching I2 under mismatch. That is the I2 window again (not measured per sample here). With k = 3 and 63 strips k / rS is about 19 percent above that of `reset-i2`, so the window's lower side, already 2.19 there, narrows further.
 
+A scratch check of the next step, on the working tree of 1cb36e9: a copy of `lif-reset-k3.sizes.toml` with M4 and M5 at 0.84/1.0 (the same W/L, four times the area), run on the same three samples (the same seeds) and at the two hard cells with the silicon's rS:
+
+| run | cycles | swing V | interval us | first spike us |
+|---|---|---|---|---|
+| ss_cold, sample 2 | 5 | 0.252 | 0.908 | 0.10 |
+| ss_cold, sample 22 | 5 | 0.260 | 0.935 | 0.37 |
+| ff_hot, sample 22 | 4 | 0.289 | 1.163 | 0.21 |
+| sf, -40 C, 1.98 V, high sheet, high cap | 5 | 0.212 | 0.871 | 0.06 |
+| fs, 85 C, 1.62 V, low sheet, high cap | 3 | 0.306 | 1.305 | 0.09 |
+
+The three samples meet row 1 there, but the interval at fs, 85 C grows from 1.24 to 1.31 us on the schematic, which extraction would stretch further. The onset and the other cells were not run.
+
 ### `reset-k3` after extraction
 
 `nonfire layout lif --sizes designs/candidates/lif-reset-k3.sizes.toml --out FILE` on the working tree of 2a9500a, with signoff's drc, lvs and pex groups on a scratch configuration: pass, pass (91 devices, 5 ports), pass (197.2 fF of wiring, 2.65 fF on ndet, 2.60 fF on nreset, 27.96 fF on vmem); 81.1 x 70.215 um, 5694 um2. One M3 unit renamed `XM3_1` in a copy of the extracted netlist, as before:
