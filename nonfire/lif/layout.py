@@ -287,10 +287,10 @@ def tcl(sizes, source=SOURCE, gds=GDS):
         del upper["ndet"]
         detector.place(d, "MDET")
         y_up, y_down = detector.y + 0.45, detector.y - 0.45
-        drains = range(0, detector.nf + 1, 2)
-        for j in drains:
+        detector_drains = range(0, detector.nf + 1, 2)
+        for j in detector_drains:
             d.via1(detector.contact(j), y_up)
-        d.wire("metal2", [(x_ndet, y_ndet), (x_ndet, y_up), (detector.contact(drains[-1]), y_up)])
+        d.wire("metal2", [(x_ndet, y_ndet), (x_ndet, y_up), (detector.contact(detector_drains[-1]), y_up)])
         for j in range(1, detector.nf + 1, 2):
             d.via1(detector.contact(j), y_down)
             d.via1(detector.contact(j), y_rail)
