@@ -103,7 +103,11 @@ schematic it meets every aim of the plan's list: 4 to 6 cycles, swing of at
 least 0.221 V, first spike within 0.36 us, no spike at 0 nA or half the
 onset, holding current above 418 nA, and an onset of 29.8 to 31.2 nA at
 sf, 85 C on the high sheet (the bisection's step cannot place it on either
-side of 30) up to 60.8 nA. All 80 mismatch samples give at least 3 cycles,
+side of 30) up to 60.8 nA. Over the fs and sf cells of the full grid, with
+both rS, every row meets rows 1, 2, 5 and 6 and the first spike, with a
+swing of at least 0.201 V and nothing at 0 nA; 13 rows at 1.98 V with the
+low cap pass the 0.3 V rail limit by up to 13 mV, and the tt, ss and ff
+cells were not run. All 80 mismatch samples give at least 3 cycles,
 but three miss row 1 (swing down to 0.021 V), the same at reltol 1e-4:
 under mismatch the detector can trip on M5's copy of the pre-fold current,
 which is the I2 window of the plan, narrower with k = 3. After extraction

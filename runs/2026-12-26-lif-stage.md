@@ -740,17 +740,70 @@ Mismatch, 40 samples per corner, kit's rS:
 
 Against the plan's budgets after extraction (R25, R26) `reset-k3` holds the energy (at most 0.590 pJ at the binding cells and 0.667 pJ over the 40 samples at ff_hot) and the onset (34.1 to 66.4 nA), and its first spike comes within 0.76 us at every binding cell. Every binding cell gives 3 or 4 cycles, with the interval grown to 1.13 to 1.60 us (0.82 to 1.24 us on the schematic), and one extracted sample at ff_hot (7) gives only 2 cycles at an interval of 1.55 us. The three samples that miss row 1 on the schematic do not miss here, but the mismatch draws of the extracted netlist fall on other instance names and are not the same samples. The reset comes 80 to 160 ns after VREST.
 
+### The fs and sf cells of the full grid of `reset-k3`
+
+```
+nonfire crossings lif --full --processes fs,sf --sizes designs/candidates/lif-reset-k3.sizes.toml --workers 4   # on a worktree of 1cb36e9; 5224 s
+```
+
+| rS | cells | meet all | worst cycles | worst swing_v | worst energy_pj | worst out_peak_ratio | worst interval_us | worst first_spike_us | spikes at 0 nA |
+|---|---|---|---|---|---|---|---|---|---|
+| kit | 162 | 155 | 4 (fs_-40C_1.62V_rlow_cnom) | 0.204 (sf_-40C_1.98V_rhigh_chigh) | 0.467 (fs_85C_1.98V_rlow_chigh) | 1 (fs_85C_1.98V_rlow_clow) | 1.23 (fs_27C_1.98V_rlow_chigh) | 0.921 (sf_-40C_1.62V_rnom_chigh) | 0 cells fire or failed |
+| silicon | 162 | 156 | 4 (fs_-40C_1.62V_rlow_chigh) | 0.201 (sf_-40C_1.98V_rhigh_chigh) | 0.47 (fs_85C_1.98V_rlow_chigh) | 1 (fs_27C_1.98V_rlow_cnom) | 1.25 (fs_85C_1.98V_rlow_chigh) | 0.483 (fs_85C_1.62V_rnom_chigh) | 0 cells fire or failed |
+
+| rS | check | cells that miss it |
+|---|---|---|
+| kit | beyond a rail | 7 |
+| silicon | beyond a rail | 6 |
+
+DC window at the bounding cells:
+
+| cell | rS | why | onset nA | hold nA |
+|---|---|---|---|---|
+| fs_-40C_1.62V_rhigh_chigh | kit | last first spike | 41.1 to 42.5 | 296.0 to 298.0 |
+| fs_-40C_1.62V_rnom_chigh | silicon | last first spike | 42.5 to 43.9 | 296.0 to 298.0 |
+| fs_27C_1.62V_rlow_chigh | kit | longest interval | 53.8 to 55.2 | 378.0 to 380.0 |
+| fs_27C_1.8V_rhigh_clow | silicon | last first spike | 36.9 to 38.3 | 372.0 to 374.0 |
+| fs_27C_1.8V_rlow_chigh | kit | longest interval | 53.8 to 55.2 | 380.0 to 382.0 |
+| fs_27C_1.98V_rlow_chigh | kit | longest interval | 53.8 to 55.2 | 384.0 to 386.0 |
+| fs_85C_1.62V_rlow_chigh | silicon | longest interval | 59.4 to 60.8 | 422.0 to 424.0 |
+| fs_85C_1.62V_rnom_chigh | silicon | last first spike | 50.9 to 52.3 | 418.0 to 420.0 |
+| fs_85C_1.8V_rlow_chigh | silicon | longest interval | 59.4 to 60.8 | 426.0 to 428.0 |
+| fs_85C_1.98V_rlow_chigh | silicon | longest interval | 59.4 to 60.8 | 428.0 to 430.0 |
+| sf_-40C_1.62V_rnom_chigh | kit | last first spike | 36.9 to 38.3 | 556.0 to 558.0 |
+| sf_-40C_1.62V_rnom_clow | kit | last first spike | 34.1 to 35.5 | 556.0 to 558.0 |
+
+Cells that miss a check:
+
+| cell | process | temp C | vdd V | res | cap | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | reset_delay_max_ns | rail_excess_v | spikes at 0 nA | rS Mohm | rows 1, 2, 5, 6, first spike, zero input, rails |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fs_-40C_1.98V_rlow_clow | fs | -40 | 1.98 | low | low | kit | 5 | 0.271 | 0.341 | 1.008 | 0.959 | 0.21 | 92 | 0.300 | 0 | 22.30 | misses beyond a rail |
+| fs_-40C_1.98V_rnom_clow | fs | -40 | 1.98 | nom | low | kit | 5 | 0.268 | 0.335 | 1.008 | 0.924 | 0.08 | 83 | 0.304 | 0 | 26.24 | misses beyond a rail |
+| fs_-40C_1.98V_rnom_clow | fs | -40 | 1.98 | nom | low | silicon x1.172 | 6 | 0.265 | 0.334 | 1.007 | 0.904 | 0.12 | 87 | 0.304 | 0 | 30.75 | misses beyond a rail |
+| fs_-40C_1.98V_rhigh_clow | fs | -40 | 1.98 | high | low | kit | 6 | 0.264 | 0.332 | 1.008 | 0.897 | 0.17 | 80 | 0.312 | 0 | 30.17 | misses beyond a rail |
+| fs_-40C_1.98V_rhigh_clow | fs | -40 | 1.98 | high | low | silicon x1.182 | 5 | 0.261 | 0.331 | 1.007 | 0.878 | 0.06 | 80 | 0.304 | 0 | 35.66 | misses beyond a rail |
+| fs_27C_1.98V_rnom_clow | fs | 27 | 1.98 | nom | low | silicon x0.995 | 5 | 0.290 | 0.378 | 1.006 | 0.966 | 0.12 | 83 | 0.301 | 0 | 26.11 | misses beyond a rail |
+| fs_27C_1.98V_rhigh_clow | fs | 27 | 1.98 | high | low | kit | 5 | 0.285 | 0.372 | 1.006 | 0.936 | 0.07 | 80 | 0.306 | 0 | 30.17 | misses beyond a rail |
+| fs_27C_1.98V_rhigh_clow | fs | 27 | 1.98 | high | low | silicon x0.995 | 5 | 0.285 | 0.377 | 1.006 | 0.937 | 0.07 | 80 | 0.307 | 0 | 30.02 | misses beyond a rail |
+| sf_-40C_1.98V_rlow_clow | sf | -40 | 1.98 | low | low | kit | 7 | 0.218 | 0.294 | 1.008 | 0.720 | 0.11 | 75 | 0.301 | 0 | 22.30 | misses beyond a rail |
+| sf_-40C_1.98V_rnom_clow | sf | -40 | 1.98 | nom | low | kit | 7 | 0.213 | 0.290 | 1.008 | 0.688 | 0.06 | 74 | 0.308 | 0 | 26.24 | misses beyond a rail |
+| sf_-40C_1.98V_rnom_clow | sf | -40 | 1.98 | nom | low | silicon x1.172 | 7 | 0.210 | 0.288 | 1.008 | 0.674 | 0.06 | 73 | 0.303 | 0 | 30.75 | misses beyond a rail |
+| sf_-40C_1.98V_rhigh_clow | sf | -40 | 1.98 | high | low | kit | 7 | 0.209 | 0.289 | 1.008 | 0.665 | 0.26 | 70 | 0.313 | 0 | 30.17 | misses beyond a rail |
+| sf_-40C_1.98V_rhigh_clow | sf | -40 | 1.98 | high | low | silicon x1.182 | 7 | 0.206 | 0.287 | 1.005 | 0.651 | 0.05 | 74 | 0.308 | 0 | 35.66 | misses beyond a rail |
+
+Rows 1, 2, 5 and 6 hold at all 324 rows: at least 4 cycles, a swing of at least 0.201 V (sf, -40 C, 1.98 V, high sheet, high cap, silicon's rS), at most 0.47 pJ and an interval of at most 1.25 us. Every row leaves its operating point within 0.92 us with no kick, none fires at 0 nA, and the reset comes at most 92 ns after VREST. The onset at the bounding cells lies at 34.1 to 60.8 nA and the holding current at 296 nA or more. The only misses are the 0.3 V rail limit at 13 rows, by 0 to 13 mV (0.300 to 0.313 V), every one at 1.98 V with the low cap, as for `reset-i2`. The tt, ss and ff cells of this grid were not run: the time of this stop did not allow it.
+
 ## Where each candidate stands against the list
 
 | plan's aim | `reset` | `reset_vs` | `reset-i2` | `reset-k3` |
 |---|---|---|---|---|
 | reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns | 29 to 81 ns at the binding cells, 56 to 120 ns over the fs and sf grid (14 rows over 100 ns); after extraction ng reaches vss about at VREST (the column reads the end of the pulse) | 21 to 78 ns at the binding cells, except -294 ns in the first cycle after the operating point at ff_hot (silicon's rS); 80 to 160 ns after extraction |
-| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step | at most 0.283 V at the binding cells, vmem included; at most 0.180 V after extraction |
-| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 | 4 to 6 at the binding cells, 3 or 4 after extraction |
-| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid | at least 0.221 V at the binding cells and 0.201 V at sf, -40 C, high sheet, high cap (both supplies' ends, both rS) |
+| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step | at most 0.283 V at the binding cells, vmem included; 13 rows of the fs and sf grid by up to 13 mV, all at 1.98 V with the low cap; at most 0.180 V after extraction |
+| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 | 4 to 6 at the binding cells, at least 4 at every row of the fs and sf grid; 3 or 4 after extraction; tt, ss and ff grid not run |
+| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid | at least 0.221 V at the binding cells and 0.201 V over the fs and sf grid (sf, -40 C, 1.98 V, high sheet, high cap) |
 | onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) | 28.4 to 62.2 nA at the binding cells; under 30 nA at sf, 85 C, high sheet (kit's rS); 31.2 to 66.4 nA after extraction | 29.8 to 31.2 nA at sf, 85 C, high sheet (kit's rS) up to 59.4 to 60.8 nA at fs, 85 C, low sheet (silicon's rS); 34.1 to 66.4 nA after extraction |
-| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction | within 0.36 us at the binding cells, 0.76 us after extraction |
-| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid | none at the binding cells, on the schematic or after extraction |
+| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction | within 0.36 us at the binding cells and 0.92 us over the fs and sf grid, 0.76 us after extraction |
+| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid | none at the binding cells, on the schematic or after extraction; none at 0 nA over the fs and sf grid |
 | 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) | 39 at ff_hot and 40 at ss_cold, and 40 and 40 with reltol 1e-4; after extraction 39 (one failed to run) and 40 | 40 and 40, but three samples miss row 1 (down to 0.021 V), the same at reltol 1e-4; after extraction 39 and 40 |
 | energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) | 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V, high sheet after extraction; with ndet kept short (fourth attempt) 0.569 and 0.504 pJ | at most 0.590 pJ at the binding cells and 0.667 pJ over 40 samples at ff_hot |
 | holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA | 304 to 514 nA at the binding cells, 330 to 524 nA after extraction | 418 to 494 nA, and above 560 nA at the sf and ss cells at 85 C on the high sheet |
