@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from nonfire import ROOT, corners
-from nonfire.lif import candidate, crossings
+from nonfire.lif import candidate, crossings, stage
 
 ROWS = crossings.limits()
 TT = corners.load("lif")["tt"]
@@ -104,12 +104,20 @@ def test_given_netlist_with_the_lif_ports(tmp_path):
     assert candidate.given_netlist(netlist) == netlist.resolve()
 
 
+def test_given_netlist_whose_ports_go_on_over_a_plus_line(tmp_path):
+    netlist = tmp_path / "lif.spice"
+    netlist.write_text(".subckt lif vmem out\n+ ibias vdd\n* the last port\n+ vss\nX0 vmem vss vss res\n.ends\n")
+    assert candidate.given_netlist(netlist) == netlist.resolve()
+
+
 @pytest.mark.parametrize("text, said", [
     (None, "not found"),
     ("* nothing here\n", "holds no .subckt lif"),
     (".subckt lif2 vmem out ibias vdd vss\n.ends\n", "holds no .subckt lif"),
     (".subckt lif vmem out vdd ibias vss\n.ends\n", "has the ports vmem out vdd ibias vss"),
     (".subckt lif vmem out ibias vdd\n.ends\n", "has the ports vmem out ibias vdd,"),
+    (".subckt lif vmem out\n+ ibias vdd\nX0 vmem vss vss res\n+ vss\n.ends\n", "has the ports vmem out ibias vdd,"),
+    (".subckt lif vmem out ibias\n+ vdd vss extra\n.ends\n", "has the ports vmem out ibias vdd vss extra"),
 ])
 def test_given_netlist_that_cannot_serve_fails(tmp_path, text, said):
     netlist = tmp_path / "lif.spice"
@@ -119,11 +127,51 @@ def test_given_netlist_that_cannot_serve_fails(tmp_path, text, said):
         candidate.given_netlist(netlist)
 
 
-def test_missing_netlist_exits_2_and_writes_nothing(tmp_path):
-    workdir = tmp_path / "work"
+EXTRACTED = """.subckt lif vmem out ibias vdd vss
+X7 vmem nd nd vmem sky130_fd_pr__pfet_01v8 w=1.63 l=0.52
+X8 nd nd vmem vmem sky130_fd_pr__pfet_01v8 w=1.63 l=0.52
+X9 nd nd vmem vmem sky130_fd_pr__pfet_01v8 w=1.63 l=0.52
+.ends
+"""
+
+
+def test_an_extraction_gets_one_m3_unit_named_for_the_probe(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED)
+    written = stage.probed_netlist(netlist, tmp_path / "cell")
+    lines = written.read_text().splitlines()
+    assert written == tmp_path / "cell" / "lif.spice"
+    assert lines[0].startswith("* ") and "X8 named XM3_1" in lines[0]
+    # X7 has its drain on vmem, so the probe's sign would turn; the first unit the right way round is named
+    assert lines[2:5] == ["X7 vmem nd nd vmem sky130_fd_pr__pfet_01v8 w=1.63 l=0.52",
+                          "XM3_1 nd nd vmem vmem sky130_fd_pr__pfet_01v8 w=1.63 l=0.52",
+                          "X9 nd nd vmem vmem sky130_fd_pr__pfet_01v8 w=1.63 l=0.52"]
+
+
+def test_a_netlist_with_the_name_is_copied_unchanged(tmp_path):
+    netlist = tmp_path / "lif.spice"
+    netlist.write_text(EXTRACTED.replace("X9", "XM3_1"))
+    written = stage.probed_netlist(netlist, tmp_path / "cell")
+    assert written.read_text() == EXTRACTED.replace("X9", "XM3_1")
+
+
+def test_a_netlist_with_no_m3_unit_fails(tmp_path):
+    netlist = tmp_path / "lif.spice"
+    netlist.write_text(EXTRACTED.replace("X8 nd nd", "X8 nd nx").replace("X9 nd nd", "X9 nd nx"))
+    with pytest.raises(stage.NetlistError, match="no pfet nd nd vmem vmem"):
+        stage.probed_netlist(netlist, tmp_path / "cell")
+    assert not (tmp_path / "cell").exists()
+
+
+@pytest.mark.parametrize("text, said", [(None, "not found"),
+                                        (EXTRACTED.replace(" nd nd ", " nd nx "), "no pfet nd nd vmem vmem")])
+def test_netlist_that_cannot_serve_exits_2_and_writes_nothing(tmp_path, text, said):
+    workdir, netlist = tmp_path / "work", tmp_path / "extracted.spice"
+    if text is not None:
+        netlist.write_text(text)
     command = [sys.executable, "-m", "nonfire.cli", "candidate", "lif", "--workdir", str(workdir),
                "--sizes", str(ROOT / "designs" / "candidates" / "lif-reset-i2.sizes.toml"),
-               "--netlist", str(tmp_path / "missing.spice")]
+               "--netlist", str(netlist)]
     result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 2 and "not found" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert result.returncode == 2 and said in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert not workdir.exists()

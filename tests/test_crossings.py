@@ -140,3 +140,22 @@ def test_a_garbled_spec_file_fails_the_supplies(tmp_path):
     path.write_text("block = \"lif\"\n[corners]\nsupplies = \"1.62\"\n")
     with pytest.raises(spec_module.SpecError):
         crossings.supply_range(path)
+
+
+@pytest.mark.parametrize("open_high", [False, True])
+def test_window_passes_the_open_top_to_the_hold(tmp_path, monkeypatch, open_high):
+    from nonfire.lif import workloads
+    seen = {}
+
+    def run_hold(*args, open_high=False):
+        seen["open_high"] = open_high
+        return {"hold": (3e-9, 4e-9)}
+    monkeypatch.setattr(workloads, "run_onset", lambda *args: {"onset": (1e-9, 2e-9)})
+    monkeypatch.setattr(workloads, "run_hold", run_hold)
+    crossings.run_window({}, LISTED[0][0], tmp_path / "window", tmp_path / "lif.spice", "kit", open_high=open_high)
+    assert seen == {"open_high": open_high}
+
+
+def test_the_search_keeps_the_top_of_the_window_open():
+    from nonfire.lif import stagesearch
+    assert stagesearch.RUNS["window"].keywords == {"open_high": True}

@@ -48,7 +48,8 @@ def run_cell(sizes, one, folder, cell, kind):
     """Every check at one cell and rS; the quiet runs at half the onset take the top of its bracket."""
     folder = spice.fresh(folder)
     found = {"spike": fullgrid.attempt(spike_with_timing, sizes, one, folder / "spike", cell, kind),
-             "window": fullgrid.attempt(crossings.run_window, sizes, one, folder / "window", cell, kind, True)}
+             "window": fullgrid.attempt(crossings.run_window, sizes, one, folder / "window", cell, kind,
+                                        open_high=True)}
     run_cell_of = fullgrid.cell_for(kind, one, folder, cell)
     for name, share, kick in QUIET:
         if share and "error" in found["window"]:
@@ -120,9 +121,17 @@ def given_netlist(path):
     path = Path(path).resolve()
     if not path.is_file():
         raise CandidateError(f"netlist {path} not found")
-    for line in path.read_text(errors="replace").splitlines():
-        fields = line.lower().split()
+    lines = path.read_text(errors="replace").lower().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
         if fields[:2] == [".subckt", "lif"]:
+            # a port list may go on over '+' lines, with comment lines between them as ngspice allows
+            for more in lines[number + 1:]:
+                if more.startswith("*") or not more.strip():
+                    continue
+                if not more.startswith("+"):
+                    break
+                fields += more[1:].split()
             if fields[2:] != list(PORTS):
                 raise CandidateError(f"netlist {path}: lif has the ports {' '.join(fields[2:])}, not {' '.join(PORTS)}")
             return path
@@ -140,6 +149,8 @@ def command(args):
     workdir = Path(args.workdir)
     if args.netlist:
         cell = given_netlist(args.netlist)
+        if fullgrid.stage_kind(sizes) != "thyristor":
+            cell = stage.probed_netlist(cell, workdir / "cell")
     else:
         cell = render.render_cell(sizes, workdir / "cell", source=args.sizes)
     listed = binding_cells()

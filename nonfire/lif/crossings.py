@@ -129,7 +129,7 @@ def run_window(sizes, one, folder, cell, kind, open_high=False):
     if kind == "silicon":
         cell = silicon_cell(one, folder / "cell", cell)
     found = workloads.run_onset(sizes, one, folder / "onset", cell)
-    found.update(workloads.run_hold(sizes, one, folder / "hold", cell, open_high))
+    found.update(workloads.run_hold(sizes, one, folder / "hold", cell, open_high=open_high))
     return found
 
 
@@ -207,7 +207,8 @@ def command(args):
         missed = [one for one, _ in listed if "error" not in results[one["name"]]
                   and any(misses(results[one["name"]][kind], rows) for kind in ("kit", "silicon"))]
         window_jobs = {(one["name"], kind): pool.submit(run_window, sizes, one,
-                                                        workdir / one["name"] / f"window_{kind}", cell, kind)
+                                                        workdir / one["name"] / f"window_{kind}", cell, kind,
+                                                        open_high=True)
                        for one in missed for kind in ("kit", "silicon")}
         windows = {}
         for key, job in window_jobs.items():

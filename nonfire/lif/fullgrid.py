@@ -117,9 +117,9 @@ def run_zero(sizes, one, folder, cell, kind):
 JOBS = {"spike": run_spike, "zero": run_zero}
 
 
-def attempt(function, *args):
+def attempt(function, *args, **keywords):
     try:
-        return function(*args)
+        return function(*args, **keywords)
     except (RuntimeError, measure.MeasureError, OSError) as error:
         return {"error": " ".join(str(error).split())}
 
@@ -236,6 +236,8 @@ def command(args):
     workdir = Path(args.workdir)
     if args.extracted:
         cell = workloads.cell_for(args.block, True)
+        if stage_kind(sizes) != "thyristor":
+            cell = stage.probed_netlist(cell, workdir / "cell")
     elif args.sizes:
         cell = render.render_cell(sizes, workdir / "cell", source=args.sizes)
     else:
@@ -262,7 +264,7 @@ def command(args):
                 reasons.setdefault((one["name"], kind), []).append(why)
         # a holding current above the bisection's range is open above, not undecided
         window_jobs = {pool.submit(attempt, crossings.run_window, sizes, known[name], workdir / name / f"window_{kind}",
-                                   cell, kind, True): (name, kind, " and ".join(why))
+                                   cell, kind, open_high=True): (name, kind, " and ".join(why))
                        for (name, kind), why in reasons.items()}
         for future in as_completed(window_jobs):
             windows[window_jobs[future]] = future.result()

@@ -106,3 +106,35 @@ def vs_margin(sizes, corner, folder, vs_v):
     found = devices.run(sizes, corner, folder)
     slope, vg_trig, _ = equations.stage_quantities(found, sizes["mirror"]["k"])
     return margin(vg_trig, slope, vs_v)
+
+
+# AN EXTRACTED NETLIST
+M3_NAME = "XM3_1"
+M3_UNIT = ["nd", "nd", "vmem", "vmem", "sky130_fd_pr__pfet_01v8"]   # drain, gate, source, body, model
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def probed_netlist(path, folder):
+    """The netlist with one M3 unit named as the spike bench probes it, written to folder/lif.spice.
+
+    An extraction names its devices by number, so the first pfet with drain and
+    gate on nd and source and body on vmem takes the schematic's name. A netlist
+    that already has the name is copied unchanged; one with no such unit fails.
+    """
+    lines = Path(path).read_text().splitlines()
+    names = [line.split()[0].lower() for line in lines if line.strip()]
+    if M3_NAME.lower() not in names:
+        units = [number for number, line in enumerate(lines) if line.lower().split()[1:6] == M3_UNIT]
+        if not units:
+            raise NetlistError(f"{path}: no pfet {' '.join(M3_UNIT[:4])} to name {M3_NAME}, "
+                               "so the reset's timing cannot be probed")
+        fields = lines[units[0]].split()
+        lines[units[0]] = " ".join([M3_NAME] + fields[1:])
+        lines.insert(0, f"* {path} with {fields[0]} named {M3_NAME}, written by nonfire.lif.stage.probed_netlist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lif.spice").write_text("\n".join(lines) + "\n")
+    return folder / "lif.spice"

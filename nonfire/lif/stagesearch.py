@@ -9,6 +9,7 @@ nonfire size maximises the worst relative margin over all of them.
 """
 import copy
 import dataclasses
+import functools
 import json
 import math
 import tempfile
@@ -199,7 +200,7 @@ def jobs(samples):
 
 # a holding current above the bisection's range meets a least target, so the window keeps its top open
 RUNS = {"spike": fullgrid.run_spike, "zero": fullgrid.run_zero,
-        "window": lambda *args: crossings.run_window(*args, open_high=True)}
+        "window": functools.partial(crossings.run_window, open_high=True)}
 
 
 def run_job(job, sizes, folder, cell):
