@@ -135,6 +135,44 @@ def test_unparsed_line_fails(tmp_path):
         measure.read_table(path, measure.SPIKE_COLUMNS)
 
 
+def rows_of(path):
+    lines = path.read_text().splitlines()
+    return lines[0], lines[1:]
+
+
+def test_stop_time_written_twice_keeps_the_later_row(tmp_path):
+    path = tmp_path / "spike.txt"
+    synthetic.write(path, synthetic.neuron())
+    head, rows = rows_of(path)
+    fields = rows[-1].split()
+    fields[1] = "1.23456789e-01"
+    path.write_text("\n".join([head] + rows + [" ".join(fields)]) + "\n")
+    table = measure.read_table(path, measure.SPIKE_COLUMNS)
+    assert len(table["time"]) == len(rows)
+    assert table["v(vmem)"][-1] == pytest.approx(0.123456789)
+
+
+@pytest.mark.parametrize("where", [10, -3])
+def test_time_written_twice_before_the_stop_fails(tmp_path, where):
+    path = tmp_path / "spike.txt"
+    synthetic.write(path, synthetic.neuron())
+    head, rows = rows_of(path)
+    rows.insert(where, rows[where])
+    path.write_text("\n".join([head] + rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="time does not increase"):
+        measure.read_table(path, measure.SPIKE_COLUMNS)
+
+
+def test_time_that_goes_back_at_the_stop_fails(tmp_path):
+    path = tmp_path / "spike.txt"
+    synthetic.write(path, synthetic.neuron())
+    head, rows = rows_of(path)
+    rows.append(rows[-2])
+    path.write_text("\n".join([head] + rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="time does not increase"):
+        measure.read_table(path, measure.SPIKE_COLUMNS)
+
+
 def test_short_run_fails():
     with pytest.raises(measure.MeasureError, match="shorter"):
         measure.spike_figures(synthetic.neuron(stop=4e-6))
