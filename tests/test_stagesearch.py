@@ -118,7 +118,15 @@ def test_onset_floor_and_hold_take_the_bottom_of_the_bracket():
 
 def test_any_spike_at_zero_input_misses():
     assert margin("zero", {"spikes": 1}, "zero_input") == -1.0
-    assert margin("zero", {"spikes": 0}, "zero_input") == 0.0
+    assert margin("zero", {"spikes": 0}, "zero_input") == 1.0
+
+
+def test_a_quiet_run_leaves_the_worst_margin_to_the_other_targets():
+    _, worst, where = stagesearch.score({job("zero"): {"spikes": 0}, job("spike"): spike(first_spike_us=3.0)},
+                                        TARGETS)
+    # the output peak, 1.0 of vdd over the least 0.9, is the spike's narrowest margin
+    assert worst == pytest.approx((1.0 - 0.9) / 0.9)
+    assert where == "out_peak at sf_85C_1.62V_rhigh_chigh kit"
 
 
 # A FAILED RUN OR A MISSING FIGURE
@@ -286,7 +294,8 @@ def test_command_writes_where_out_names(tmp_path, monkeypatch):
     stub_evaluation(monkeypatch)
     out = tmp_path / "chosen.sizes.toml"
     assert size(tmp_path, "--budget", "1", "--out", str(out)) == 0
-    assert render.sizes_for("lif", out)["search"]["margin"] == 0.0
+    # the stub's narrowest margin is the output peak, 1.0 of vdd over the least 0.9
+    assert render.sizes_for("lif", out)["search"]["margin"] == pytest.approx(0.1111)
     assert not (tmp_path / "size" / "lif.sizes.toml").exists() and (tmp_path / "size" / "report.md").is_file()
 
 

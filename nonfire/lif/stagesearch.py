@@ -255,8 +255,12 @@ def reset_margin(figures):
 
 
 def quiet(spikes):
-    """0 when nothing fired, -1 with any spike or a count that is not a whole number."""
-    return 0.0 if isinstance(spikes, int) and not isinstance(spikes, bool) and spikes == 0 else -1.0
+    """1 when nothing fired, -1 with any spike or a count that is not a whole number.
+
+    The check has no graded margin, so a quiet run takes the top of the range
+    that score clips every margin to, and leaves the worst margin to the others.
+    """
+    return 1.0 if isinstance(spikes, int) and not isinstance(spikes, bool) and spikes == 0 else -1.0
 
 
 MARGINS = {

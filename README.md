@@ -125,7 +125,7 @@ A garbled or empty `--vs` range, an unknown block or corner, or a failed simulat
 
 Each evaluation runs one ngspice deck per process corner, side by side, one thread each, in its own folder under `build/size/`. The deck loads the process models once and steps through its points with `alterparam` and `reset`: the temperature, the supply, the sheet and the cap corner change between points. The sheet reaches rS through the length of every segment and the cap corner through the side of C1, with factors taken from the kit's own low, nominal and high files. The onset and holding points also carry the temperature factor of rS that ngspice drops (read from the kit's model card), where it makes the case worse. At each extreme temperature the short spike bench runs from the DC operating point at the lowest supply on the low sheet and at the highest supply on the high sheet, and at 27 C at the lowest supply on the nominal sheet. The onset is bisected from the operating point at the lowest supply on the smallest rS, and the holding current (the largest input at which out still rises twice in the last 5 us) at the highest supply on the largest. A progress line per evaluation gives the evaluations done, the best worst-corner margin and the time. `--compare-unseeded` runs the same search from a random start beside it, until its first candidate that meets every target, and prints both counts and times.
 
-`nonfire size --candidate FILE` searches a candidate stage of kind `reset` instead of the thyristor, with the same CMA-ES search, seed and budget. It starts from the candidate's own sizes, so evaluation 1 is the candidate, and moves k, the mirror unit, M1, M4, rS (in whole strips of the candidate's length, from the ohms of one strip at tt), the sense device's length and the charge units within the bounds of `specs/lif-stage.toml`. The loader refuses an unknown or missing key, a garbled value, a bound that is upside down and a fraction where a whole number goes; a candidate value outside the bounds, or a stage of another kind, exits with status 2 before anything is written. Each evaluation runs, on `--workers` ngspice processes side by side (one folder per run under `build/size/candidate/`), the spike bench from the operating point and 10 us at 0 nA at the five hardest cells of the `reset-i2` full grid (run `runs/2026-12-26-lif-stage`: sf at -40 C, 1.98 V; sf at 85 C, 1.62 and 1.98 V, all on the high sheet; fs at 85 C, 1.62 V and ff at 85 C, 1.98 V, both on the low sheet; high cap throughout), each with the kit's rS and the silicon's; the DC window at sf, 85 C, 1.62 V, high sheet with the kit's rS and at fs, 85 C, 1.62 V, low sheet with the silicon's; and the spike bench over the kit's mismatch at ff_hot and ss_cold, `--samples` samples per corner (seeds 1 to N, 2 unless named). The margins are those of `specs/lif.toml` (cycles, swing, energy, output peak and interval at every cell, the onset at fs and the holding current at sf), the first spike within 4 us with no kick, an onset of at least 30 nA at sf, no spike at 0 nA, and at least 3 cycles and 180 mV of swing in every sample. A run that fails, or lacks a figure, counts as a margin of -1 for each target it measures. A holding current above the top of the bisection's range (562 nA) reads as that top, open above, and meets its target. A spike run whose reset could not be timed, or whose reset node, ng or vmem goes more than 0.3 V beyond a rail, misses too. The trial table and the best evaluation's figures per cell, rS and sample go to `build/size/report.md`, and the best sizes, with their `[stage]` table, to `build/size/lif.sizes.toml` (or the file that `--out` names). The status is 0 when the best worst margin is not negative and 1 otherwise.
+`nonfire size --candidate FILE` searches a candidate stage of kind `reset` instead of the thyristor, with the same CMA-ES search, seed and budget. It starts from the candidate's own sizes, so evaluation 1 is the candidate, and moves k, the mirror unit, M1, M4, rS (in whole strips of the candidate's length, from the ohms of one strip at tt), the sense device's length and the charge units within the bounds of `specs/lif-stage.toml`. The loader refuses an unknown or missing key, a garbled value, a bound that is upside down and a fraction where a whole number goes; a candidate value outside the bounds, or a stage of another kind, exits with status 2 before anything is written. Each evaluation runs, on `--workers` ngspice processes side by side (one folder per run under `build/size/candidate/`), the spike bench from the operating point and 10 us at 0 nA at the five hardest cells of the `reset-i2` full grid (run `runs/2026-12-26-lif-stage`: sf at -40 C, 1.98 V; sf at 85 C, 1.62 and 1.98 V, all on the high sheet; fs at 85 C, 1.62 V and ff at 85 C, 1.98 V, both on the low sheet; high cap throughout), each with the kit's rS and the silicon's; the DC window at sf, 85 C, 1.62 V, high sheet with the kit's rS and at fs, 85 C, 1.62 V, low sheet with the silicon's; and the spike bench over the kit's mismatch at ff_hot and ss_cold, `--samples` samples per corner (seeds 1 to N, 2 unless named). The margins are those of `specs/lif.toml` (cycles, swing, energy, output peak and interval at every cell, the onset at fs and the holding current at sf), the first spike within 4 us with no kick, an onset of at least 30 nA at sf, no spike at 0 nA, and at least 3 cycles and 180 mV of swing in every sample. A run that fails, or lacks a figure, counts as a margin of -1 for each target it measures. A quiet run at 0 nA has no graded margin and counts as +1, the top of the clipped range, so the worst margin comes from the other targets. A holding current above the top of the bisection's range (562 nA) reads as that top, open above, and meets its target. A spike run whose reset could not be timed, or whose reset node, ng or vmem goes more than 0.3 V beyond a rail, misses too. The trial table and the best evaluation's figures per cell, rS and sample go to `build/size/report.md`, and the best sizes, with their `[stage]` table, to `build/size/lif.sizes.toml` (or the file that `--out` names). The status is 0 when the best worst margin is not negative and 1 otherwise.
 
 `nonfire crossings lif` runs the spike bench, from the operating point and from vmem = 0, at the crossings of the plan's section 4: the seven sign-off corners; ss at -40 C and ff at 85 C, both at 1.62 V, on both sheets; every process at -40 and 85 C and at 1.62 and 1.98 V with the sheet against the nfet (low sheet with ss and fs, high with ff and sf, both with tt); and each sign-off corner with the cap against its sheet. Every case runs again with the silicon's rS, as `spike_silicon_rs` does. Rows 1, 2, 5 and 6 are judged with the limits read from `signoff/lif.limits.toml`. For every case that misses a row it also bisects the onset from the operating point with the kit's and the silicon's rS, so that a slow start can be told from a stable silence. The tables go to `build/crossings/crossings.md`.
 
