@@ -18,8 +18,8 @@ def read_table(path, columns, axis="time", direction=1):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     The axis column must move in the given direction (1 up, -1 down) at every row.
-    ngspice can write the stop time twice, as its last two rows; the later of
-    those two is kept. A repeated value anywhere else fails.
+    ngspice can write the axis's last point twice, as its last two rows; the
+    later of those two is kept. A repeated value anywhere else fails.
     """
     path = Path(path)
     if not path.is_file():
@@ -48,8 +48,8 @@ def read_table(path, columns, axis="time", direction=1):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite samples")
-    last = data[:, names.index(axis)]
-    if len(last) > 2 and last[-1] == last[-2] and direction * (last[-2] - last[-3]) > 0:
+    points = data[:, names.index(axis)]
+    if len(points) > 2 and points[-1] == points[-2] and direction * (points[-2] - points[-3]) > 0:
         data = np.delete(data, -2, axis=0)
     table = {name: data[:, names.index(name)] for name in columns}
     if np.any(direction * np.diff(table[axis]) <= 0):
