@@ -133,7 +133,7 @@ Each evaluation runs one ngspice deck per process corner, side by side, one thre
 
 `nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's node, ng and vmem go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them). `--netlist` runs all of it on a given netlist of the candidate, such as its extraction, in place of the rendered schematic. The netlist must hold `lif` with the ports vmem, out, ibias, vdd and vss (the port list may go on over `+` lines). The reset's timing reads M3's current from an instance named `XM3_1`. An extraction numbers its devices, so for a stage with a reset `--netlist` and `crossings --full --extracted` run a copy, written to the work folder, in which the first pfet with drain and gate on nd and source and body on vmem takes that name; a netlist with no such pfet stops the command with exit 2.
 
-Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. `lif-reset-i2` is the `reset` stage with the detector at one bias unit and no hysteresis unit, and `lif-reset-k3` is `lif-reset-i2` with k = 3, rS of 63 strips and M1 at 0.76/10. `nonfire layout lif --sizes FILE --out FILE` draws the `reset` stage as well; with no hysteresis unit it puts the I2 units beside the first buffer stage, so that ndet stays short. The first three use a mirror ratio of 2 and `lif-reset-k3` a ratio of 3, not the 10:1 of the specification's description, because the reset ends the high state and a small k keeps the onset low. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid` and `runs/2026-12-26-lif-stage`.
+Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. `lif-reset-i2` is the `reset` stage with the detector at one bias unit and no hysteresis unit, `lif-reset-k3` is `lif-reset-i2` with k = 3, rS of 63 strips and M1 at 0.76/10, and `lif-reset-k3m` is `lif-reset-k3` with M4 and M5 at 0.84/1.0 (four times the area, for their mismatch), three charge units, M1 at 0.76/9 and 56 strips. `nonfire layout lif --sizes FILE --out FILE` draws the `reset` stage as well; with no hysteresis unit it puts the I2 units beside the first buffer stage, so that ndet stays short. The first three use a mirror ratio of 2 and the last two a ratio of 3, not the 10:1 of the specification's description, because the reset ends the high state and a small k keeps the onset low. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid` and `runs/2026-12-26-lif-stage`.
 
 `nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 
