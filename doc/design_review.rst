@@ -281,7 +281,9 @@ extraction (``signoff run signoff/lif.toml``).
        21.5 fF on ndet lay beside ns. With the I2 unit beside MP1 (third
        layout, commit 0191fa3, 2.65 fF on ndet) the same run gives 0.504
        and 0.569 pJ, and at most 0.613 pJ over 40 mismatch samples at
-       ff_hot, inside the budget.
+       ff_hot, inside the budget. The sixth attempt, ``reset-k3m``, draws
+       at most 0.623 pJ at the binding cells and 0.649 pJ over 40 samples
+       at ff_hot after extraction (same run).
        ``tests/test_stage_sim.py`` holds the ``reset`` candidate's energy at
        tt to ngspice's own integral of the supply power within 5 percent.
        ``tests/test_layout_reset.py`` holds the reset leg's devices and the
@@ -302,9 +304,12 @@ extraction (``signoff run signoff/lif.toml``).
        after extraction at the binding cells (31.2 to 66.4 nA, under the
        70 nA budget) and its first spike (up to 7.38 us with the second
        layout and 8.49 us with the third, against 4.99 us on the
-       schematic). ``nonfire size --candidate`` holds the first spike to
-       4 us and the onset to at least 30 nA at the hard cells of the
-       candidate's full grid.
+       schematic), and ``reset-k3m``'s (34.1 to 65.0 nA, first spike within
+       0.57 us). Over its full grid on the schematic ``reset-k3m`` still
+       leaves the operating point at 4.14 to 5.61 us at six rows of fs,
+       -40 C, low sheet with the kit's rS. ``nonfire size --candidate``
+       holds the first spike to 4 us and the onset to at least 30 nA at the
+       hard cells of the candidate's full grid.
    * - R28
      - With a reset on ng, a stage with no off state fires without input,
        and no row at 100 nA sees it.

@@ -21,9 +21,9 @@ The candidates
 
 Stages with a reset of ng, triggered by the end of the discharge, were run
 at eight binding cells with both rS, over 40 mismatch samples at ff_hot and
-ss_cold, and over the fs and sf cells of the full grid (run
-``runs/2026-12-26-lif-stage``). Five attempts are recorded there: three
-stages, a layout of the third, and the third resized.
+ss_cold, and over the fs and sf cells of the full grid, ``reset-i2`` and
+``reset-k3m`` over all of it (run ``runs/2026-12-26-lif-stage``). Six attempts are recorded there:
+three stages, a layout of the third, and the third resized twice.
 
 * ``reset`` (k = 2, 50 strips) ends the high state 28 to 50 ns after vmem
   reaches VREST, keeps its nodes within 0.23 V of the rails, and holds
@@ -36,8 +36,10 @@ stages, a layout of the third, and the third resized.
 * ``reset-i2`` is ``reset`` with the detector at one bias unit and no
   hysteresis unit.
 * ``reset-k3`` is ``reset-i2`` with k = 3, rS of 63 strips and M1 at
-  0.76/10. It is the nearest to the plan's list, and no stage meets the
-  list yet.
+  0.76/10.
+* ``reset-k3m`` is ``reset-k3`` with M4 and M5 at 0.84/1.0, three charge
+  units, M1 at 0.76/9 and rS of 56 strips. It is the nearest to the plan's
+  list, and no stage meets the list yet.
 
 The first two share one fault that the rows at 100 nA do not show. The
 reset is armed by the spike, so a DC latch whose M5 current stays below the
@@ -116,23 +118,57 @@ its energy (at most 0.590 pJ at the binding cells), onset (34.1 to
 1.60 us at fs, 85 C on the low sheet, and one of 40 extracted samples at
 ff_hot gives 2 cycles.
 
-No candidate meets the whole list yet. The next step is the I2 window under
-mismatch with the interval in hand: M4 and M5 of a larger area at the same
-W/L, which narrows their mismatch (at 0.84/1.0 the three samples that miss
-row 1 meet it, in a scratch check on the schematic, while the interval at
-fs, 85 C grows to 1.31 us), and an M1 between 8 and 10 um, which trades
-some of the swing for a shorter interval. The benches need care as
-well. With a reset, ngspice at its default tolerance can step to a state
-outside the rails in one time step, so the spike deck of the chosen stage
-should carry a tighter reltol.
+The sixth attempt, ``reset-k3m``, takes the next step that ``reset-k3``
+named. M4 and M5 at four times the area narrow their mismatch, a third
+charge unit and M1 at 0.76/9 win back the interval that the larger M4
+costs, and 56 strips lift the onset at sf, 85 C on the high sheet to
+31.2 to 32.7 nA, clear of the floor (``reset-k3`` lies at 30.02 to 30.20 nA
+when bisected to 0.18 nA). At the sixteen binding rows on the schematic it
+meets every aim of the plan's list, with 4 to 6 cycles, a swing of at least
+0.212 V, a first spike within 0.41 us, nothing at 0 nA or half the onset,
+an onset of up to 59.4 nA and a holding current of 540 nA or more. After
+extraction it draws at most 0.623 pJ at the binding cells and 0.649 pJ over
+40 samples at ff_hot, its onset stays at 65.0 nA or less and its first
+spike within 0.57 us (R25, R26). Over the whole full grid on the
+schematic, 810 rows with both rS, 794 rows meet every check and nothing
+fires at 0 nA (run ``runs/2026-12-26-lif-stage``). It still misses the list in four places:
+
+* The first spike at fs, -40 C on the low sheet with the kit's rS, 4.14 to
+  5.61 us at six rows. Fewer strips of rS cause it. With 58 strips and M1
+  at 0.76/9 a scratch run starts there within 0.42 us, with the onset at
+  sf, 85 C at 30.55 to 30.72 nA, but that variant has run nowhere else.
+* The rail limit at four rows of sf, 85 C, 1.62 V with the low cap, by 1 to
+  5 mV.
+* One extracted mismatch sample at ss_cold, which gives 2 cycles because
+  out fires before the stage regenerates (the I2 window under mismatch),
+  and one more whose pulse peaks at 0.513 of vdd.
+* Three mismatch samples and six rows of the grid that ngspice stops at
+  its default tolerance, with an operating point outside the rails or a
+  single step to tens of volts. Each fires and meets the rows when run
+  again with ``reltol=1e-4``, except one sample, which needs gmin stepping
+  off. The same change breaks one grid row. The spike deck of the chosen
+  stage needs both a tighter tolerance and a check that refuses an
+  operating point outside the rails.
+
+After extraction its interval grows to 1.58 us at fs, 85 C on the low
+sheet. The largest part of the growth is the slow passage of vmem through
+the fold, where 100 nA lies only 1.5 to 1.7 times over the onset, and the
+reset's timing does not touch it. An interval under about 1.5 us gives 3 cycles in the last 5 us
+at every phase. Sign-off of the chosen stage (the next issue) needs margin
+there, which a lower onset at the fast-nfet corners would give.
+
+No candidate meets the whole list, and the choice is not made. The next
+step is ``reset-k3m`` with 58 strips over the grid, the binding cells,
+mismatch and extraction, and the spike deck of the reset stages with the
+tighter tolerance.
 
 The mirror ratio
 ----------------
 
 The specification's description gives a mirror of about 10:1. The signed-off
-sizes use k = 4, the first three candidates k = 2 and ``reset-k3`` k = 3. Without a reset, a larger k
-shortens the hold but raises the fold current k nUT / rS and with it the
-onset. The plan's section 1.5 found k near 8 needed for the hold with rS
+sizes use k = 4, the first three candidates k = 2 and the last two k = 3.
+Without a reset, a larger k shortens the hold but raises the fold current
+k nUT / rS and with it the onset. The plan's section 1.5 found k near 8 needed for the hold with rS
 returned to VS, and the onset then at 75 to 82 nA. With the high state ended
 by the reset, a small k lowers the onset without lengthening the hold, which
 is why the first candidates use 2. ``reset-k3`` goes to 3 with rS grown in

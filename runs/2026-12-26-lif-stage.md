@@ -1,6 +1,6 @@
 # Firing stage candidates
 
-Three candidate stages were built as `[stage]` kinds of the sizes file and run against the plan's list for the next stage (section 1.5). All three keep the specification's stage (M4 driving the M3/M2 mirror, M2 into rS of res_xhigh_po, M1, M5 matched to M4 with I2, and the output buffer) and add a reset of ng that the end of the discharge triggers. None meets the list. The first two ran on the schematic only. The third, `reset-i2`, also has a layout and ran after extraction at the binding cells. The signed-off sizes (k = 4, 38 strips) are the reference, from run `runs/2026-12-26-lif-full-grid`.
+Three candidate stages were built as `[stage]` kinds of the sizes file and run against the plan's list for the next stage (section 1.5). All three keep the specification's stage (M4 driving the M3/M2 mirror, M2 into rS of res_xhigh_po, M1, M5 matched to M4 with I2, and the output buffer) and add a reset of ng that the end of the discharge triggers. None meets the list. The first two ran on the schematic only. The third, `reset-i2`, also has a layout and ran after extraction at the binding cells, and so do its two resized forms, `reset-k3` (fifth attempt) and `reset-k3m` (sixth attempt). `reset-i2` and `reset-k3m` ran over the whole full grid, the others over its fs and sf cells or none of it. The signed-off sizes (k = 4, 38 strips) are the reference, from run `runs/2026-12-26-lif-full-grid`.
 
 ## The candidates
 
@@ -793,23 +793,250 @@ Cells that miss a check:
 
 Rows 1, 2, 5 and 6 hold at all 324 rows: at least 4 cycles, a swing of at least 0.201 V (sf, -40 C, 1.98 V, high sheet, high cap, silicon's rS), at most 0.47 pJ and an interval of at most 1.25 us. Every row leaves its operating point within 0.92 us with no kick, none fires at 0 nA, and the reset comes at most 92 ns after VREST. The onset at the bounding cells lies at 34.1 to 60.8 nA and the holding current at 296 nA or more. The only misses are the 0.3 V rail limit at 13 rows, by 0 to 13 mV (0.300 to 0.313 V), every one at 1.98 V with the low cap, as for `reset-i2`. The tt, ss and ff cells of this grid were not run: the time of this stop did not allow it.
 
+## The sixth attempt: `reset-k3m`
+
+`reset-k3` left two points open on the schematic: three mismatch samples miss row 1 through the I2 window, and its onset at sf, 85 C, 1.62 V, high sheet with the kit's rS lies at 29.8 to 31.2 nA, which the bisection's 1.4 nA step cannot place against the 30 nA floor. Its 13 rows of the fs and sf grid at 1.98 V with the low cap also pass the 0.3 V rail limit, and after extraction its interval grows to 1.60 us. Single changes were run by hand on the schematic, from scratch copies of its sizes file, with scratch scripts that call the spike bench (`fullgrid.run_spike`), the DC window (`crossings.run_window`) and the onset bisection (`benches.run_threshold`, 10 steps instead of 7, so 0.18 nA) on the working trees of ef828e0 to 6f474ce, whose rendered cells and decks do not differ. The spike bench ran from the operating point at fs, 85 C, 1.62 V, low sheet, high cap and at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS, and at ff_hot and the two rail cells (fs and sf at -40 C, 1.98 V, high sheet, low cap) with the kit's rS. The onset was bisected at sf, 85 C, 1.62 V, high sheet, high cap with the kit's rS and at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's.
+
+| change from `reset-k3` | fs 85 C: cycles | fs 85 C: interval us | sf -40 C: swing V | ff_hot: energy pJ | ff_hot: interval us | 1.98 V, low cap, -40 C: beyond a rail V, fs / sf | onset at sf 85 C nA (1.4 nA step) | onset at sf 85 C nA (0.18 nA step) | onset at fs 85 C nA |
+|---|---|---|---|---|---|---|---|---|---|
+| none (`reset-k3`) | 4 | 1.238 | 0.201 | 0.452 | 1.028 | 0.312 / 0.313 | 29.8 to 31.2 | 30.02 to 30.20 | 59.4 to 60.8 |
+| M4 and M5 0.84/1.0 | 3 | 1.305 | 0.212 | 0.471 | 1.099 | 0.173 / 0.253 | 28.4 to 29.8 | not run | 52.3 to 53.8 |
+| M4 and M5 0.84/1.0, 61 strips | 3 | 1.312 | 0.212 | 0.471 | 1.102 | 0.175 / 0.254 | 28.4 to 29.8 | not run | 53.8 to 55.2 |
+| M4 and M5 0.84/1.0, three charge units | 4 | 1.242 | 0.203 | 0.470 | 1.018 | 0.178 / 0.274 | 28.4 to 29.8 | 28.79 to 28.96 | 52.3 to 53.8 |
+| M4 and M5 0.84/1.0, M1 0.76/9 | 4 | 1.264 | 0.205 | 0.466 | 1.058 | 0.174 / 0.253 | 28.4 to 29.8 | not run | 53.8 to 55.2 |
+| M4 and M5 0.63/0.75 | 4 | 1.273 | 0.206 | 0.467 | 1.063 | 0.230 / 0.247 | 28.4 to 29.8 | not run | 55.2 to 56.6 |
+| M4 and M5 0.84/1.0, three charge units, M1 0.76/9 | 4 | 1.202 | 0.194 | 0.464 | 0.983 | 0.178 / 0.269 | not run | not run | not run |
+| M4 and M5 0.63/0.75, three charge units | 4 | 1.211 | 0.196 | 0.461 | 0.972 | 0.238 / 0.267 | not run | not run | not run |
+| M4 and M5 0.84/1.0, three charge units, 58 strips | 4 | 1.259 | 0.204 | 0.475 | 1.030 | 0.178 / 0.275 | 29.8 to 31.2 | 30.02 to 30.20 | 55.2 to 56.6 |
+| M4 and M5 0.84/1.0, three charge units, 59 strips | 4 | 1.255 | 0.204 | 0.471 | 1.027 | 0.178 / 0.275 | 28.4 to 29.8 | 29.67 to 29.84 | 55.2 to 56.6 |
+| M4 and M5 0.84/1.0, 58 strips | 4 | 1.322 | 0.213 | 0.471 | 1.112 | 0.173 / 0.250 | 29.8 to 31.2 | not run | 55.2 to 56.6 |
+| M4 and M5 0.84/1.0, three charge units, 56 strips | 3 | 1.264 | 0.205 | not run | not run | not run / not run | not run | 30.72 to 30.90 | not run |
+| M4 and M5 0.84/1.0, three charge units, 55 strips | 3 | 1.268 | 0.205 | not run | not run | not run / not run | not run | 31.07 to 31.25 | not run |
+| M4 and M5 0.84/1.0, three charge units, M1 0.76/9, 58 strips | 4 | 1.218 | 0.196 | not run | not run | not run / not run | not run | 30.55 to 30.72 | not run |
+| M4 and M5 0.84/1.0, three charge units, M1 0.76/9, 56 strips (`reset-k3m`) | 4 | 1.224 | 0.196 | not run | not run | not run / not run | not run | 31.25 to 31.43 | not run |
+
+The last two rows were run at ff_hot with the silicon's rS only, where the chosen sizes give 4 cycles, an interval of 1.023 us and 0.473 pJ. Their rail cells are in the full grid below.
+
+M4 and M5 at four times the area (0.84/1.0) keep nreset, ng and vmem within 0.17 to 0.28 V of the rails at the two cells where `reset-k3` passed 0.3 V, and widen the swing at sf, -40 C, but they lengthen the interval at fs, 85 C from 1.24 to 1.31 us and lower the onset at both ends, to 28.4 to 29.8 nA at sf, 85 C. A third charge unit ends the discharge sooner and takes the interval back to 1.24 us. M1 at 0.76/9 shortens it further and raises the onset a little, at the cost of about 9 mV of swing at sf, -40 C. Fewer strips of rS raise the onset only slowly (about 1.9 nA from 63 to 56 strips). With the finer bisection `reset-k3` itself lies at 30.02 to 30.20 nA, 0.07 percent over the floor.
+
+Two of these were laid out (`nonfire layout --out`, signoff's drc, lvs and pex groups on a scratch configuration, all passing) and run after extraction beside the extraction of `reset-k3` from the fifth attempt, with the spike bench from the operating point and the silicon's rS, before the choice:
+
+| sizes | fs, 85 C, 1.62 V, low sheet, high cap: cycles, interval us, swing V | ff_hot: cycles, interval us, energy pJ | sf, -40 C, 1.98 V, high sheet, high cap: cycles, interval us, swing V |
+|---|---|---|---|
+| `reset-k3` | 3, 1.600, 0.311 | 3, 1.361, 0.590 | 4, 1.064, 0.228 |
+| M4 and M5 0.84/1.0 | 3, 1.668, 0.330 | 3, 1.431, 0.619 | 4, 1.134, 0.234 |
+| M4 and M5 0.84/1.0, three charge units | 3, 1.607, 0.323 | 4, 1.309, 0.624 | 4, 1.096, 0.228 |
+
+Where the interval goes, read from the waveform of one steady cycle at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS (a scratch script that finds the rises of out, VREST as the lowest vmem between them, and the time vmem spends in the last 30 mV before the next rise):
+
+| run | interval ns | out high ns | out rise to VREST ns | VREST to 30 mV below the trip ns | last 30 mV ns | vmem slope after VREST mV/us |
+|---|---|---|---|---|---|---|
+| `reset-k3`, schematic | 1236 | 225 | 163 | 683 | 390 | 363 |
+| `reset-k3`, extracted | 1600 | 363 | 251 | 773 | 575 | 308 |
+| M4 and M5 0.84/1.0, three charge units, schematic | 1242 | 225 | 143 | 698 | 401 | 356 |
+| the same, extracted | 1607 | 369 | 218 | 799 | 590 | 308 |
+
+After extraction every part grows, but the largest is the last 30 mV before the trip, 390 to 575 ns. The input of 100 nA lies only 1.5 to 1.7 times over the onset at this cell (after and before extraction), so vmem creeps through the fold, and the wiring and junctions on vmem and ng slow that creep further. The ramp from VREST grows about as the 28 fF of wiring on vmem. So after extraction the interval at this cell stays near 1.6 us whatever the reset does. A pulse is counted in the last 5 us when it rises and falls there, so an interval under about 1.5 us (5 us less one pulse, over 3) gives 3 cycles at every phase, and one near 1.6 us gives 3 or 2 by the phase of the run.
+
+`designs/candidates/lif-reset-k3m.sizes.toml` (commit 6f474ce) is `reset-k3` with M4 and M5 at 0.84/1.0, three charge units, M1 at 0.76/9 and rS of 56 strips (23.3 Mohm at tt). It keeps the interval at fs, 85 C under that of `reset-k3` on the schematic, and its onset at sf, 85 C lies 4 percent over the floor. The two changes that lower the swing (the third charge unit and the shorter M1) leave about 16 mV of it over 0.18 V at sf, -40 C.
+
+### `reset-k3m` on the schematic
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-k3m.sizes.toml --workers 2   # on a worktree of 6f474ce; 5157 s
+```
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 5 | 0.255 | 0.301 | 1.007 | 0.936 | 0.41 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 85 to 88 | 156 | 0.243 | - |
+| tt | silicon | 6 | 0.255 | 0.300 | 1.008 | 0.937 | 0.13 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 81 to 88 | 151 | 0.244 | - |
+| ss_cold | kit | 5 | 0.238 | 0.221 | 1.008 | 0.850 | 0.13 | 49.5 to 50.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 55 to 87 | 137 | 0.215 | - |
+| ss_cold | silicon | 6 | 0.236 | 0.216 | 1.009 | 0.833 | 0.11 | 43.9 to 45.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 41 to 87 | 139 | 0.218 | - |
+| ff_hot | kit | 5 | 0.253 | 0.463 | 1.006 | 1.001 | 0.09 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 50 to 90 | 149 | 0.194 | - |
+| ff_hot | silicon | 4 | 0.257 | 0.473 | 1.006 | 1.023 | 0.14 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 64 to 90 | 145 | 0.193 | - |
+| fs_hot | kit | 5 | 0.292 | 0.267 | 1.008 | 0.986 | 0.08 | 48.1 to 49.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 14 to 85 | 116 | 0.234 | - |
+| fs_hot | silicon | 4 | 0.295 | 0.269 | 1.007 | 1.004 | 0.23 | 52.3 to 53.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 75 to 85 | 114 | 0.237 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 5 | 0.216 | 0.245 | 1.008 | 0.866 | 0.09 | 31.2 to 32.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 60 to 76 | 198 | 0.293 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 6 | 0.222 | 0.245 | 1.008 | 0.892 | 0.11 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 62 to 76 | 197 | 0.288 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 6 | 0.212 | 0.405 | 1.006 | 0.852 | 0.07 | 31.2 to 32.7 / 552.0 to 554.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 29 to 87 | 215 | 0.234 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 6 | 0.216 | 0.409 | 1.006 | 0.874 | 0.08 | 34.1 to 35.5 / 540.0 to 542.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 37 to 87 | 214 | 0.236 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 5 | 0.245 | 0.259 | 1.008 | 0.998 | 0.19 | 35.5 to 36.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 77 to 85 | 162 | 0.273 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 5 | 0.251 | 0.261 | 1.008 | 1.029 | 0.41 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 80 to 84 | 154 | 0.273 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 4 | 0.283 | 0.292 | 1.010 | 1.196 | 0.08 | 52.3 to 53.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 15 to 85 | 116 | 0.238 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.288 | 0.293 | 1.007 | 1.224 | 0.24 | 58.0 to 59.4 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 64 to 85 | 117 | 0.238 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 39 | 0 | 0 | 0.504 | 1 | 0 |
+| ss_cold | 40 | 38 | 0 | 0 | 0.239 | 1 | 1 |
+
+At all sixteen binding rows the stage fires 4 to 6 cycles with a swing of 0.212 to 0.295 V, leaves its operating point within 0.41 us, draws at most 0.473 pJ, keeps its nodes within 0.293 V of the rails and fires neither at 0 nA nor at half its onset, from the operating point or after a forced spike. The onset runs from 31.2 to 32.7 nA (sf, 85 C, high sheet, kit's rS), over the floor on the bisection's own step, to 58.0 to 59.4 nA (fs, 85 C, low sheet, silicon's rS), and the holding current is 540 nA or more. The reset comes 14 to 90 ns after VREST.
+
+Three mismatch samples give no whole cycle, and each of them is the simulator's: sample 8 at ff_hot steps vmem to 32.5 V in one time step, sample 5 at ss_cold starts from an operating point with ng at -1.12 V and stays there, and sample 12 at ss_cold stops in dynamic gmin stepping with an out-of-range value in the body expression of one rS strip, so it counts as failed. Their decks were run again by hand (scratch copies, one option changed, the same mismatch seeds):
+
+| sample | `.option reltol=1e-4` | `reltol=1e-4 gminsteps=0` |
+|---|---|---|
+| ff_hot 8 | 6 cycles, swing 0.221 V, 0.445 pJ, 0.235 V beyond a rail | not run |
+| ss_cold 5 | no cycle, ng at -1.12 V from the operating point (the same with reltol 1e-5, and with a `.nodeset` of ng at 0 V) | 6 cycles, swing 0.243 V, 0.279 V beyond a rail |
+| ss_cold 12 | 5 cycles, swing 0.235 V, 0.226 pJ | not run |
+
+The operating point of sample 5 comes from ngspice's dynamic gmin stepping. With gmin stepping off, ngspice finds the operating point with ng at 0.598 V and the stage fires. The other 77 samples give at least 3 cycles and meet rows 1, 2, 5 and 6 at the default tolerance, except sample 38 at ss_cold, whose reset node nreset falls 0.303 V below vss (6 cycles, swing 0.232 V), 3 mV past the limit. The seeds whose samples of `reset-k3` missed row 1 through the I2 window (22 at ff_hot, 2 and 22 at ss_cold) give swings of 0.278, 0.238 and 0.252 V here. A seed's draws depend on the devices of the netlist, and M4, M5 and rS differ, so these are not the same samples. Over the 77 samples that fire at the default tolerance the smallest swing is 0.219 V (ss_cold, sample 8).
+
+### `reset-k3m` after extraction
+
+`nonfire layout lif --sizes designs/candidates/lif-reset-k3m.sizes.toml --out FILE` on the working tree of 6f474ce, with signoff's drc, lvs and pex groups on a scratch configuration: pass, pass (85 devices, 5 ports), pass (200.0 fF of wiring: 26.8 fF on vmem, 6.5 fF on ng, 3.9 fF on nreset, 2.8 fF on ndet), 5566 um2. The command names one M3 unit `XM3_1` in its own copy of the extracted netlist (commit 5a0e2f2), so no scratch edit was needed this time:
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-k3m.sizes.toml --netlist FILE --workers 3   # on a worktree of a8388b0; 3320 s
+```
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 4 | 0.284 | 0.426 | 1.008 | 1.241 | 0.44 | 43.9 to 45.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 158 to 162 | 78 | 0.156 | - |
+| tt | silicon | 4 | 0.284 | 0.424 | 1.008 | 1.241 | 0.40 | 43.9 to 45.3 / 496.0 to 498.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 158 to 162 | 79 | 0.155 | - |
+| ss_cold | kit | 4 | 0.260 | 0.307 | 1.007 | 1.157 | 0.27 | 55.2 to 56.6 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 150 to 170 | 69 | 0.125 | - |
+| ss_cold | silicon | 4 | 0.258 | 0.304 | 1.008 | 1.130 | 0.23 | 48.1 to 49.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 146 to 170 | 67 | 0.124 | - |
+| ff_hot | kit | 4 | 0.274 | 0.620 | 1.006 | 1.251 | 0.23 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 158 to 186 | 80 | 0.159 | - |
+| ff_hot | silicon | 4 | 0.279 | 0.623 | 1.007 | 1.283 | 0.31 | 41.1 to 42.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 158 to 188 | 81 | 0.157 | - |
+| fs_hot | kit | 4 | 0.321 | 0.380 | 1.004 | 1.316 | 0.16 | 53.8 to 55.2 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 44 to 154 | 65 | 0.151 | - |
+| fs_hot | silicon | 3 | 0.323 | 0.381 | 1.007 | 1.342 | 0.37 | 59.4 to 60.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 152 to 172 | 50 | 0.151 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 4 | 0.256 | 0.346 | 1.008 | 1.176 | 0.26 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 136 to 144 | 94 | 0.182 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 4 | 0.261 | 0.350 | 1.007 | 1.205 | 0.32 | 38.3 to 39.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 138 to 142 | 101 | 0.181 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 4 | 0.238 | 0.550 | 1.007 | 1.096 | 0.18 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 144 to 152 | 135 | 0.182 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 5 | 0.242 | 0.556 | 1.008 | 1.123 | 0.21 | 38.3 to 39.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 148 to 152 | 123 | 0.183 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 3 | 0.281 | 0.363 | 1.008 | 1.333 | 0.45 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 154 to 158 | 89 | 0.168 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 4 | 0.286 | 0.367 | 1.008 | 1.365 | 0.57 | 43.9 to 45.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 154 to 156 | 87 | 0.168 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 3 | 0.312 | 0.407 | 1.004 | 1.549 | 0.16 | 58.0 to 59.4 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 36 to 154 | 67 | 0.151 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 3 | 0.315 | 0.411 | 1.007 | 1.584 | 0.38 | 63.6 to 65.0 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 152 to 164 | 51 | 0.150 | - |
+
+Mismatch, 40 samples per corner, kit's rS:
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 40 | 3 | 0.246 | 0.649 | 0 | 0 |
+| ss_cold | 40 | 39 | 2 | 0.118 | 0.32 | 2 | 0 |
+
+After extraction `reset-k3m` draws at most 0.623 pJ at the binding cells and 0.649 pJ over the 40 samples at ff_hot, inside the 0.7 pJ budget (R25), and its onset runs from 34.1 to 65.0 nA, under the 70 nA budget (R26). Every binding cell fires 3 to 5 cycles and leaves its operating point within 0.57 us, and nothing fires at 0 nA or half the onset. The interval grows to 1.10 to 1.58 us, as the decomposition above expects. All 40 extracted samples at ff_hot give at least 3 cycles. At ss_cold sample 2 gives 2 cycles with a swing of 0.118 V: its pulses come every 0.78 us while vmem falls only about 44 mV, so out fires before the stage regenerates, the I2 window under mismatch once more. Sample 31 at ss_cold gives a pulse whose peak reaches only 0.513 of vdd (row 6). These two are the circuit's, not the simulator's, and were not run again.
+
+### The full grid of `reset-k3m` on the schematic
+
+```
+nonfire crossings lif --full --sizes designs/candidates/lif-reset-k3m.sizes.toml --workers 5   # on a worktree of 6f474ce; 8799 s
+```
+
+| rS | cells | meet all | worst cycles | worst swing_v | worst energy_pj | worst out_peak_ratio | worst interval_us | worst first_spike_us | spikes at 0 nA |
+|---|---|---|---|---|---|---|---|---|---|
+| kit | 405 | 393 | 0 (tt_27C_1.98V_rhigh_clow) | 0 (tt_27C_1.98V_rhigh_clow) | 0.482 (fs_85C_1.98V_rlow_chigh) | 0 (tt_27C_1.98V_rhigh_clow) | 1.2 (fs_85C_1.8V_rlow_chigh) | 5.61 (fs_-40C_1.98V_rlow_chigh) | 0 cells fire or failed |
+| silicon | 405 | 401 | 0 (ff_85C_1.98V_rhigh_clow) | 4.8e-06 (ff_85C_1.98V_rhigh_clow) | 0.484 (fs_85C_1.98V_rlow_chigh) | 1 (sf_27C_1.8V_rhigh_cnom) | 1.23 (fs_85C_1.8V_rlow_chigh) | 0.441 (fs_85C_1.98V_rhigh_chigh) | 0 cells fire or failed |
+
+| rS | check | cells that miss it |
+|---|---|---|
+| kit | beyond a rail | 6 |
+| kit | energy | 4 |
+| kit | first spike | 9 |
+| kit | output | 3 |
+| kit | reset | 4 |
+| kit | reset timing | 5 |
+| kit | swing | 3 |
+| silicon | beyond a rail | 4 |
+| silicon | energy | 2 |
+| silicon | reset | 2 |
+| silicon | swing | 2 |
+
+DC window at the bounding cells:
+
+| cell | rS | why | onset nA | hold nA |
+|---|---|---|---|---|
+| fs_27C_1.98V_rlow_chigh | kit | longest interval | 53.8 to 55.2 | above 560.0 |
+| fs_85C_1.62V_rhigh_chigh | silicon | last first spike | 43.9 to 45.3 | above 560.0 |
+| fs_85C_1.62V_rlow_chigh | silicon | longest interval | 58.0 to 59.4 | above 560.0 |
+| fs_85C_1.8V_rhigh_chigh | silicon | last first spike | 43.9 to 45.3 | above 560.0 |
+| fs_85C_1.8V_rlow_chigh | kit | longest interval | 52.3 to 53.8 | above 560.0 |
+| fs_85C_1.8V_rlow_chigh | silicon | longest interval | 58.0 to 59.4 | above 560.0 |
+| fs_85C_1.98V_rhigh_chigh | silicon | last first spike | 43.9 to 45.3 | above 560.0 |
+| fs_85C_1.98V_rlow_chigh | kit | longest interval | 52.3 to 53.8 | above 560.0 |
+| fs_85C_1.98V_rlow_chigh | silicon | longest interval | 58.0 to 59.4 | above 560.0 |
+| tt_27C_1.98V_rhigh_chigh | kit | last first spike | 35.5 to 36.9 | 558.0 to 560.0 |
+| tt_27C_1.98V_rhigh_clow | kit | last first spike | 32.7 to 34.1 | 558.0 to 560.0 |
+| tt_27C_1.98V_rhigh_cnom | kit | last first spike | 34.1 to 35.5 | 558.0 to 560.0 |
+
+Cells that miss a check:
+
+| cell | process | temp C | vdd V | res | cap | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | reset_delay_max_ns | rail_excess_v | spikes at 0 nA | rS Mohm | rows 1, 2, 5, 6, first spike, zero input, rails |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.98V_rhigh_clow | tt | 27 | 1.98 | high | low | kit | 0 | 0.000 | - | 0.000 | - | - | - | 1.185 | 0 | 26.82 | misses swing, reset, energy, output, first spike, beyond a rail, reset timing |
+| tt_27C_1.98V_rhigh_cnom | tt | 27 | 1.98 | high | nom | kit | 0 | 0.000 | - | 0.000 | - | - | - | 1.185 | 0 | 26.82 | misses swing, reset, energy, output, first spike, beyond a rail, reset timing |
+| tt_27C_1.98V_rhigh_chigh | tt | 27 | 1.98 | high | high | kit | 0 | 0.000 | - | 0.000 | - | - | - | 1.185 | 0 | 26.82 | misses swing, reset, energy, output, first spike, beyond a rail, reset timing |
+| ff_85C_1.98V_rhigh_clow | ff | 85 | 1.98 | high | low | silicon x0.853 | 0 | 0.000 | - | 1.006 | - | 0.14 | 90 | 44.438 | 0 | 22.86 | misses swing, reset, energy, beyond a rail |
+| sf_-40C_1.8V_rnom_cnom | sf | -40 | 1.8 | nom | nom | silicon x1.172 | 0 | 0.000 | - | 1.009 | - | 0.08 | 84 | 1.995 | 0 | 27.34 | misses swing, reset, energy, beyond a rail |
+| sf_-40C_1.98V_rnom_chigh | sf | -40 | 1.98 | nom | high | kit | 1 | 0.237 | - | 1.008 | - | 0.29 | 92 | 1.321 | 0 | 23.32 | misses reset, energy, beyond a rail |
+| sf_85C_1.62V_rnom_clow | sf | 85 | 1.62 | nom | low | kit | 7 | 0.231 | 0.230 | 1.007 | 0.745 | 0.11 | 75 | 0.303 | 0 | 23.32 | misses beyond a rail |
+| sf_85C_1.62V_rnom_clow | sf | 85 | 1.62 | nom | low | silicon x0.862 | 6 | 0.236 | 0.232 | 1.008 | 0.764 | 0.14 | 75 | 0.303 | 0 | 20.09 | misses beyond a rail |
+| sf_85C_1.62V_rhigh_clow | sf | 85 | 1.62 | high | low | kit | 7 | 0.226 | 0.228 | 1.008 | 0.720 | 0.10 | 75 | 0.301 | 0 | 26.82 | misses beyond a rail |
+| sf_85C_1.62V_rhigh_clow | sf | 85 | 1.62 | high | low | silicon x0.853 | 7 | 0.231 | 0.229 | 1.009 | 0.739 | 0.11 | 75 | 0.305 | 0 | 22.86 | misses beyond a rail |
+| fs_-40C_1.62V_rlow_chigh | fs | -40 | 1.62 | low | high | kit | 5 | 0.261 | 0.260 | 1.022 | 1.156 | 4.78 | 110 | 0.215 | 0 | 19.83 | misses first spike |
+| fs_-40C_1.8V_rlow_cnom | fs | -40 | 1.8 | low | nom | kit | 5 | 0.264 | 0.304 | 1.009 | 1.054 | 4.46 | 110 | 0.212 | 0 | 19.83 | misses first spike |
+| fs_-40C_1.8V_rlow_chigh | fs | -40 | 1.8 | low | high | kit | 4 | 0.261 | 0.316 | 1.011 | 1.159 | 4.93 | - | 0.189 | 0 | 19.83 | misses first spike, reset timing |
+| fs_-40C_1.98V_rlow_clow | fs | -40 | 1.98 | low | low | kit | 5 | 0.267 | 0.355 | 1.007 | 0.952 | 4.14 | 124 | 0.174 | 0 | 19.83 | misses first spike |
+| fs_-40C_1.98V_rlow_cnom | fs | -40 | 1.98 | low | nom | kit | 4 | 0.264 | 0.375 | 1.007 | 1.057 | 5.08 | 110 | 0.204 | 0 | 19.83 | misses first spike |
+| fs_-40C_1.98V_rlow_chigh | fs | -40 | 1.98 | low | high | kit | 4 | 0.262 | 0.385 | 1.008 | 1.164 | 5.61 | - | 0.170 | 0 | 19.83 | misses first spike, reset timing |
+
+Of the 810 rows, 794 meet rows 1, 2, 5 and 6, the first spike within 4 us, the zero-input count and the rail limit. Nothing fires at 0 nA anywhere. The rows that miss fall in three groups.
+
+Six rows are the simulator's. The three tt, 27 C, 1.98 V, high-sheet rows with the kit's rS start from an operating point with ng at -1.185 V and stay there. ff, 85 C, 1.98 V, high sheet, low cap with the silicon's rS steps vmem to 44 V. sf, -40 C, 1.8 V, nominal sheet and cap with the silicon's rS and sf, -40 C, 1.98 V, nominal sheet, high cap with the kit's rS leave the rails by 2.0 and 1.3 V. Their decks, run again by hand with one option changed:
+
+| row | `.option reltol=1e-4` | `reltol=1e-4 gminsteps=0` |
+|---|---|---|
+| tt, 27 C, 1.98 V, high sheet, high cap, kit's rS | 5 cycles, swing 0.244 V, 0.225 V beyond a rail | 5 cycles, swing 0.244 V, 0.225 V |
+| tt, 27 C, 1.98 V, high sheet, low cap, kit's rS | 6 cycles, swing 0.249 V, 0.220 V | 6 cycles, swing 0.250 V, 0.221 V |
+| tt, 27 C, 1.98 V, high sheet, nominal cap, kit's rS | 6 cycles, swing 0.247 V, 0.222 V | 6 cycles, swing 0.247 V, 0.222 V |
+| ff, 85 C, 1.98 V, high sheet, low cap, silicon's rS | 6 cycles, swing 0.262 V, 0.191 V | 6 cycles, swing 0.262 V, 0.197 V |
+| sf, -40 C, 1.8 V, nominal sheet and cap, silicon's rS | 6 cycles, swing 0.206 V, 0.276 V | no cycle, 12.5 V beyond a rail |
+| sf, -40 C, 1.98 V, nominal sheet, high cap, kit's rS | 5 cycles, swing 0.202 V, 0.268 V | 5 cycles, swing 0.202 V, 0.269 V |
+
+With reltol 1e-4 all six meet every row. Turning gmin stepping off as well mends the mismatch sample 5 at ss_cold above but breaks one of these, so neither option alone settles the operating point of every deck.
+
+Four rows at sf, 85 C, 1.62 V with the low cap pass the 0.3 V rail limit by 1 to 5 mV (nreset below vss), where `reset-k3` passed it by up to 13 mV at 1.98 V with the low cap.
+
+Six rows start late: fs at -40 C on the low sheet with the kit's rS leaves the operating point at 4.14 to 5.61 us at 1.98 V with every cap, at 1.8 V with the nominal and high caps and at 1.62 V with the high cap (3.44 to 3.81 us at the other three), while the same cells with the silicon's rS, 1.17 times larger at -40 C, fire within 0.2 us. The onset there is 59.4 to 60.8 nA at 1.62 and 1.98 V (high cap, a scratch run of the DC window), so 100 nA is well inside the window and the operating point is only weakly unstable. Single changes at fs, -40 C, 1.98 V, low sheet, high cap with the kit's rS (scratch runs as above) place the cause in the strips of rS:
+
+| sizes | first spike us |
+|---|---|
+| `reset-k3` (63 strips) | 0.24 |
+| M4 and M5 0.84/1.0 | 0.24 |
+| M4 and M5 0.84/1.0, three charge units | 0.25 |
+| M4 and M5 0.84/1.0, three charge units, M1 0.76/9 (63 strips) | 0.23 |
+| M4 and M5 0.84/1.0, three charge units, M1 0.76/9, 58 strips | 0.42 |
+| M4 and M5 0.84/1.0, three charge units, 59 strips | 0.30 |
+| M4 and M5 0.84/1.0, three charge units, 58 strips | 0.57, and one pulse peaks at only 0.688 of vdd |
+| M4 and M5 0.84/1.0, three charge units, 56 strips | 5.12 |
+| `reset-k3m` (56 strips) | 5.61 |
+
+The 56 strips that lift the onset floor at sf, 85 C, high sheet to 31.25 nA cost the start at fs, -40 C, low sheet, kit's rS. It is the same trade between the two ends of the sheet that `reset-i2` met at 85 C. With M1 at 0.76/9 and 58 strips the start there is 0.42 us and the onset at sf, 85 C is 30.55 to 30.72 nA (0.18 nA step), both inside the list, but that variant has not run over the grid, the binding cells, mismatch or extraction.
+
+Outside these three groups every row gives at least 4 cycles, a swing of at least 0.196 V (sf, -40 C, 1.98 V, high sheet, high cap, silicon's rS), at most 0.484 pJ and an interval of at most 1.23 us, leaves its operating point within 0.47 us, and keeps its nodes within 0.3 V of the rails. The holding current lies above 558 nA at every bounding cell.
+
 ## Where each candidate stands against the list
 
-| plan's aim | `reset` | `reset_vs` | `reset-i2` | `reset-k3` |
-|---|---|---|---|---|
-| reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns | 29 to 81 ns at the binding cells, 56 to 120 ns over the fs and sf grid (14 rows over 100 ns); after extraction ng reaches vss about at VREST (the column reads the end of the pulse) | 21 to 78 ns at the binding cells, except -294 ns in the first cycle after the operating point at ff_hot (silicon's rS); 80 to 160 ns after extraction |
-| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step | at most 0.283 V at the binding cells, vmem included; 13 rows of the fs and sf grid by up to 13 mV, all at 1.98 V with the low cap; at most 0.180 V after extraction |
-| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 | 4 to 6 at the binding cells, at least 4 at every row of the fs and sf grid; 3 or 4 after extraction; tt, ss and ff grid not run |
-| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid | at least 0.221 V at the binding cells and 0.201 V over the fs and sf grid (sf, -40 C, 1.98 V, high sheet, high cap) |
-| onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) | 28.4 to 62.2 nA at the binding cells; under 30 nA at sf, 85 C, high sheet (kit's rS); 31.2 to 66.4 nA after extraction | 29.8 to 31.2 nA at sf, 85 C, high sheet (kit's rS) up to 59.4 to 60.8 nA at fs, 85 C, low sheet (silicon's rS); 34.1 to 66.4 nA after extraction |
-| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction | within 0.36 us at the binding cells and 0.92 us over the fs and sf grid, 0.76 us after extraction |
-| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid | none at the binding cells, on the schematic or after extraction; none at 0 nA over the fs and sf grid |
-| 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) | 39 at ff_hot and 40 at ss_cold, and 40 and 40 with reltol 1e-4; after extraction 39 (one failed to run) and 40 | 40 and 40, but three samples miss row 1 (down to 0.021 V), the same at reltol 1e-4; after extraction 39 and 40 |
-| energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) | 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V, high sheet after extraction; with ndet kept short (fourth attempt) 0.569 and 0.504 pJ | at most 0.590 pJ at the binding cells and 0.667 pJ over 40 samples at ff_hot |
-| holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA | 304 to 514 nA at the binding cells, 330 to 524 nA after extraction | 418 to 494 nA, and above 560 nA at the sf and ss cells at 85 C on the high sheet |
+| plan's aim | `reset` | `reset_vs` | `reset-i2` | `reset-k3` | `reset-k3m` |
+|---|---|---|---|---|---|
+| reset within about 100 ns of VREST | 28 to 50 ns after it at every binding cell where the stage fired | 25 to 39 ns | 29 to 81 ns at the binding cells, 56 to 120 ns over the fs and sf grid (14 rows over 100 ns); after extraction ng reaches vss about at VREST (the column reads the end of the pulse) | 21 to 78 ns at the binding cells, except -294 ns in the first cycle after the operating point at ff_hot (silicon's rS); 80 to 160 ns after extraction | 14 to 90 ns at the binding cells and at most 126 ns over the full grid; 36 to 188 ns after extraction |
+| no node more than 0.3 V beyond a rail | at most 0.230 V | at most 0.266 V | at most 0.263 V at the binding cells; 9 rows of the fs and sf grid by 2 to 7 mV, and one numerical step | at most 0.283 V at the binding cells, vmem included; 13 rows of the fs and sf grid by up to 13 mV, all at 1.98 V with the low cap; at most 0.180 V after extraction | at most 0.293 V at the binding cells; 4 rows of the full grid by 1 to 5 mV (nreset at sf, 85 C, 1.62 V, low cap) and one mismatch sample by 3 mV; at most 0.183 V after extraction |
+| at least 3 cycles at every cell | 20 of the 324 fs and sf rows of the full grid give none (18 in the silent latch, 2 from an operating point outside the rails), and the latch also at ff_hot with the silicon's rS | no latch at the binding cells except ss_cold with the silicon's rS; full grid not run | every row of the fs and sf grid and of the binding cells; in the tt, ss and ff grid four rows give none from an operating point outside the rails at the default tolerance, and the two of them run again with reltol 1e-4 give 6 and 7 | 4 to 6 at the binding cells, at least 4 at every row of the fs and sf grid; 3 or 4 after extraction; tt, ss and ff grid not run | 4 to 6 at the binding cells, at least 4 at every row of the full grid but six that the simulator stopped (all six give 5 or 6 with reltol 1e-4); 3 to 5 after extraction |
+| swing at least 0.18 V | misses at sf, 85 C, high sheet (0.158 V), and row 1 itself at sf, -40 C, 1.98 V, high sheet, high cap with the silicon's rS (0.148 V) | misses at sf, 85 C, high sheet (0.168 V) and at ss_cold (0.177 V) | 0.182 V at the binding cells; row 1 holds over the grid, but 53 rows at sf, -40 C lie under 0.18 V (down to 0.161 V); at least 0.184 V in the tt, ss and ff grid | at least 0.221 V at the binding cells and 0.201 V over the fs and sf grid (sf, -40 C, 1.98 V, high sheet, high cap) | at least 0.212 V at the binding cells and 0.196 V over the full grid (sf, -40 C, 1.98 V, high sheet, high cap) |
+| onset about 60 nA, at least 30 nA | 28.4 to 62.2 nA outside the silent band; under 30 nA at sf, 85 C, high sheet (kit's rS) | 29.8 to 62.2 nA outside the silent band; under 30 nA at ss_cold (silicon's rS) | 28.4 to 62.2 nA at the binding cells; under 30 nA at sf, 85 C, high sheet (kit's rS); 31.2 to 66.4 nA after extraction | 29.8 to 31.2 nA at sf, 85 C, high sheet (kit's rS) up to 59.4 to 60.8 nA at fs, 85 C, low sheet (silicon's rS); 34.1 to 66.4 nA after extraction | 31.2 to 32.7 nA at sf, 85 C, high sheet (kit's rS; 31.25 to 31.43 nA at the 0.18 nA step) up to 58.0 to 59.4 nA at fs, 85 C, low sheet (silicon's rS); 34.1 to 65.0 nA after extraction |
+| first spike within 4 us, no kick | 4.14 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS, at most 3.79 us at the other binding cells | 8.72 and 8.80 us at sf, 85 C, high sheet, kit's rS | 4.99 us at fs, 85 C, 1.62 V, low sheet, high cap with the silicon's rS; 8 rows past 4 us, all fs, 85 C, low sheet; 7.38 us there after extraction | within 0.36 us at the binding cells and 0.92 us over the fs and sf grid, 0.76 us after extraction | within 0.41 us at the binding cells; 4.14 to 5.61 us at six rows of fs, -40 C, low sheet with the kit's rS, within 0.47 us at every other row; within 0.57 us after extraction |
+| no spike at 0 nA or half the onset | none at 0 nA, from the operating point or after a forced spike; fires at half the bisected onset at ss, 85 C, high sheet (silicon's rS), where the onset lies in the silent band | the same at sf, 85 C, high sheet (kit's rS) | none at the binding cells, on the schematic or after extraction; none at 0 nA over the grid | none at the binding cells, on the schematic or after extraction; none at 0 nA over the fs and sf grid | none at the binding cells, on the schematic or after extraction; none at 0 nA over the full grid |
+| 40 of 40 mismatch samples with 3 cycles at ff_hot and ss_cold | 28 at ff_hot, 40 at ss_cold | 34 at ff_hot, 31 at ss_cold (one sample failed to run) | 39 at ff_hot and 40 at ss_cold, and 40 and 40 with reltol 1e-4; after extraction 39 (one failed to run) and 40 | 40 and 40, but three samples miss row 1 (down to 0.021 V), the same at reltol 1e-4; after extraction 39 and 40 | 39 and 38, the three others the simulator's (each gives 5 or 6 with one tighter option); after extraction 40 and 39 (ss_cold sample 2: 2 cycles through the I2 window) |
+| energy at most 0.7 pJ after extraction | not extracted; at most 0.397 pJ on the schematic at the binding cells (ff_hot) | not extracted; at most 0.413 pJ (ff_hot) | 0.822 pJ at ff_hot and 0.714 pJ at sf, 85 C, 1.98 V, high sheet after extraction; with ndet kept short (fourth attempt) 0.569 and 0.504 pJ | at most 0.590 pJ at the binding cells and 0.667 pJ over 40 samples at ff_hot | at most 0.623 pJ at the binding cells and 0.649 pJ over 40 samples at ff_hot |
+| holding current at least 130 nA | 312 to 510 nA where decided | 380 to 558 nA | 304 to 514 nA at the binding cells, 330 to 524 nA after extraction | 418 to 494 nA, and above 560 nA at the sf and ss cells at 85 C on the high sheet | 540 nA or more at the binding cells, above 558 nA at the bounding cells of the grid |
 
 Scaled by 1.41 to 1.49, the ratio of extracted to schematic energy that the design review of the next design step (R25) gives for the signed-off sizes, the first two would stay under 0.7 pJ (0.56 to 0.62 pJ). That is an estimate, not an extraction. The extraction of `reset-i2` gave 1.8 to 1.9 times its schematic energy, because of its slow ndet edge, so the estimate holds only for a stage whose detector keeps a regenerative edge.
 
 ## CI time
 
 Main at 442aacc, which holds the full grid command, the interval equation and the first two candidates, passed `.ci/run` on a clean clone in 2574 s on two cores with an empty HOME, while every core of the machine was busy (runs/2026-12-26-package-move). The clean clone of 611e8e0, which adds the third attempt, its layout, `candidate --netlist` and the listed miss of the reset's timing, passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2467 s, with the rest of the machine idle but for four scratch runs in its first minutes. pytest took 900 s (562 passed, 8 listed misses) and signoff's spec group 1557 s, ending SIGNOFF OPEN with the same failures and figures as before, each on the pending list.
+
+The clean clone of b045558, which adds `size --candidate`, the I2 units beside the first stage and `reset-k3`, passed `taskset -c 4,5 bash .ci/run` with an empty HOME in 2445 s on two cores while the other six cores ran simulations (pytest 870 s with 670 passed and 8 listed misses, spec group 1565 s). The clean clone of ff90323, which adds `reset-k3m`, the named M3 unit of an extraction and the repeated last row of a waveform, passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2413 s, while cores 2 to 7 ran the last windows of the full grid and scratch decks in its first 15 minutes and stood idle after. pytest took 860 s (687 passed, 8 listed misses) and signoff's spec group 1544 s, ending SIGNOFF OPEN with the same failures and figures as before, each on the pending list. The commit after it changes only this report and doc/.
