@@ -48,9 +48,8 @@ def read_table(path, columns, axis="time", direction=1):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite samples")
-    points = data[:, names.index(axis)]
-    if len(points) > 2 and points[-1] == points[-2] and direction * (points[-2] - points[-3]) > 0:
-        data = np.delete(data, -2, axis=0)
+    if data[-1, names.index(axis)] == data[-2, names.index(axis)]:
+        data = np.delete(data, -2, axis=0)   # the check below still fails a step back before the pair
     table = {name: data[:, names.index(name)] for name in columns}
     if np.any(direction * np.diff(table[axis]) <= 0):
         raise MeasureError(f"{path}: {axis} does not {'increase' if direction > 0 else 'decrease'}")

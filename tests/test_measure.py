@@ -163,6 +163,15 @@ def test_time_written_twice_before_the_stop_fails(tmp_path, where):
         measure.read_table(path, measure.SPIKE_COLUMNS)
 
 
+def test_stop_time_written_three_times_fails(tmp_path):
+    path = tmp_path / "spike.txt"
+    synthetic.write(path, synthetic.neuron())
+    head, rows = rows_of(path)
+    path.write_text("\n".join([head] + rows + rows[-1:] * 2) + "\n")
+    with pytest.raises(measure.MeasureError, match="time does not increase"):
+        measure.read_table(path, measure.SPIKE_COLUMNS)
+
+
 def test_time_that_goes_back_at_the_stop_fails(tmp_path):
     path = tmp_path / "spike.txt"
     synthetic.write(path, synthetic.neuron())
