@@ -82,6 +82,8 @@ def command_bench(args):
 
 
 def command_crossings(args):
+    if args.options is not None and not args.full:
+        raise ValueError("--options goes with --full")
     if args.full:
         from nonfire.lif import fullgrid
         return fullgrid.command(args)
@@ -194,6 +196,7 @@ def parser():
     one.add_argument("--workers", default=str(spice.cores()), help="ngspice processes side by side")
     one.add_argument("--full", action="store_true", help="every process, temperature, supply, sheet and cap")
     one.add_argument("--processes", default="tt,ss,ff,sf,fs", help="with --full: process corners, a comma list")
+    one.add_argument("--options", help="with --full: ngspice options after sign-off's, such as reltol=1e-4")
     one.add_argument("--workdir", default=str(ROOT / "build" / "crossings"))
     one.set_defaults(run=command_crossings)
 
@@ -203,6 +206,7 @@ def parser():
     one.add_argument("--sizes", required=True, help="the candidate's sizes file")
     one.add_argument("--samples", type=int, default=40, help="mismatch samples per corner")
     one.add_argument("--netlist", help="run this netlist of the candidate (an extraction) in place of its schematic")
+    one.add_argument("--options", help="ngspice options after sign-off's, such as reltol=1e-4")
     one.add_argument("--workers", default=str(spice.cores()), help="ngspice processes side by side")
     one.add_argument("--workdir", default=str(ROOT / "build" / "candidate"))
     one.set_defaults(run=command_candidate)

@@ -1,8 +1,11 @@
+import re
+
 import numpy as np
 import pytest
 
 from nonfire import ROOT, measure, render, sizes as sizes_module
 from nonfire.lif import benches, space, stage
+from tests.conftest import CORNERS
 
 CANDIDATES = ROOT / "designs" / "candidates"
 TODAY = render.sizes_for("lif")
@@ -71,11 +74,33 @@ def test_sizes_without_stage_render_the_thyristor():
     assert "stage" not in space.sizes_from.__code__.co_names
 
 
-def test_spike_bench_writes_the_reset_only_with_a_reset():
+def test_study_deck_writes_the_reset_only_when_asked(tmp_path):
     reset = sizes_module.load(CANDIDATES / "lif-reset-vs.sizes.toml")
-    deck = render.render("benches/spike.sp.j2", standalone=False, from_zero=False, vdd="{vdd}", **reset)
+    deck = benches.spike_deck(reset, CORNERS["tt"], tmp_path / "probed", ROOT / "cells" / "lif.spice",
+                              reset_probe=True).read_text()
     assert f"wrdata spike_reset.txt v(vmem) v(out) v(vdd) v(xdut.nreset) v(xdut.ng) {stage.M3_COLUMN} v(xdut.vs)" in deck
+    plain = benches.spike_deck(reset, CORNERS["tt"], tmp_path / "plain", ROOT / "cells" / "lif.spice").read_text()
+    assert "spike_reset" not in plain and "@" not in plain
     assert "spike_reset" not in benches.signoff_decks(TODAY)["spike"]
+
+
+INSTANCE_VECTOR = re.compile(r"@\w")
+
+
+@pytest.mark.parametrize("name", sorted(path.name for path in CANDIDATES.glob("*.sizes.toml")))
+def test_signoff_deck_of_a_reset_stage_holds_no_instance_vector(name):
+    # signoff's extraction numbers its devices, so a vector of an instance by name stops ngspice
+    decks = benches.signoff_decks(sizes_module.load(CANDIDATES / name))
+    for text in decks.values():
+        assert not INSTANCE_VECTOR.search(text)
+        assert "xm3_1" not in text.lower()
+
+
+def test_instance_vector_is_seen_in_a_deck_that_has_one():
+    reset = sizes_module.load(CANDIDATES / "lif-reset-k3m.sizes.toml")
+    deck = render.render("benches/spike.sp.j2", standalone=False, from_zero=False, vdd="{vdd}", reset_probe=True,
+                         **reset)
+    assert INSTANCE_VECTOR.search(deck)
 
 
 # SYNTHETIC WAVEFORMS

@@ -13,8 +13,10 @@ def supply_run(folder):
     deck = folder / "supply.sp"
     text = render.render("benches/supply.sp.j2", vdd=1.8, low=1.62, high=1.98, stop=benches.RUN_STOP, **SIZES)
     header = spice.model_header(CORNERS["tt"], folder)
-    deck.write_text(text.replace(".option method=gear", f".include {header}\n.include {ROOT / 'cells' / 'lif.spice'}\n"
-                                 f".temp 27\n.option method=gear", 1))
+    anchor = "\n* SUPPLY AND BIAS\n"
+    assert anchor in text
+    deck.write_text(text.replace(anchor, f"\n.include {header}\n.include {ROOT / 'cells' / 'lif.spice'}\n.temp 27\n"
+                                 + anchor, 1))
     spice.ngspice(deck, folder)
     return measure.supply_report(folder)
 

@@ -13,16 +13,17 @@ def signoff_decks(sizes):
                                     high=supplies[-1], stop=RUN_STOP, **sizes)}
 
 
-def spike_deck(sizes, corner, folder, cell, from_zero=False):
+def spike_deck(sizes, corner, folder, cell, from_zero=False, reset_probe=False):
+    """With reset_probe, a reset stage's deck also writes the reset's nodes and M3's current (XM3_1 by name)."""
     return spice.corner_deck("benches/spike.sp.j2", "spike.sp", corner, folder, cell, standalone=True,
-                             from_zero=from_zero, vdd=corner["vdd"], **sizes)
+                             from_zero=from_zero, reset_probe=reset_probe, vdd=corner["vdd"], **sizes)
 
 
-def run_spike(sizes, corner, folder, cell=None, from_zero=True):
+def run_spike(sizes, corner, folder, cell=None, from_zero=True, reset_probe=False):
     """Spike bench at one corner, on the schematic unless a cell is given; returns the figures."""
     folder = spice.fresh(folder)
     cell = cell or ROOT / "cells" / f"{sizes['block']}.spice"
-    deck = spike_deck(sizes, corner, folder, cell, from_zero=from_zero)
+    deck = spike_deck(sizes, corner, folder, cell, from_zero=from_zero, reset_probe=reset_probe)
     stdout = spice.ngspice(deck, folder)
     figures = measure.spike_report(folder, from_zero=from_zero)
     figures["rs_mohm"] = spice.echoed(stdout, "rs_ohm") / 1e6

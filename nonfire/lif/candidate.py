@@ -144,6 +144,8 @@ def command(args):
     if args.samples < 1:
         raise CandidateError(f"--samples {args.samples} must be at least 1")
     workers = workloads.workers_from(args.workers)
+    if getattr(args, "options", None) is not None:
+        spice.study_options(args.options)
     sizes = render.sizes_for(args.block, args.sizes)
     rows = crossings.limits()
     workdir = Path(args.workdir)
@@ -173,7 +175,7 @@ def command(args):
     view = f"the netlist {args.netlist}" if args.netlist else "the schematic"
     text = (f"Candidate checks of {args.sizes or 'designs/lif.sizes.toml'} (stage "
             f"{sizes.get('stage', {}).get('kind', 'thyristor')}, k = {sizes['mirror']['k']}) on {view}; "
-            f"{workers} workers, {time.monotonic() - began:.0f} s.\n\n"
+            f"{workers} workers, {time.monotonic() - began:.0f} s. {spice.startup_note()}\n\n"
             "## Binding cells\n\n" + cell_table(listed, cells) + "\n\n"
             f"## Mismatch, {args.samples} samples per corner, kit's rS\n\n"
             + mismatch_table(args.samples, samples, rows) + "\n")

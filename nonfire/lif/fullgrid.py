@@ -94,11 +94,12 @@ def stage_kind(sizes):
 
 def run_spike(sizes, one, folder, cell, kind):
     """The spike bench from the operating point, with the reset's timing where the stage has a reset."""
+    probe = stage_kind(sizes) != "thyristor"
     if kind == "kit":
-        figures = benches.run_spike(sizes, one, folder, cell, from_zero=False)
+        figures = benches.run_spike(sizes, one, folder, cell, from_zero=False, reset_probe=probe)
     else:
-        figures = silicon_rs.run(sizes, one, folder, cell)
-    if stage_kind(sizes) != "thyristor":
+        figures = silicon_rs.run(sizes, one, folder, cell, reset_probe=probe)
+    if probe:
         with_vs = stage_kind(sizes) == "reset_vs"
         try:
             figures.update(stage.reset_timing(folder, sizes["mirror"]["k"], with_vs=with_vs))
@@ -226,6 +227,8 @@ def checked(args):
         raise FullGridError(f"unknown block {args.block!r}; known: lif")
     processes = processes_from(args.processes)
     workers = workloads.workers_from(args.workers)
+    if getattr(args, "options", None) is not None:
+        spice.study_options(args.options)
     sizes = render.sizes_for(args.block, args.sizes)
     rows = crossings.limits()
     return processes, workers, sizes, rows
@@ -271,7 +274,7 @@ def command(args):
     view = "extracted netlist" if args.extracted else "schematic"
     text = (f"Full grid on the {view}: {len(listed)} cells, each with the kit's rS and with the silicon's, "
             f"{len(keys)} runs (the spike bench from the operating point, 15 us at 100 nA, and a 10 us run at "
-            f"0 nA); {workers} workers, {time.monotonic() - began:.0f} s.\n\n"
+            f"0 nA); {workers} workers, {time.monotonic() - began:.0f} s. {spice.startup_note()}\n\n"
             "## Summary\n\n" + summary(listed, results, rows) + "\n\n"
             "## DC window at the bounding cells\n\n" + window_table(windows) + "\n\n"
             "## Cells that miss a check\n\n" + table(listed, results, rows, only_misses=True) + "\n\n"

@@ -136,7 +136,7 @@ def scaled_cell(folder, header, netlist, temp):
     return scaled, factor, sheet, instances
 
 
-def write_deck(folder, sizes, header, netlist, temp, vdd, corner_name):
+def write_deck(folder, sizes, header, netlist, temp, vdd, corner_name, reset_probe=False):
     """The spike bench on the scaled copy of a netlist; returns (deck, factor, sheet)."""
     folder = Path(folder)
     scaled, factor, sheet, instances = scaled_cell(folder, header, netlist, temp)
@@ -145,7 +145,7 @@ def write_deck(folder, sizes, header, netlist, temp, vdd, corner_name):
     deck = folder / "spike.sp"
     deck.write_text(render.render("benches/spike.sp.j2", standalone=True, from_zero=False, probes=probes,
                                   corner={"name": corner_name, "temp": temp}, header=str(Path(header).resolve()),
-                                  cell=str(scaled.resolve()), vdd=vdd, **sizes))
+                                  cell=str(scaled.resolve()), vdd=vdd, reset_probe=reset_probe, **sizes))
     return deck, factor, sheet
 
 
@@ -159,11 +159,12 @@ def report(stdout, folder, factor, sheet):
     return figures
 
 
-def run(sizes, corner, folder, cell):
+def run(sizes, corner, folder, cell, reset_probe=False):
     """The bench at one of nonfire's corners, outside signoff; returns the figures."""
     folder = spice.fresh(folder)
     header = folder / spice.model_header(corner, folder)
-    deck, factor, sheet = write_deck(folder, sizes, header, cell, corner["temp"], corner["vdd"], corner["name"])
+    deck, factor, sheet = write_deck(folder, sizes, header, cell, corner["temp"], corner["vdd"], corner["name"],
+                                     reset_probe=reset_probe)
     return report(spice.ngspice(deck, folder), folder, factor, sheet)
 
 
