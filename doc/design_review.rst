@@ -341,6 +341,27 @@ extraction (``signoff run signoff/lif.toml``).
        ``signoff/lif.toml`` that names ``nonfire.ripple``, which no longer
        exists). The first half is not covered yet: ``spike_crossings``
        still prints the worst over its cases.
+   * - R29
+     - The project simulates in another mode than sign-off, so its
+       mismatch study judges other samples than sign-off does. The
+       sign-off spike deck of a reset stage also asks for a vector of an
+       instance name that sign-off's extraction does not have.
+     - serious
+     - Every ngspice run of the project reads the kit's start-up file
+       (compatibility mode ``hsa``) and the options of
+       ``signoff/lif.toml`` from one place, and a run whose log does not
+       name the kit's mode fails. The reset's vectors are written only by
+       the study's own decks, on a copy of an extraction with one M3 unit
+       named.
+     - ``tests/test_startup.py`` (a run logs the mode; a run without it or
+       in another mode fails; the start-up options reach the simulation,
+       against the same option written in the deck).
+       ``tests/test_stage.py``
+       (``test_signoff_deck_of_a_reset_stage_holds_no_instance_vector``
+       for every candidate). Run ``runs/2026-12-26-lif-startup`` compares
+       one mismatch sample of the project with signoff's of the same seed,
+       corner and netlist, and judges ``reset-k3m`` again under the
+       settings.
 
 Second review
 -------------

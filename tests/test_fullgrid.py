@@ -169,12 +169,25 @@ def write_reset_file(folder, rises, ng_low=0.0):
 def test_silent_reset_stage_misses_and_keeps_its_figures(tmp_path, monkeypatch):
     from nonfire.lif import benches
     silent = {"swing_v": 0.01, "cycles": 0, "out_peak_ratio": 0.0, "first_spike_us": None, "rs_mohm": 20.8}
-    monkeypatch.setattr(benches, "run_spike", lambda sizes, one, folder, cell, from_zero: dict(silent))
+    asked = []
+    monkeypatch.setattr(benches, "run_spike", lambda sizes, one, folder, cell, from_zero, reset_probe:
+                        asked.append(reset_probe) or dict(silent))
     write_reset_file(tmp_path, [], ng_low=-0.35)
     sizes = {"mirror": {"k": 2}, "stage": {"kind": "reset"}}
     figures = fullgrid.run_spike(sizes, {"name": "ff_hot"}, tmp_path, "lif.spice", "kit")
+    assert asked == [True]      # the study's deck writes the reset's vectors
     assert "no reset can be timed" in figures["reset_timing"]
     assert figures["rail_excess_v"] == pytest.approx(0.35)
     assert figures["cycles"] == 0
     verdict = fullgrid.verdict(figures, {"spikes": 0}, ROWS)
     assert "reset timing" in verdict and "beyond a rail" in verdict and "reset," in verdict
+
+
+def test_thyristor_stage_asks_for_no_reset_vectors(tmp_path, monkeypatch):
+    from nonfire.lif import benches
+    asked = []
+    firing = {"swing_v": 0.25, "cycles": 4, "out_peak_ratio": 1.0, "first_spike_us": 0.5, "rs_mohm": 15.8}
+    monkeypatch.setattr(benches, "run_spike", lambda sizes, one, folder, cell, from_zero, reset_probe:
+                        asked.append(reset_probe) or dict(firing))
+    figures = fullgrid.run_spike({"mirror": {"k": 4}}, {"name": "tt"}, tmp_path, "lif.spice", "kit")
+    assert asked == [False] and figures == firing

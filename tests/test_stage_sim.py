@@ -13,7 +13,7 @@ INPUT = 100e-9              # the spike bench's DC input
 def reset_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reset_tt")
     cell = render.render_cell(SIZES, folder / "cell")
-    deck = benches.spike_deck(SIZES, CORNERS["tt"], folder, cell)
+    deck = benches.spike_deck(SIZES, CORNERS["tt"], folder, cell, reset_probe=True)
     # ngspice's own integral of the supply power, 1 V per pJ on a 1 pF capacitor
     text = deck.read_text()
     text = text.replace("Cload out 0 20f", "Cload out 0 20f\nBpower 0 energy I = -i(Vdd) * v(vdd)\n"

@@ -14,6 +14,11 @@ NG_BIAS = 0.45
 M4_DRAIN = 0.6
 I_STOP = 1e-6
 I_STEP = 0.5e-9
+# In the kit's compatibility mode ngspice solves a whole operating point at
+# every point of a DC sweep, which takes about five times as long as a step
+# from the last point; the device curves step 5 mV (log-interpolated, and the
+# slope factor spans 10 mV), where 1 mV would pass the runner's time limit.
+V_STEP = 5e-3
 
 STAGE_COLUMNS = ("i-sweep", "v(vmem)", "v(ng)", "i(vi4)", "i(vir)", "i(vi5)")
 M4_COLUMNS = ("v-sweep", "i(vd4)", "i(vd5)")
@@ -112,7 +117,7 @@ def deck(sizes, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     text = render.render("benches/devices.sp.j2", corner=corner, header=spice.model_header(corner, folder),
                          vmem_bias=VMEM_BIAS, ng_bias=NG_BIAS, m4_drain=M4_DRAIN,
-                         i_stop=f"{I_STOP:g}", i_step=f"{I_STEP:g}", **sizes)
+                         i_stop=f"{I_STOP:g}", i_step=f"{I_STEP:g}", v_step=f"{V_STEP:g}", **sizes)
     path = folder / "devices.sp"
     path.write_text(text)
     return path
