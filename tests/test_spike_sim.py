@@ -38,8 +38,9 @@ def test_replica_current_equals_m5(tt_run):
     assert figures["im5_discharge_peak_na"] > 2.5 * 200 > figures["im5_before_fold_na"] * 2.5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the two energy figures lie 4.8 percent apart at the 2 ns step")
 def test_energy_against_ngspice_integral(tt_run):
+    # 0.337 against 0.350 pJ in the kit's compatibility mode (run runs/2026-12-26-lif-startup); 4.8 percent apart
+    # in ngspice's default mode, when it was a listed miss
     folder, figures = tt_run
     table = measure.read_table(folder / "direct.txt", ("time", "v(energy)", "v(out)"))
     rises = [rise for rise, _ in measure.pulses(table["time"], table["v(out)"], 1.8,
