@@ -11,13 +11,13 @@ from nonfire.lif import benches, devices, equations, ndr
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
-POINTS = ndr.parse_range("0.15:0.35:0.01")
+# every 20 mV: in the kit's mode each point of an IA-VA sweep is a whole operating point
+POINTS = ndr.parse_range("0.15:0.35:0.02")
 ABOVE = ndr.parse_range("0.30:0.50:0.05")
 
 
-def half_bound_spike(folder):
+def half_bound_spike(found, folder):
     """The spike bench at tt with M4 and M5 at the minimum width and half the bound's length."""
-    found = devices.run(SIZES, CORNERS["tt"], folder / "devices")
     prediction = equations.predict(found, SIZES)
     sizes = copy.deepcopy(SIZES)
     sizes["m4"] = {"w": prediction["m4_bound_w_um"], "l": round(prediction["m4_bound_l_um"] / 2 / 0.005) * 0.005}
@@ -41,10 +41,12 @@ def runs(tmp_path_factory):
         "ndr_with_m1": (ndr.characterise, SIZES, CORNERS["tt"], POINTS, folder / "ndr_with_m1", True),
         "ndr_without_m1": (ndr.characterise, SIZES, CORNERS["tt"], POINTS, folder / "ndr_without_m1", False),
         "ndr_above": (ndr.characterise, SIZES, CORNERS["tt"], ABOVE, folder / "ndr_above", True),
-        "half_bound": (half_bound_spike, folder / "half_bound"),
     }
     with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
+        # the bound is read from the device deck at tt, so its spike run waits for that deck alone
+        futures["half_bound"] = pool.submit(lambda: half_bound_spike(futures["devices_tt"].result(),
+                                                                     folder / "half_bound"))
         return {name: future.result() for name, future in futures.items()}
 
 

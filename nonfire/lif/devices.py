@@ -13,11 +13,12 @@ VMEM_BIAS = 1.0
 NG_BIAS = 0.45
 M4_DRAIN = 0.6
 I_STOP = 1e-6
-I_STEP = 0.5e-9
 # In the kit's compatibility mode ngspice solves a whole operating point at
 # every point of a DC sweep, which takes about five times as long as a step
-# from the last point; the device curves step 5 mV (log-interpolated, and the
-# slope factor spans 10 mV), where 1 mV would pass the runner's time limit.
+# from the last point. The stage steps 1 nA (the fold of about 30 nA to
+# 1.7 percent) and the device curves 5 mV (log-interpolated, and the slope
+# factor spans 10 mV); 0.5 nA and 1 mV would pass the runner's time limit.
+I_STEP = 1e-9
 V_STEP = 5e-3
 
 STAGE_COLUMNS = ("i-sweep", "v(vmem)", "v(ng)", "i(vi4)", "i(vir)", "i(vi5)")
