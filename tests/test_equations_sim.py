@@ -19,6 +19,7 @@ ABOVE = ndr.parse_range("0.30:0.50:0.05")
 def half_bound_spike(found, folder):
     """The spike bench at tt with M4 and M5 at the minimum width and half the bound's length."""
     prediction = equations.predict(found, SIZES)
+    folder.mkdir(parents=True, exist_ok=True)
     sizes = copy.deepcopy(SIZES)
     sizes["m4"] = {"w": prediction["m4_bound_w_um"], "l": round(prediction["m4_bound_l_um"] / 2 / 0.005) * 0.005}
     cell = folder / "lif_half_bound.spice"
