@@ -353,8 +353,8 @@ extraction (``signoff run signoff/lif.toml``).
        name the kit's mode fails. The reset's vectors are written only by
        the study's own decks, on a copy of an extraction with one M3 unit
        named.
-     - ``tests/test_startup.py`` (a run logs the mode; a run without it or
-       in another mode fails; the start-up options reach the simulation,
+     - ``tests/test_startup.py`` (a run logs the mode, a run without it or
+       in another mode fails, and the start-up options reach the simulation,
        against the same option written in the deck).
        ``tests/test_stage.py``
        (``test_signoff_deck_of_a_reset_stage_holds_no_instance_vector``

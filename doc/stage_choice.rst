@@ -158,9 +158,63 @@ at every phase. Sign-off of the chosen stage (the next issue) needs margin
 there, which a lower onset at the fast-nfet corners would give.
 
 No candidate meets the whole list, and the choice is not made. The next
-step is ``reset-k3m`` with 58 strips over the grid, the binding cells,
-mismatch and extraction, and the spike deck of the reset stages with the
-tighter tolerance.
+step named at this point was ``reset-k3m`` with 58 strips over the grid,
+the binding cells, mismatch and extraction, and the spike deck of the reset
+stages with the tighter tolerance. The variant with 58 strips was not run
+again in the kit's mode. The section below gives the step that follows from
+that mode.
+
+Under the kit's start-up settings
+---------------------------------
+
+Every figure above, and every figure of runs ``runs/2026-12-26-lif-full-grid``
+and ``runs/2026-12-26-lif-stage``, was made by nonfire's runner before it
+read the kit's start-up file, in ngspice's default mode. signoff runs
+ngspice in the kit's compatibility mode, and the two modes draw different
+mismatch samples from the same seed. The study's mismatch figures are
+therefore not those of sign-off, and its other figures move by fractions
+of a percent at the nominal corners. From commit 250d6da on, every run of
+the project uses the kit's mode (run ``runs/2026-12-26-lif-startup``, which
+also compares one sample with signoff's of the same seed and finds the same
+draw).
+
+``reset-k3m`` was judged again in that mode. A whole ``signoff run`` on a
+scratch clone whose sizes were ``reset-k3m`` passes drc, lvs and pex
+(85 devices, 5566 um2) and meets rows 1 to 6 at the seven corners after
+extraction, with every silicon-rS and crossing row, but its mismatch row
+fails 3 of 80 samples: ff_hot 1 and 29 start from operating points with
+vmem at 19.3 and 41.9 V, and ss_cold 26 stays at vmem 1.133 V, ng 0.601 V
+and out low for the whole run. nonfire's own run of the same 80 draws on
+the same extraction (``nonfire candidate --netlist``) fires at least 3
+cycles in all 40 samples at ff_hot, whose operating points come out inside
+the rails from its decks, and in 39 of 40 at ss_cold. The one left is
+sample 26, and sample 30 misses row 6 (output peak 0.821 of vdd, as in
+signoff's run).
+
+ss_cold 26 is the I2 window under mismatch. At its operating point ng
+sits at 0.601 V, M4 carries 46.6 nA with its drain at 0.205 V, and M5 on
+the same gate carries 52.5 nA, no more than the one I2 unit sources. So
+ndet rests at 0.967 V, above the first buffer stage's threshold, out stays
+low and the reset is never armed: the stage holds a partly switched state
+below its VTH, the DC latch that the detector's threshold leaves open. With 2.5 nA more drawn from ndet by an added source it
+still sits there, with 10 nA (about a fifth of I2) it fires 3 cycles with a
+VTH of 1.224 V, and with 25 nA 4 cycles. The state is the circuit's, not
+the tolerance's: nonfire's run at ``reltol=1e-4`` sits in the same state.
+
+The other two sign-off misses are the simulator's. From nonfire's decks
+ff_hot 1 and 29 start inside the rails and fire 3 and 4 cycles, and at
+``reltol=1e-4`` every one of the 80 draws but ss_cold 26 gives at least 3
+cycles and meets rows 1, 2, 5 and 6, with at most 0.659 pJ. Every binding
+cell after extraction fires 3 to 5 cycles at both tolerances, within
+0.621 pJ and 0.66 us to the first spike, with the onset at 34.1 to 65.0 nA.
+
+So in the kit's mode ``reset-k3m`` misses the list in one more place: the
+DC latch of ss_cold 26, which the detector's threshold of one I2 unit
+leaves open. Its sign-off also needs the tighter tolerance in the spike
+deck, as the default mode had shown. The next step is a wider I2 window
+on its latch side, such as M5 wider than M4 or a weaker I2 unit, held at
+both edges of the window over the 80 draws of the kit's mode. The earlier
+attempts' mismatch figures do not carry over to it.
 
 The mirror ratio
 ----------------

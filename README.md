@@ -99,7 +99,7 @@ The reference design's figures (8, 4 and 3 pulses to fire at 750 nA, 1 uA and 1.
 
 `nonfire/lif/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The interval has three terms: the ramp from VREST to VTH against the stage's leak, the discharge back to VREST through the k units of M3 (each a diode to vss while M4 is fully on), and the hold after VREST, while ng falls through rS against M2's feed, from the gate voltage at which M4 carries the input down to the fold. The discharge and the hold read one M3 unit, M1 and M4 from the same deck. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
 
-`nonfire ndr` holds vmem with a source and sweeps it up and then down at each VS, with rS returned to VS instead of vss, and prints a row per VS. A jump is one sweep step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up sweep jumps and the down sweep drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). In the kit's compatibility mode, which every run uses since commit 250d6da, ngspice solves each point of a DC sweep from its own operating point, so the down sweep repeats the up sweep and no row prints `switches` any more, while the switching vmem stays as it was (run `runs/2026-12-26-lif-startup`, listed in `tests/misses.md`); a sweep that follows its branch is not built yet. The first rows at tt below were made before, in ngspice's default mode, from run `runs/2026-12-25-lif-ndr`:
+`nonfire ndr` holds vmem with a source and sweeps it up and then down at each VS, with rS returned to VS instead of vss, and prints a row per VS. A jump is one sweep step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up sweep jumps and the down sweep drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). In the kit's compatibility mode, which every run uses since commit 250d6da, ngspice solves each point of a DC sweep from its own operating point, so the down sweep repeats the up sweep and no row prints `switches` any more, while the switching vmem stays as it was (run `runs/2026-12-26-lif-startup`, listed in `tests/misses.md`). A sweep that follows its branch is not built yet. The first rows at tt below were made before, in ngspice's default mode, from run `runs/2026-12-25-lif-ndr`:
 
 ```
 $ nonfire ndr --block lif --vs 0.15:0.35:0.01
@@ -134,7 +134,7 @@ Each evaluation runs one ngspice deck per process corner, side by side, one thre
 
 `nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's node, ng and vmem go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them). `--netlist` runs all of it on a given netlist of the candidate, such as its extraction, in place of the rendered schematic. The netlist must hold `lif` with the ports vmem, out, ibias, vdd and vss (the port list may go on over `+` lines). The reset's timing reads M3's current from an instance named `XM3_1`. An extraction numbers its devices, so for a stage with a reset `--netlist` and `crossings --full --extracted` run a copy, written to the work folder, in which the first pfet with drain and gate on nd and source and body on vmem takes that name; a netlist with no such pfet stops the command with exit 2.
 
-Every ngspice run of nonfire, inside sign-off and outside it, starts from a `.spiceinit` that the runner (`nonfire/spice.py`) writes into the run's folder: the command lines of the kit's own start-up file (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`, which sets the compatibility mode `hsa`), one thread, and the options of `[spice]` in `signoff/lif.toml` (today `method=gear`), so the project simulates as sign-off does and no template carries an option of its own. A run whose log does not name the kit's compatibility mode fails. The mode changes the mismatch draw of a seed, so runs made before this (commit 250d6da) outside sign-off judged other samples than sign-off's (run `runs/2026-12-26-lif-startup`). `--options` of `candidate` and `crossings --full` adds ngspice options after sign-off's for a study, such as `reltol=1e-4`, and the report names them. The reset's own vectors (its node, ng and M3's current by instance name) are written only by the study's decks; the sign-off spike deck holds no vector of an instance name, because sign-off's extraction numbers its devices.
+Every ngspice run of nonfire, inside sign-off and outside it, starts from a `.spiceinit` that the runner (`nonfire/spice.py`) writes into the run's folder: the command lines of the kit's own start-up file (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`, which sets the compatibility mode `hsa`), one thread, and the options of `[spice]` in `signoff/lif.toml` (today `method=gear`), so the project simulates as sign-off does and no template carries an option of its own. A run whose log does not name the kit's compatibility mode fails. The mode changes the mismatch draw of a seed, so runs made before this (commit 250d6da) outside sign-off judged other samples than sign-off's (run `runs/2026-12-26-lif-startup`). `--options` of `candidate` and `crossings --full` adds ngspice options after sign-off's for a study, such as `reltol=1e-4`, and the report names them. The reset's own vectors (its node, ng and M3's current by instance name) are written only by the study's decks. The sign-off spike deck holds no vector of an instance name, because sign-off's extraction numbers its devices.
 
 Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. `lif-reset-i2` is the `reset` stage with the detector at one bias unit and no hysteresis unit, `lif-reset-k3` is `lif-reset-i2` with k = 3, rS of 63 strips and M1 at 0.76/10, and `lif-reset-k3m` is `lif-reset-k3` with M4 and M5 at 0.84/1.0 (four times the area, for their mismatch), three charge units, M1 at 0.76/9 and 56 strips. `nonfire layout lif --sizes FILE --out FILE` draws the `reset` stage as well; with no hysteresis unit it puts the I2 units beside the first buffer stage, so that ndet stays short. The first three use a mirror ratio of 2 and the last two a ratio of 3, not the 10:1 of the specification's description, because the reset ends the high state and a small k keeps the onset low. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid` and `runs/2026-12-26-lif-stage`.
 
