@@ -1,10 +1,47 @@
+import threading
+from concurrent.futures import Future
+
 import pytest
 
 from nonfire import corners, measure, render, spice
-from nonfire.lif import benches
+from nonfire.lif import benches, devices
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
+
+# runs at tt that more than one module reads
+SHARED_RUNS = {
+    "devices_tt": lambda folder: devices.run(SIZES, CORNERS["tt"], folder),
+    "onset_tt": lambda folder: benches.run_threshold(SIZES, CORNERS["tt"], folder, "op"),
+}
+
+
+class Shared:
+    """Each run of SHARED_RUNS made once a session, by the first thread that asks for it; the others wait."""
+
+    def __init__(self, folder, runs=None):
+        self.folder = folder
+        self.runs = SHARED_RUNS if runs is None else runs
+        self.lock = threading.Lock()
+        self.futures = {}
+
+    def get(self, name):
+        with self.lock:
+            future = self.futures.get(name)
+            first = future is None
+            if first:
+                future = self.futures[name] = Future()
+        if first:
+            try:
+                future.set_result(self.runs[name](self.folder / name))
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
+
+
+@pytest.fixture(scope="session")
+def shared(tmp_path_factory):
+    return Shared(tmp_path_factory.mktemp("shared"))
 
 
 @pytest.fixture(scope="session")

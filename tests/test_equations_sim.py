@@ -11,8 +11,7 @@ from nonfire.lif import benches, devices, equations, ndr
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
-# every 20 mV: in the kit's mode each point of an IA-VA sweep is a whole operating point
-POINTS = ndr.parse_range("0.15:0.35:0.02")
+POINTS = ndr.parse_range("0.15:0.35:0.01")
 ABOVE = ndr.parse_range("0.30:0.50:0.05")
 
 
@@ -28,26 +27,36 @@ def half_bound_spike(found, folder):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """Every slow run of this module, one ngspice process per core this process may use."""
+def runs(tmp_path_factory, shared):
+    """Every slow run of this module, one ngspice process per core this process may use.
+
+    The device deck and the onset at tt are the session's (conftest), made by the first module that asks; the runs
+    that read the device deck at tt come last, so that the deck is done or under way by the time they start."""
     folder = tmp_path_factory.mktemp("equations")
+
+    def at_tt(name):
+        return lambda: shared.get(name)
+
+    def ndr_at_tt(points, name, with_m1):
+        return lambda: ndr.characterise(SIZES, CORNERS["tt"], points, folder / name, with_m1,
+                                        devices=shared.get("devices_tt"))
+
     jobs = {
-        "devices_tt": (devices.run, SIZES, CORNERS["tt"], folder / "devices_tt"),
-        "devices_ss_cold": (devices.run, SIZES, CORNERS["ss_cold"], folder / "devices_ss_cold"),
-        "devices_ff_hot": (devices.run, SIZES, CORNERS["ff_hot"], folder / "devices_ff_hot"),
-        "spike_ff_hot": (benches.run_spike, SIZES, CORNERS["ff_hot"], folder / "spike_ff_hot", None, False),
-        "rheobase_tt": (benches.run_threshold, SIZES, CORNERS["tt"], folder / "rheobase_tt", "rest"),
-        "rheobase_ss_cold": (benches.run_threshold, SIZES, CORNERS["ss_cold"], folder / "rheobase_ss_cold", "rest"),
-        "onset_tt": (benches.run_threshold, SIZES, CORNERS["tt"], folder / "onset_tt", "op"),
-        "ndr_with_m1": (ndr.characterise, SIZES, CORNERS["tt"], POINTS, folder / "ndr_with_m1", True),
-        "ndr_without_m1": (ndr.characterise, SIZES, CORNERS["tt"], POINTS, folder / "ndr_without_m1", False),
-        "ndr_above": (ndr.characterise, SIZES, CORNERS["tt"], ABOVE, folder / "ndr_above", True),
+        "devices_tt": at_tt("devices_tt"),
+        "onset_tt": at_tt("onset_tt"),
+        "devices_ss_cold": lambda: devices.run(SIZES, CORNERS["ss_cold"], folder / "devices_ss_cold"),
+        "devices_ff_hot": lambda: devices.run(SIZES, CORNERS["ff_hot"], folder / "devices_ff_hot"),
+        "spike_ff_hot": lambda: benches.run_spike(SIZES, CORNERS["ff_hot"], folder / "spike_ff_hot", None, False),
+        "rheobase_tt": lambda: benches.run_threshold(SIZES, CORNERS["tt"], folder / "rheobase_tt", "rest"),
+        "rheobase_ss_cold": lambda: benches.run_threshold(SIZES, CORNERS["ss_cold"], folder / "rheobase_ss_cold",
+                                                          "rest"),
+        "ndr_with_m1": ndr_at_tt(POINTS, "ndr_with_m1", True),
+        "ndr_without_m1": ndr_at_tt(POINTS, "ndr_without_m1", False),
+        "ndr_above": ndr_at_tt(ABOVE, "ndr_above", True),
+        "half_bound": lambda: half_bound_spike(shared.get("devices_tt"), folder / "half_bound"),
     }
     with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
-        futures = {name: pool.submit(*job) for name, job in jobs.items()}
-        # the bound is read from the device deck at tt, so its spike run waits for that deck alone
-        futures["half_bound"] = pool.submit(lambda: half_bound_spike(futures["devices_tt"].result(),
-                                                                     folder / "half_bound"))
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -166,17 +175,10 @@ def test_crowbar_energy_against_the_spike_bench(runs, tt_run):
 
 
 # NDR CHECK
-RETURN_MISS = pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): in the kit's compatibility mode "
-                                "ngspice solves every point of a DC sweep from its own operating point, so the down "
-                                "sweep repeats the up sweep and no row returns at a lower vmem")
-
-
-@RETURN_MISS
 def test_switching_vmem_falls_as_vs_rises(runs):
     assert ndr.falls_with_vs(runs["ndr_with_m1"]["rows"])
 
 
-@RETURN_MISS
 def test_m1_makes_the_stage_switch(runs):
     with_m1 = sum(row["verdict"] == "switches" for row in runs["ndr_with_m1"]["rows"])
     without = sum(row["verdict"] == "switches" for row in runs["ndr_without_m1"]["rows"])
@@ -184,12 +186,22 @@ def test_m1_makes_the_stage_switch(runs):
     assert without <= with_m1 / 4
 
 
+def test_row_does_not_hang_on_the_ramp_rate(runs, tmp_path, monkeypatch):
+    # the same row on a ramp ten times slower: the stage follows its branch quasi-statically
+    monkeypatch.setattr(ndr, "RAMP_S", 10 * ndr.RAMP_S)
+    _, ((up, down),) = ndr.run_sweeps(SIZES, CORNERS["tt"], [0.25], tmp_path)
+    slow = ndr.classify(up, down, 0.25)
+    (fast,) = [row for row in runs["ndr_with_m1"]["rows"] if row["vs"] == 0.25]
+    assert slow["verdict"] == fast["verdict"] == "switches"
+    assert slow["switch_v"] == pytest.approx(fast["switch_v"], abs=0.0101)
+    assert slow["return_v"] == pytest.approx(fast["return_v"], abs=0.0101)
+
+
 def test_switching_vmem_against_the_switching_condition(runs):
     for row in runs["ndr_with_m1"]["rows"]:
         assert row["switch_v"] == pytest.approx(row["predicted_v"], abs=0.010)
 
 
-@RETURN_MISS
 def test_critical_vs_splits_the_verdicts(runs):
     critical = runs["ndr_above"]["prediction"]["critical_vs_v"]
     verdicts = {row["vs"]: row["verdict"] for row in runs["ndr_above"]["rows"]}
@@ -199,7 +211,6 @@ def test_critical_vs_splits_the_verdicts(runs):
 
 
 # COMMAND
-@RETURN_MISS
 def test_ndr_command_prints_the_table_and_draws_the_curves(tmp_path):
     result = subprocess.run([sys.executable, "-m", "nonfire.cli", "ndr", "--block", "lif", "--vs", "0.2:0.3:0.1",
                              "--out", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)

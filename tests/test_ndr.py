@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -125,23 +126,109 @@ def test_one_switching_row_is_not_a_trend():
 
 
 # TABLES FROM NGSPICE
+def ramp(vdd=1.8, switch=1.0, back=0.8, step=0.0005):
+    """vmem up to vdd and back in steps of 0.5 mV; IA latches above switch on the way up and lets go below back."""
+    up = np.round(np.arange(0.0, vdd + step / 2, step), 6)
+    volts = np.concatenate([up, up[-2::-1]])
+    latched = np.concatenate([up >= switch, up[-2::-1] > back])
+    return volts, np.where(latched, 5e-6, 10e-9 * (1 + volts))
+
+
+def test_ramp_splits_into_sweeps_on_the_grid():
+    up, down = ndr.split_ramp(*ramp(), 1.8, 0.005)
+    assert up.rising and not down.rising
+    assert up.volts.size == down.volts.size == 361
+    assert up.volts[-1] == down.volts[0] == 1.8
+    row = ndr.classify(up, down, 0.25)
+    assert row["verdict"] == "switches"
+    assert row["switch_v"] == pytest.approx(0.995)
+    assert row["return_v"] == pytest.approx(0.805)
+
+
+def test_ramp_to_another_supply():
+    up, down = ndr.split_ramp(*ramp(vdd=1.62), 1.62, 0.005)
+    assert up.volts[-1] == pytest.approx(1.62) and down.volts[-1] == 0.0
+
+
+def test_ramp_held_on_its_branch_gives_no_return():
+    volts, _ = ramp()
+    up, down = ndr.split_ramp(volts, np.where(volts >= 0.9, 5e-6, 10e-9), 1.8, 0.005)
+    # the down half is the same curve here, so no return lies below the jump
+    assert ndr.classify(up, down, 0.25)["verdict"] == "no switching"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda v, a: (v[: v.size // 2], a[: a.size // 2]), "not 0 to 1.8 V and back"),
+    (lambda v, a: (v * 0.99, a), "not 0 to 1.8 V and back"),
+    (lambda v, a: (v + 0.01, a), "not 0 to 1.8 V and back"),
+    (lambda v, a: (np.concatenate([v[:100], v[99:]]), np.concatenate([a[:100], a[99:]])), "without turning"),
+    (lambda v, a: (np.concatenate([v[:100], [v[98]], v[100:]]), np.concatenate([a[:100], [a[98]], a[100:]])),
+     "without turning"),
+])
+def test_garbled_ramp_fails(edit, message):
+    with pytest.raises(ndr.NdrError, match=message):
+        ndr.split_ramp(*edit(*ramp()), 1.8, 0.005)
+
+
+def write_ramp(folder, volts, amps, index=1, last=None):
+    lines = ["time v(vmem) i(va)"] + [f"{n * 1e-5:.6e} {v:.6e} {-a:.6e}" for n, (v, a) in enumerate(zip(volts, amps))]
+    if last is not None:
+        lines[-1] = last
+    (folder / f"ramp_{index}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ramp_file_read_into_sweeps(tmp_path):
+    write_ramp(tmp_path, *ramp())
+    ((up, down),) = ndr.read_sweeps(tmp_path, 1, 1.8, 0.005)
+    # IA is the current out of the source into vmem, minus i(va)
+    assert up.amps[0] == pytest.approx(10e-9) and up.amps[-1] == pytest.approx(5e-6)
+
+
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(ndr.NdrError, match="not found"):
-        ndr.read_sweeps(tmp_path, 1)
+        ndr.read_sweeps(tmp_path, 1, 1.8, 0.005)
+
+
+def test_second_ramp_missing_fails(tmp_path):
+    write_ramp(tmp_path, *ramp())
+    with pytest.raises(ndr.NdrError, match="ramp_2.txt: waveform file not found"):
+        ndr.read_sweeps(tmp_path, 2, 1.8, 0.005)
 
 
 def test_garbled_sweep_file_fails(tmp_path):
-    (tmp_path / "up_1.txt").write_text("v-sweep i(va)\n" + "\n".join(f"{v:.3f} -1e-9" for v in VOLTS))
-    (tmp_path / "down_1.txt").write_text("v-sweep i(va)\n" + "\n".join(f"{v:.3f} -1x-9" for v in VOLTS[::-1]))
+    write_ramp(tmp_path, *ramp(), last="0.5 0.0 -1x-9")
     with pytest.raises(ndr.NdrError, match="unparsed"):
-        ndr.read_sweeps(tmp_path, 1)
+        ndr.read_sweeps(tmp_path, 1, 1.8, 0.005)
 
 
-def test_down_sweep_written_upwards_fails(tmp_path):
-    (tmp_path / "up_1.txt").write_text("v-sweep i(va)\n" + "\n".join(f"{v:.3f} -1e-9" for v in VOLTS))
-    (tmp_path / "down_1.txt").write_text("v-sweep i(va)\n" + "\n".join(f"{v:.3f} -1e-9" for v in VOLTS))
-    with pytest.raises(ndr.NdrError, match="does not decrease"):
-        ndr.read_sweeps(tmp_path, 1)
+def test_ramp_file_of_another_supply_fails(tmp_path):
+    write_ramp(tmp_path, *ramp())
+    with pytest.raises(ndr.NdrError, match="not 0 to 1.98 V and back"):
+        ndr.read_sweeps(tmp_path, 1, 1.98, 0.005)
+
+
+# A DEVICE DECK GIVEN BY THE CALLER
+def given_deck(monkeypatch, deck_rs, sweeps_rs=4.0e6):
+    """characterise with its sweeps and hand figures stubbed, and a device deck whose rS is deck_rs."""
+    monkeypatch.setattr(ndr, "run_sweeps", lambda *args: (sweeps_rs, [sweeps()]))
+    monkeypatch.setattr(ndr.equations, "predict",
+                        lambda devices, sizes: {"critical_vs_v": 0.4, "vg_trig_v": 0.5, "nut_mv": 30.0})
+    monkeypatch.setattr(ndr.equations, "fold_vmem", lambda *args: 1.0)
+    monkeypatch.setattr(ndr.devices_module, "run", lambda *args: pytest.fail("the given deck is run again"))
+    return ndr.characterise({}, {"name": "tt"}, [0.25], "unused", devices=SimpleNamespace(rs_ohm=deck_rs))
+
+
+@pytest.mark.parametrize("deck_rs", [4.0e6 * (1 + 0.9e-6), 4.0e6 * (1 - 0.9e-6)])
+def test_given_deck_of_the_same_rs_is_used(monkeypatch, deck_rs):
+    result = given_deck(monkeypatch, deck_rs)
+    assert [row["verdict"] for row in result["rows"]] == ["switches"]
+    assert result["rs_ohm"] == 4.0e6
+
+
+@pytest.mark.parametrize("deck_rs", [4.0e6 * (1 + 1.1e-6), 4.0e6 * (1 - 1.1e-6), 3.2e6])
+def test_given_deck_of_another_rs_fails(monkeypatch, deck_rs):
+    with pytest.raises(ndr.NdrError, match="device deck given"):
+        given_deck(monkeypatch, deck_rs)
 
 
 # COMMAND LINE

@@ -26,13 +26,13 @@ def spike_at(folder, input_na):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """One search deck at tt and the second simulations it is held against."""
+def runs(tmp_path_factory, shared):
+    """One search deck at tt and the second simulations it is held against; the onset at tt is the session's."""
     folder = tmp_path_factory.mktemp("search")
     chosen = [point("spike"), point("onset"), point("hold"), point("onset", SCALE)]
     with ThreadPoolExecutor(max_workers=3) as pool:
         deck = pool.submit(search.run_process, SIZES, "tt", chosen, folder / "deck", 100e-9)
-        onset = pool.submit(benches.run_threshold, SIZES, CORNERS["tt"], folder / "onset", "op")
+        onset = pool.submit(shared.get, "onset_tt")
         found = deck.result()
         hold = found[point("hold")]["hold_na"]
         below = pool.submit(spike_at, folder / "below_hold", hold[0] - 20)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nonfire import corners, measure, render, spice
-from nonfire.lif import benches, devices, equations
+from nonfire.lif import benches, equations
 
 SIZES = render.sizes_for("lif")
 CORNERS = corners.load("lif")
@@ -13,11 +13,11 @@ def test_tt_fires(tt_run):
     assert figures["cycles"] >= 3
 
 
-def test_interval_against_hand_formula(tt_run, tmp_path):
+def test_interval_against_hand_formula(tt_run, shared):
     # the hand interval is the ramp, the discharge and the hold after VREST, so C1 (VTH - VREST) / I_in
     # alone falls short
     _, figures = tt_run
-    found = devices.run(SIZES, CORNERS["tt"], tmp_path / "devices")
+    found = shared.get("devices_tt")
     hand, terms = equations.interval_value(found, 100e-9, figures["vth_v"], figures["vrest_v"])
     assert figures["interval_us"] * 1e-6 == pytest.approx(hand, rel=0.25)
     plain = SIZES["c1"]["w"] * SIZES["c1"]["l"] * 2e-15 * figures["swing_v"] / 100e-9

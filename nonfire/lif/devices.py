@@ -15,9 +15,11 @@ M4_DRAIN = 0.6
 I_STOP = 1e-6
 # In the kit's compatibility mode ngspice solves a whole operating point at
 # every point of a DC sweep, which takes about five times as long as a step
-# from the last point. The stage steps 1 nA (the fold of about 30 nA to
-# 1.7 percent) and the device curves 5 mV (log-interpolated, and the slope
-# factor spans 10 mV); 0.5 nA and 1 mV would pass the runner's time limit.
+# from the last point. The device curves step 5 mV (log-interpolated, and the
+# slope factor spans 10 mV), since at 1 mV they passed the runner's time limit
+# on a busy machine. The stage steps 1 nA (the fold of about 30 nA to 1.7
+# percent); its 0.5 nA step stayed inside the limit and was made 1 nA to keep
+# CI inside its hour.
 I_STEP = 1e-9
 V_STEP = 5e-3
 

@@ -15,7 +15,14 @@ from nonfire.lif import devices as devices_module, equations
 JUMP_RATIO = 4.0
 FLOOR = 1e-9
 MOST_POINTS = 101
-SWEEP_COLUMNS = ("v-sweep", "i(va)")
+# VA is ramped from 0 to vdd and back in a transient run, so that the stage
+# follows the branch it is on; in the kit's compatibility mode a DC sweep
+# solves every point from its own operating point, and its down sweep repeats
+# the up sweep. At 1.8 V in 20 ms the current into the stage's own
+# capacitance (tens of fF) is some pA, far below FLOOR; the ramp is sampled
+# twice per grid step and read on the grid of `step`.
+RAMP_S = 20e-3
+RAMP_COLUMNS = ("time", "v(vmem)", "i(va)")
 
 
 class NdrError(Exception):
@@ -99,24 +106,47 @@ def classify(one, two, vs, critical=None):
     return row
 
 
-def read_sweeps(folder, count):
+def grid(vdd, step):
+    """The vmem points of a sweep, 0 to vdd by step."""
+    count = math.floor(vdd / step + 1e-6)
+    return np.round(np.arange(count + 1) * step, 9)
+
+
+def split_ramp(volts, amps, vdd, step):
+    """An up and a down Sweep on the grid from one ramp of VA up to vdd and back to 0."""
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    top = int(np.argmax(volts))
+    tolerance = step / 100
+    if abs(volts[0]) > tolerance or abs(volts[-1]) > tolerance or abs(volts[top] - vdd) > tolerance:
+        raise NdrError(f"the ramp runs {volts[0]:.4g} V to {volts[top]:.4g} V to {volts[-1]:.4g} V, "
+                       f"not 0 to {vdd:g} V and back")
+    up_volts, up_amps = volts[:top + 1], amps[:top + 1]
+    down_volts, down_amps = volts[top:][::-1], amps[top:][::-1]
+    if np.any(np.diff(up_volts) <= 0) or np.any(np.diff(down_volts) <= 0):
+        raise NdrError("vmem does not rise to vdd and then fall to 0 without turning")
+    points = grid(vdd, step)
+    return (Sweep(points, np.interp(points, up_volts, up_amps)),
+            Sweep(points[::-1], np.interp(points, down_volts, down_amps)[::-1]))
+
+
+def read_sweeps(folder, count, vdd, step):
     pairs = []
     for index in range(1, count + 1):
         try:
-            up = measure.read_table(folder / f"up_{index}.txt", SWEEP_COLUMNS, axis="v-sweep")
-            down = measure.read_table(folder / f"down_{index}.txt", SWEEP_COLUMNS, axis="v-sweep", direction=-1)
+            ramp = measure.read_table(folder / f"ramp_{index}.txt", RAMP_COLUMNS)
         except measure.MeasureError as error:
             raise NdrError(str(error)) from None
         # IA flows out of the sweep source into vmem
-        pairs.append((Sweep(up["v-sweep"], -up["i(va)"]), Sweep(down["v-sweep"], -down["i(va)"])))
+        pairs.append(split_ramp(ramp["v(vmem)"], -ramp["i(va)"], vdd, step))
     return pairs
 
 
 def sweep_deck(sizes, corner, points, folder, with_m1=True, step=0.005):
     deck = folder / "ndr.sp"
     deck.write_text(render.render("benches/ndr.sp.j2", corner=corner, header=spice.model_header(corner, folder),
-                                  points=points,
-                                  with_m1=with_m1, step=f"{step:g}", **sizes))
+                                  points=points, with_m1=with_m1, ramp=f"{RAMP_S:g}", double=f"{2 * RAMP_S:g}",
+                                  sample=f"{RAMP_S * step / corner['vdd'] / 2:.6g}", **sizes))
     return deck
 
 
@@ -125,17 +155,25 @@ def run_sweeps(sizes, corner, points, folder, with_m1=True, step=0.005):
     folder.mkdir(parents=True, exist_ok=True)
     deck = sweep_deck(sizes, corner, points, folder, with_m1, step)
     stdout = spice.ngspice(deck, folder)
-    return spice.echoed(stdout, "rs_ohm"), read_sweeps(folder, len(points))
+    return spice.echoed(stdout, "rs_ohm"), read_sweeps(folder, len(points), corner["vdd"], step)
 
 
-def characterise(sizes, corner, points, workdir, with_m1=True, step=0.005):
-    """Sweeps and hand figures at one corner; returns rows, sweeps and the prediction."""
+def characterise(sizes, corner, points, workdir, with_m1=True, step=0.005, devices=None):
+    """Sweeps and hand figures at one corner; returns rows, sweeps and the prediction.
+
+    devices is the device deck of the same sizes at the same corner when the caller has run it already."""
     workdir = Path(workdir)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeps = pool.submit(run_sweeps, sizes, corner, points, workdir / "sweeps", with_m1, step)
-        found = pool.submit(devices_module.run, sizes, corner, workdir / "devices")
-        rs_ohm, pairs = sweeps.result()
-        devices = found.result()
+    if devices is None:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sweeps = pool.submit(run_sweeps, sizes, corner, points, workdir / "sweeps", with_m1, step)
+            found = pool.submit(devices_module.run, sizes, corner, workdir / "devices")
+            rs_ohm, pairs = sweeps.result()
+            devices = found.result()
+    else:
+        rs_ohm, pairs = run_sweeps(sizes, corner, points, workdir / "sweeps", with_m1, step)
+        # both decks read the same sheet probe, so a deck of another corner or rS shows here
+        if not math.isclose(devices.rs_ohm, rs_ohm, rel_tol=1e-6):
+            raise NdrError(f"the device deck given has rS {devices.rs_ohm:.6g} ohm, the sweeps {rs_ohm:.6g} ohm")
     prediction = equations.predict(devices, sizes)
     critical = prediction["critical_vs_v"]
     rows = []

@@ -11,4 +11,3 @@ to pass and must then leave this list.
 | `tests/test_layout_bounds.py::test_kit_draws_the_sizes_given[middle]` and `[odd_grid]` | M1, M2/M3 and M4/M5 are drawn at exactly the W and L of the sizes file | Magic draws a 3.215 um mirror 3.22 um wide, and 0.425/0.155 um as 0.43/0.16 um; signoff's lvs, run by hand and not in CI, passes `middle` (0.2 percent) and fails `odd_grid` (L 0.155 against 0.16) | the kit's device generators centre each device and round half of W and L up to the 0.005 um grid, so only sizes on a 0.01 um grid are drawn as given; the search steps in 0.005 um |
 | `tests/test_equations_sim.py::test_rheobase_against_bisection_from_rest` (tt and ss_cold) | the rheobase at the fold, (VG_trig + k nUT) / rS + I_leak, against a bisection of the DC input from vmem = 0, within 20 percent | with the searched sizes the bisection gives 49.5 to 50.9 nA at tt and 70.6 to 72.0 nA at ss_cold, against 39.6 and 52.1 nA from the equation; the same equation still lies within 5 percent of the fold of the stage's DC sweep | not isolated yet. The searched M1 (0.76/6.38) conducts far more than the seed's (0.42/12), so g1 is larger and the operating point stays stable further past the fold (the onset condition); a start from vmem = 0 then seems to settle near that point until the input comes closer to the onset. The seed met this test at both corners |
 | `tests/test_stage.py::test_reset_that_acts_before_its_gate_peaks` | a reset whose gate pulls ng to vss 20 ns after VREST and then creeps on to vdd until out falls 400 ns later is timed at 20 ns | it is timed at 420 ns | the bench takes the peak of the reset's gate as its arrival, on the assumption that the gate is cleared soon after the reset has ended the spike; the extracted `reset-i2` keeps out high about 450 ns after the reset (run `runs/2026-12-26-lif-stage`), so its column reads the end of the pulse |
-| `tests/test_equations_sim.py::test_switching_vmem_falls_as_vs_rises`, `test_m1_makes_the_stage_switch`, `test_critical_vs_splits_the_verdicts` and `test_ndr_command_prints_the_table_and_draws_the_curves` | the NDR check at tt: the stage `switches` (the up sweep jumps and the down sweep drops back at a lower vmem) at three quarters of the VS rows with M1, falling with VS, and below the critical VS only | no row switches: at VS = 0.15, 0.20, 0.25 and 0.30 V the up sweep jumps at 0.960, 0.950, 0.935 and 0.915 V as before, and the down sweep drops back one step above that (0.965 to 0.920 V), where the same deck in ngspice's default mode returns at 0.815 to 0.790 V (run `runs/2026-12-26-lif-startup`) | every run now uses the kit's compatibility mode, in which ngspice solves each point of a DC sweep from its own operating point instead of stepping on from the last one, so a sweep no longer follows the branch it is on and the down sweep repeats the up sweep. The jump, and with it the switching vmem, is unchanged. The return needs a sweep that follows its branch, such as a slow transient ramp of the source |
