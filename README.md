@@ -99,17 +99,17 @@ The reference design's figures (8, 4 and 3 pulses to fire at 750 nA, 1 uA and 1.
 
 `nonfire/lif/equations.py` holds the neuron's hand equations in sympy: the fold current k nUT / rS, the rheobase at the fold (VG_trig + k nUT) / rS + I_leak, the onset condition L > 1 + g1 rS C_ng / C1, the holding current, the operating window, the M4 bound, the I2 window, the crowbar energy of the first buffer stage, the critical VS of the NDR check and the spike interval. The interval has three terms: the ramp from VREST to VTH against the stage's leak, the discharge back to VREST through the k units of M3 (each a diode to vss while M4 is fully on), and the hold after VREST, while ng falls through rS against M2's feed, from the gate voltage at which M4 carries the input down to the fold. The discharge and the hold read one M3 unit, M1 and M4 from the same deck. The device quantities come per corner from one short deck (`templates/benches/devices.sp.j2`), which sets the resistor sheet, prints rS and also sweeps the firing stage under a DC input current. `nonfire equations` prints each hand figure beside the figure that this sweep gives, where it gives one (hand / sweep). `nonfire threshold` bisects the DC input of the whole neuron to 1.4 nA, from vmem = 0 (`--start rest`, the rheobase) or from the operating point with a 0.5 mV kick (`--start op`, the onset), and prints it beside the equation.
 
-`nonfire ndr` holds vmem with a source and sweeps it up and then down at each VS, with rS returned to VS instead of vss, and prints a row per VS. A jump is one sweep step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up sweep jumps and the down sweep drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). In the kit's compatibility mode, which every run uses since commit 250d6da, ngspice solves each point of a DC sweep from its own operating point, so the down sweep repeats the up sweep and no row prints `switches` any more, while the switching vmem stays as it was (run `runs/2026-12-26-lif-startup`, listed in `tests/misses.md`). A sweep that follows its branch is not built yet. The first rows at tt below were made before, in ngspice's default mode, from run `runs/2026-12-25-lif-ndr`:
+`nonfire ndr` holds vmem with a source, with rS returned to VS instead of vss, and at each VS ramps the source from 0 to vdd and back in a transient run (20 ms each way), then reads IA on a 5 mV grid and prints a row per VS. A ramp follows the branch the stage is on. A DC sweep does not, since in the kit's compatibility mode, which every run uses since commit 250d6da, ngspice solves each point of a DC sweep from its own operating point, so its down sweep repeats the up sweep (run `runs/2026-12-26-lif-startup`). A jump is one grid step over which IA grows fourfold, counted from 1 nA where IA is lower. The predicted column is the switching condition rS I_M1(vmem) = VG_trig - nUT - VS. The stage `switches` when the up ramp jumps and the down ramp drops back at a lower vmem. Above the predicted critical VS (VG_trig - nUT) a stage that does not switch prints `no off state`, and elsewhere `no switching`. The curves go to `build/ndr/lif-ndr-CORNER.png` (`--out` moves them). The first rows at tt, from run `runs/2026-12-27-lif-ndr-ramp`:
 
 ```
 $ nonfire ndr --block lif --vs 0.15:0.35:0.01
-corner tt, rS 9.996 Mohm, M1 in, predicted critical VS 0.391 V
+corner tt, rS 15.83 Mohm, M1 in, predicted critical VS 0.419 V
 
 | VS (V) | switching vmem (V) | predicted (V) | return vmem (V) | IA before (nA) | IA after (nA) | verdict |
 |---|---|---|---|---|---|---|
-| 0.150 | 1.020 | 1.019 | 0.790 | 39.05 | 7911 | switches |
-| 0.160 | 1.015 | 1.016 | 0.785 | 33.3 | 7435 | switches |
-| 0.170 | 1.010 | 1.012 | 0.785 | 30.3 | 6980 | switches |
+| 0.150 | 0.960 | 0.962 | 0.810 | 22.48 | 1715 | switches |
+| 0.160 | 0.960 | 0.959 | 0.810 | 26.74 | 1714 | switches |
+| 0.170 | 0.955 | 0.957 | 0.810 | 21.03 | 1175 | switches |
 ```
 
 A garbled or empty `--vs` range, an unknown block or corner, or a failed simulation exits with status 2 and one line on stderr, and writes no picture.
