@@ -204,6 +204,39 @@ At ngspice's default tolerance:
 Fifteen of the sixteen rows meet every aim as they did in the default mode (4 to 6 cycles, swing at least 0.211 V, at most 0.472 pJ, first spike within 0.33 us, nothing at 0 nA or half the onset, onset 31.2 to 59.4 nA, holding current 540 nA or more, nodes within 0.294 V of the rails, reset 14 to 90 ns after VREST). The sixteenth, ss at 85 C, 1.62 V, high sheet, high cap with the kit's rS, starts from an operating point 41.8 V beyond a rail and gives no cycle. In the default mode it gave 5 cycles. Whether that operating point is the tolerance's is not known yet: the run with `reltol=1e-4` was stopped after 10 of its 18 jobs to free the cores for CI, and it prints its table only at the end, so the binding cells on the schematic at reltol 1e-4 are not judged.
 
 
+### The binding cells on the schematic at reltol 1e-4 (2026-12-27)
+
+The run stopped above, made whole on the next day on a worktree of e828dbf, with five workers under `taskset -c 3-7`, 2475 s:
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-k3m.sizes.toml --samples 1 --workers 5 --options reltol=1e-4
+```
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 5 | 0.255 | 0.305 | 1.017 | 0.937 | 0.14 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 86 to 89 | 153 | 0.260 | - |
+| tt | silicon | 5 | 0.255 | 0.305 | 1.017 | 0.938 | 0.15 | 39.7 to 41.1 / 552.0 to 554.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 87 to 89 | 154 | 0.260 | - |
+| ss_cold | kit | 5 | 0.238 | 0.225 | 1.033 | 0.851 | 0.13 | 49.5 to 50.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 55 to 88 | 134 | 0.227 | - |
+| ss_cold | silicon | 6 | 0.235 | 0.223 | 1.036 | 0.830 | 0.11 | 43.9 to 45.3 / 544.0 to 546.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 46 to 87 | 131 | 0.226 | - |
+| ff_hot | kit | 5 | 0.252 | 0.465 | 1.008 | 0.998 | 0.10 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 56 to 91 | 151 | 0.203 | - |
+| ff_hot | silicon | 5 | 0.257 | 0.467 | 1.008 | 1.023 | 0.16 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 90 to 91 | 150 | 0.204 | - |
+| fs_hot | kit | 5 | 0.292 | 0.271 | 1.020 | 0.985 | 0.08 | 48.1 to 49.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 15 to 84 | 105 | 0.252 | - |
+| fs_hot | silicon | 4 | 0.296 | 0.272 | 1.019 | 1.004 | 0.23 | /tmp/s28/runs/sch-reltol/fs_hot/silicon/window/hold: ngspice reported 'Error: 4.40993e+179, 2 out of range for ^' | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 76 to 85 | 107 | 0.252 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 5 | 0.217 | 0.249 | 1.018 | 0.866 | 0.10 | 31.2 to 32.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 62 to 77 | 198 | 0.305 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 6 | 0.223 | 0.252 | 1.014 | 0.894 | 0.12 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 64 to 77 | 197 | 0.306 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 6 | 0.211 | 0.408 | 1.009 | 0.850 | 0.07 | 31.2 to 32.7 / 528.0 to 530.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 30 to 88 | 201 | 0.246 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 6 | 0.217 | 0.411 | 1.009 | 0.875 | 0.08 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 43 to 88 | 198 | 0.246 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 0 | 0.000 | - | 0.000 | - | - | 35.5 to 36.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | no reset timed: fewer than two spikes, so no reset can be timed | - | 41.831 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 5 | 0.251 | 0.266 | 1.018 | 1.028 | 0.34 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 81 to 85 | 162 | 0.289 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 4 | 0.284 | 0.295 | 1.020 | 1.196 | 0.08 | 52.3 to 53.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 16 to 85 | 113 | 0.252 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.288 | 0.298 | 1.019 | 1.225 | 0.24 | /tmp/s28/runs/sch-reltol/fs_85C_1.62V_rlow_chigh/silicon/window/hold: ngspice reported 'Error: 4.40993e+179, 2 out of range for ^' | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 67 to 86 | 115 | 0.252 | - |
+
+The one sample per corner fired (ff_hot 4 cycles, 0.272 V, 0.491 pJ; ss_cold 5 cycles, 0.25 V, 0.232 pJ).
+
+ss at 85 C, 1.62 V, high sheet, high cap with the kit's rS starts 41.831 V beyond a rail at reltol 1e-4 too, the same figure to the millivolt, and gives no cycle. Its operating point is not the tolerance's. The waveform of that run starts with vmem at 42.28 V and ng at 43.45 V and stays there: the solver of the kit's mode finds a state with vmem and ng tens of volts above the supply, which no device of the circuit can drive (the input is a 100 nA source into vmem, and vmem's only other paths are the stage's transistors). In ngspice's default mode the same cell started inside the rails and fired 5 cycles. So the spike deck's operating point can land outside the rails in the kit's mode, whatever the tolerance, and a bench of the chosen stage needs to refuse such a start or guide the operating point to the physical one.
+
+The other rows keep their aims as at the default tolerance, with two differences. At sf, 85 C, 1.62 V, high sheet, the nodes pass the rail by 0.305 and 0.306 V, 5 to 6 mV past the 0.3 V limit (0.293 and 0.294 V at the default tolerance). The holding-current bisection with the silicon's rS at fs_hot and at fs, 85 C, 1.62 V, low sheet stopped on ngspice's "out of range for ^" error, so those rows give no onset and no run at half of it; at the default tolerance they gave 52.3 to 53.8 nA and 58.0 to 59.4 nA.
+
 ## Tests under the settings
 
 New tests: `tests/test_startup.py` (a run's log names the kit's mode, a run with the mode's line taken out of the start-up file or with another mode fails, the plain run of before names none, garbled logs, kit files, settings and study options fail, the start-up option reaches the simulation against the same option written in the deck, and a deck's own option overrides it), `tests/test_stage.py` (the sign-off decks of every candidate hold no vector of an instance name, the study's deck writes the reset's vectors only when asked, and a deck that has one is seen) and `tests/test_fullgrid.py` (the full grid asks for the reset's vectors for a reset stage and not for the thyristor).
