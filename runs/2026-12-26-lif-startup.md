@@ -253,3 +253,9 @@ A first clean-clone CI run of 269c23c passed pytest (731 passed, 11 listed misse
 ## CI time
 
 The clean-clone CI run of 269c23c on two cores (`taskset -c 4,5`, empty HOME, the other six cores running the candidate runs) passed pytest in 2425 s and was stopped in its sign-off group, which took 1544 s on two cores before. Together that is about 66 minutes, over the hour. A second run on two cores, of 8cdd393 (the shorter sweeps), failed after 2085 s: the half-bound spike wrote its cell into a folder that the device deck had made before (mended in 5350f21), so its test module stopped early and that time says nothing of a whole run. A two-core time of a whole run with the shorter sweeps was not obtained in this session, so the two-core time stays open. The check of the final commit ran on eight cores and is given in the closing note of this work rather than here, so that the commit CI ran is main's last.
+
+### 2026-12-27
+
+A clean clone of e828dbf, the last commit of the work above, passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 3042 s: pytest 1243 s (731 passed, 11 listed misses), then SIGNOFF OPEN with every failure on the pending list. pytest was asked for its slowest tests in that clone only: the fixture of `tests/test_equations_sim.py` took 596 s, the search fixture 148 s, the supply-ripple fixture 97 s, the crowbar fixture 78 s, the NDR command test 74 s and `test_interval_against_hand_formula` 63 s. The NDR characterisation ran its own device deck at tt three times, and the device deck and the onset bisection at tt ran again in two other modules.
+
+Commits 81f4613 and 3e0577e then ran the NDR check on a ramp of VA (run `runs/2026-12-27-lif-ndr-ramp`), which mends the four listed NDR misses and takes about 3.3 s a row against about 9 s, put the NDR rows back at every 10 mV of VS, and made the device deck and the onset bisection at tt once a session for every module that reads them (`tests/conftest.py`), the NDR rows reading that deck instead of their own. A clean clone of 39632eb (those commits and the reltol run above) passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2872 s: pytest 997 s (754 passed, 7 listed misses), the spec group 1860 s, SIGNOFF OPEN with every failure on the pending list. Cores 2 to 7 ran the stage study's simulations through both runs, so the sign-off group took longer than the 1544 s it took on a quieter machine. Both runs end inside the hour on two cores.
