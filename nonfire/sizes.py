@@ -49,6 +49,8 @@ RESET_FIELDS = {
     "switch_w": (float, 0.42), "switch_l": (float, 0.15),
     "clear_w": (float, 0.42), "clear_l": (float, 0.15),
     "reset_w": (float, 0.42), "reset_l": (float, 0.15),
+    # bias units in series in each I2 unit: two carry about half a unit
+    "i2_stack": (int, 1),
 }
 STAGE_KINDS = {
     "thyristor": {},

@@ -47,7 +47,7 @@ def check_reset_leg(sizes):
         assert (parameter(fields, "w"), parameter(fields, "l"), parameter(fields, "nf")) == (w, l, 1), name
 
 
-@pytest.mark.parametrize("name", ["lif-reset-i2", "lif-reset-k3", "lif-reset-k3m"])
+@pytest.mark.parametrize("name", ["lif-reset-i2", "lif-reset-k3", "lif-reset-k3m", "lif-reset-k3h"])
 def test_candidate_script_names_every_reset_device_once(name):
     sizes = render.sizes_for("lif", ROOT / "designs" / "candidates" / f"{name}.sizes.toml")
     check_reset_leg(sizes)
@@ -93,7 +93,7 @@ def check_i2_units_beside_the_first_stage(sizes):
     detector = rows["MDET"]
     assert detector[2] == "sky130_fd_pr__pfet_01v8"
     assert (parameter(detector, "w"), parameter(detector, "l"), parameter(detector, "nf")) == (
-        sizes["bias"]["w"], sizes["bias"]["l"], sizes["bias"]["i2_units"])
+        sizes["bias"]["w"], sizes["bias"]["l"], sizes["bias"]["i2_units"] * sizes["stage"]["i2_stack"])
     x, y = (float(value) for value in detector[3:5])
     x1, y1 = (float(value) for value in rows["MP1"][3:5])
     x2 = float(rows["MP2"][3])
@@ -101,6 +101,20 @@ def check_i2_units_beside_the_first_stage(sizes):
     assert x1 < x < x2, (x1, x, x2)
     assert abs(y - y1) <= 1.5, (y, y1)
     assert "MSW" not in rows
+
+
+def test_i2_unit_in_series_sits_beside_the_first_stage():
+    sizes = render.sizes_for("lif", ROOT / "designs" / "candidates" / "lif-reset-k3m.sizes.toml")
+    sizes["stage"]["i2_stack"] = 2
+    check_i2_units_beside_the_first_stage(sizes)
+
+
+def test_layout_refuses_i2_units_in_series_beside_a_hysteresis_unit():
+    sizes = render.sizes_for("lif", ROOT / "designs" / "candidates" / "lif-reset-k3m.sizes.toml")
+    sizes["stage"]["i2_stack"] = 2
+    sizes["bias"] = dict(sizes["bias"], hysteresis_units=1)
+    with pytest.raises(ValueError, match="in series only beside the first stage"):
+        layout.tcl(sizes)
 
 
 def test_candidate_i2_unit_sits_beside_the_first_stage():

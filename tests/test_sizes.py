@@ -106,6 +106,9 @@ BROKEN_STAGES = {
     "no charge unit": (RESET, "charge_units = 2", "charge_units = 0", "stage.charge_units: 0 is below the lowest"),
     "units not whole": (RESET, "charge_units = 2", "charge_units = 2.0",
                         "stage.charge_units: expected a whole number"),
+    "no I2 stack": (RESET, "i2_stack = 1", "i2_stack = 0", "stage.i2_stack: 0 is below the lowest"),
+    "I2 stack not whole": (RESET, "i2_stack = 1", "i2_stack = 1.5", "stage.i2_stack: expected a whole number"),
+    "I2 stack missing": (RESET, "i2_stack = 1\n", "", "kind reset is missing i2_stack"),
 }
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from nonfire import ROOT, measure, render, sizes as sizes_module
-from nonfire.lif import benches, space, stage
+from nonfire.lif import benches, devices, search, space, stage
 from tests.conftest import CORNERS
 
 CANDIDATES = ROOT / "designs" / "candidates"
@@ -22,7 +22,7 @@ def named(netlist, name):
 
 
 # RENDER
-@pytest.mark.parametrize("name", ["lif-reset", "lif-reset-vs", "lif-reset-i2", "lif-reset-k3", "lif-reset-k3m"])
+@pytest.mark.parametrize("name", ["lif-reset", "lif-reset-vs", "lif-reset-i2", "lif-reset-k3", "lif-reset-k3m", "lif-reset-k3h"])
 def test_candidate_cell_holds_the_reset(tmp_path, name):
     sizes = sizes_module.load(CANDIDATES / f"{name}.sizes.toml")
     path = render.render_cell(sizes, tmp_path, source=f"designs/candidates/{name}.sizes.toml")
@@ -53,9 +53,54 @@ def test_candidate_cell_holds_the_reset(tmp_path, name):
     assert len(levels) == reset.get("vs_units", 0)
     assert all(fields[1:5] == ["vs", "vs", "vss", "vss"] for fields in levels)
     detector = [fields for fields in instances(netlist) if fields[0].startswith("XMI2_")]
-    assert len(detector) == sizes["bias"]["i2_units"]
+    assert len(detector) == sizes["bias"]["i2_units"] * reset["i2_stack"]
     hysteresis = [fields for fields in instances(netlist) if fields[0].startswith(("XMI3_", "XMSW"))]
     assert len(hysteresis) == (sizes["bias"]["hysteresis_units"] + 1 if sizes["bias"]["hysteresis_units"] else 0)
+
+
+@pytest.mark.parametrize("units, stack", [(1, 2), (2, 3)])
+def test_i2_unit_of_bias_units_in_series(units, stack):
+    sizes = sizes_module.load(CANDIDATES / "lif-reset-k3m.sizes.toml")
+    sizes["bias"]["i2_units"], sizes["stage"]["i2_stack"] = units, stack
+    detector = [fields for fields in instances(render.cell_netlist(sizes)) if fields[0].startswith("XMI2_")]
+    assert len(detector) == units * stack
+    for unit in range(1, units + 1):
+        chain = [fields for fields in detector if fields[0].startswith(f"XMI2_{unit}_")]
+        # drain to source from ndet to vdd, every gate on ibias, every body on vdd, each inner node shared by two
+        assert [fields[1] for fields in chain][0] == "ndet" and chain[-1][3] == "vdd"
+        assert all(a[3] == b[1] and a[3] not in ("ndet", "vdd") for a, b in zip(chain, chain[1:]))
+        assert all(fields[2] == "ibias" and fields[4] == "vdd" for fields in chain)
+        assert all(fields[6:] == [f"w={sizes['bias']['w']}", f"l={sizes['bias']['l']}"] for fields in chain)
+    inner = [node for fields in detector for node in (fields[1], fields[3]) if node not in ("ndet", "vdd")]
+    assert len(set(inner)) == units * (stack - 1) and all(inner.count(node) == 2 for node in inner)
+
+
+def test_one_bias_unit_per_i2_unit_keeps_the_names():
+    netlist = render.cell_netlist(sizes_module.load(CANDIDATES / "lif-reset-k3m.sizes.toml"))
+    assert named(netlist, "XMI2_1")[1:5] == ["ndet", "ibias", "vdd", "vdd"]
+
+
+@pytest.mark.parametrize("stack", [1, 2])
+def test_search_deck_measures_the_i2_unit_as_drawn(tmp_path, stack):
+    sizes = sizes_module.load(CANDIDATES / "lif-reset-k3m.sizes.toml")
+    sizes["stage"]["i2_stack"] = stack
+    point = search.Point("spike", "tt", 27, 1.8, "nominal", 1.0, 1.0, 1.0)
+    deck = search.process_deck(sizes, "tt", [point], tmp_path, 100e-9).read_text()
+    units = [line.split() for line in deck.splitlines() if line.startswith("XMunit")]
+    assert len(units) == stack
+    assert units[0][1] == "du2" and units[-1][3] == "vdd5"
+    assert all(a[3] == b[1] for a, b in zip(units, units[1:]))
+
+
+def test_device_deck_draws_the_i2_unit_as_the_cell(tmp_path):
+    reset = sizes_module.load(CANDIDATES / "lif-reset-k3h.sizes.toml")
+    assert reset["stage"]["i2_stack"] == 2
+    deck = devices.deck(reset, CORNERS["tt"], tmp_path / "reset").read_text()
+    assert [line.split()[0] for line in deck.splitlines() if line.startswith("XMI2_")] == ["XMI2_1_1", "XMI2_1_2"]
+    bare = {key: value for key, value in TODAY.items() if key not in ("stage", "search")}
+    deck = devices.deck(bare, CORNERS["tt"], tmp_path / "bare").read_text()
+    assert [line.split()[0] for line in deck.splitlines() if line.startswith("XMI2_")] == [
+        f"XMI2_{unit}" for unit in range(1, TODAY["bias"]["i2_units"] + 1)]
 
 
 def test_todays_cell_unchanged(tmp_path):

@@ -194,6 +194,11 @@ def m4_bound(devices, sizes, common, i_target):
     return float(widths[above[0]]), float(lengths[above[0]])
 
 
+def i2_stack(sizes):
+    """Bias units in series in each I2 unit: 1 for the thyristor stage."""
+    return sizes.get("stage", {}).get("i2_stack", 1)
+
+
 def predict(devices, sizes, i_target=100e-9):
     """Every hand figure of the neuron at the corner of the devices."""
     k_value = sizes["mirror"]["k"]
@@ -241,9 +246,10 @@ def predict(devices, sizes, i_target=100e-9):
     vtn = devices.mn1.voltage_at(100e-9 * sizes["buffer"]["n1_wn"] / sizes["buffer"]["l"])
     vtp = devices.mp1.voltage_at(100e-9 * sizes["buffer"]["n1_wp"] / sizes["buffer"]["l"])
     result["c_ndet_ff"] = devices.c_ndet * 1e15
+    # an I2 unit of i2_stack bias units in series carries about 1 / i2_stack of one
     result["crowbar_fj"] = value(crowbar_energy, vdd=devices.vdd, I_starve=sizes["bias"]["starve_units"] * unit,
                                  C_ndet=devices.c_ndet, VTN=vtn, VTP=vtp,
-                                 I_rise=sizes["bias"]["i2_units"] * unit) * 1e15
+                                 I_rise=sizes["bias"]["i2_units"] * unit / i2_stack(sizes)) * 1e15
     result["window_ok"] = onset < i_target < hold
     return result
 

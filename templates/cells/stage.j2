@@ -27,11 +27,21 @@ Vrs rsa 0 0.3
 {{ source_resistor(rs, top="rsa", bottom="0", prefix=prefix, inner="rsc", substrate="0") }}
 {%- endmacro %}
 
-{% macro bias_sources(bias, buffer) -%}
+{% macro i2_unit(name, drain, bias, stack) -%}
+{% if stack == 1 -%}
+X{{ name }} {{ drain }} ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% else -%}
+{% for j in range(1, stack + 1) -%}
+X{{ name }}_{{ j }} {{ drain if j == 1 else name | lower ~ "_" ~ (j - 1) }} ibias {{ "vdd" if j == stack else name | lower ~ "_" ~ j }} vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+{% endfor -%}
+{% endif -%}
+{%- endmacro %}
+
+{% macro bias_sources(bias, buffer, i2_stack=1) -%}
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
 {% for i in range(1, bias.i2_units + 1) -%}
-XMI2_{{ i }} ndet ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
-{% endfor -%}
+{{ i2_unit("MI2_" ~ i, "ndet", bias, i2_stack) }}
+{%- endfor -%}
 {% for i in range(1, bias.hysteresis_units + 1) -%}
 XMI3_{{ i }} nh ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
 {% endfor -%}

@@ -55,3 +55,4 @@ clear_w = 0.42
 clear_l = 0.5
 reset_w = 0.42
 reset_l = 0.5
+i2_stack = 1

@@ -55,6 +55,7 @@ clear_w = 0.42
 clear_l = 0.5
 reset_w = 0.42
 reset_l = 0.5
+i2_stack = 1
 vs_units = 4
 vs_w = 2.0
 vs_l = 0.5
