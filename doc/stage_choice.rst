@@ -216,6 +216,73 @@ on its latch side, such as M5 wider than M4 or a weaker I2 unit, held at
 both edges of the window over the 80 draws of the kit's mode. The earlier
 attempts' mismatch figures do not carry over to it.
 
+The seventh attempt: a weaker I2 unit
+-------------------------------------
+
+The step named above was taken in run ``runs/2026-12-27-lif-stage-i2``,
+all in the kit's mode. A narrower bias unit does not carry less in the
+kit's pfet model (a 1/3 um unit beside the 2/3 um diode carries 13 percent
+more), so the weaker unit is bias units in series (``i2_stack`` in the
+sizes file): two carry 0.54 of one. On ``reset-k3m``'s extraction, with
+every other device's draw kept, half a unit or two thirds of one make
+ss_cold sample 26 fire 4 cycles where one unit left it silent. So the DC
+latch is the unit's, and a weaker unit closes it.
+
+A weaker unit charges ndet more slowly after each pulse, and the second
+and output inverters then conduct from rail to rail for longer: 0.11 pJ
+more at ff_hot after extraction, past the 0.7 pJ of row 5. Those two
+inverters with half their widths take it back. ``reset-k3h`` is
+``reset-k3m`` with half a unit and those inverters. After extraction it
+draws at most 0.662 pJ at the binding cells, its onset lies at 66.4 nA or
+less, and 79 of 80 draws fire at least 3 cycles, the eightieth stopping on
+ngspice's "out of range for ^" error at the default tolerance and firing
+3 cycles at ``reltol=1e-4``. On the schematic its binding cells fire 4 to
+6 cycles, with at most 0.448 pJ and an onset of 31.2 to 65.0 nA, and the
+row that started 41.8 V beyond a rail for ``reset-k3m`` fires 5 cycles. It
+misses the list in three places:
+
+* Row 2 after extraction at fs, 85 C, 1.62 V, low sheet with the kit's rS:
+  an interval of 1.570 us leaves 2 cycles in the last 5 us, where
+  ``reset-k3m`` gave 1.548 us and 3 cycles. The margin that the interval
+  needs there is still missing.
+* One of 40 draws on the schematic at ff_hot (sample 17) trips the
+  detector on M5's current before the fold (25.2 nA, against about 16 nA
+  without mismatch) and fires cycles of 0.065 V. The window between that
+  current at ff_hot and M5's current in the latch at ss_cold (47 to
+  52 nA) is narrow against the detector's spread under mismatch, and half
+  a unit sits at its low edge.
+* On the schematic at sf, 85 C, 1.62 V, high sheet the nodes pass the
+  rails by 0.318 V, past the 0.3 V limit (0.293 V for ``reset-k3m``).
+
+``reset-k3t`` is ``reset-k3h`` with two thirds of a unit (two units of
+three in series). After extraction its binding cells fire 3 to 4 cycles
+with a swing of at least 0.241 V, at most 0.668 pJ, an onset of 34.1 to
+65.0 nA, a holding current above 560 nA, nodes within 0.176 V of the rails
+and nothing at 0 nA or half the onset, and at fs, 85 C, 1.62 V, low sheet
+its interval is 1.511 us (3 cycles). All 80 of its draws on the schematic
+meet rows 1, 2, 5 and 6. All 80 after extraction give at least 3 cycles
+with a swing of at least 0.238 V, and two of them at ff_hot pass 0.7 pJ
+(at most 0.745 pJ). It is the first candidate whose binding cells after
+extraction all meet the aims and whose draws all fire in the kit's mode.
+Its binding cells on the schematic and the full grid were not run, and its
+interval at that fs cell keeps the thin margin of the earlier attempts.
+
+The same run found where the operating points beyond the rails come from.
+In the kit's mode ngspice's dynamic gmin stepping reports converged
+operating points with vmem and ng tens of volts above vdd, or ng 1.18 V
+below vss, and milliamperes through M4: the 41.8 V row of ``reset-k3m``'s
+binding cells (the same at ``reltol=1e-4``) and two of its first eight
+schematic draws at ss_cold are such points, and its sign-off misses at
+ff_hot 1 and 29 started from points of the same kind. Four such decks run
+again with ``.option gminsteps=0`` start inside the rails and fire. The
+option was tried on those decks only.
+
+The choice is not made yet. ``reset-k3t`` is the candidate to take on:
+the next steps are its full grid on the schematic with both rS, a lower
+onset at the fast-nfet cells for the interval's margin at fs, 85 C, and an
+operating-point method for the spike deck, such as ``gminsteps=0``,
+checked over every row of sign-off.
+
 The mirror ratio
 ----------------
 

@@ -9,9 +9,11 @@
         the supply energy of one cycle of a finished spike run of a schematic, device by device
     variants SIZES OUT NAME:SECTION.KEY=VALUE[,SECTION.KEY=VALUE]...
         schematic netlists of a sizes file with some sizes changed
+    cell SIZES NETLIST PROCESS TEMP VDD SHEET CAP OUT
+        the full grid's spike bench at one cell on a netlist such as an extraction, with both rS
 
 The samples, spike, split and variants steps were scratch scripts while the run was
-made; they are gathered here with the same working.
+made; they are gathered here with the same working. The cell step was written here.
 """
 import copy
 import json
@@ -25,7 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from nonfire import corners, render, sizes as sizes_module, spice
-from nonfire.lif import benches, candidate
+from nonfire.lif import benches, candidate, crossings, fullgrid, stage
 
 
 def rounded(figures):
@@ -124,8 +126,18 @@ def variants(sizes_path, out, specs):
         print(name, out / f"{name}.spice")
 
 
+def cell(sizes_path, netlist, process, temp, vdd, sheet, cap, out):
+    sizes = render.sizes_for("lif", Path(sizes_path))
+    out = Path(out)
+    probed = stage.probed_netlist(Path(netlist).resolve(), out / "cell")
+    one = crossings.case(process, float(temp), float(vdd), sheet, None if cap == "nom" else cap)
+    for kind in fullgrid.KINDS:
+        figures = fullgrid.attempt(fullgrid.run_spike, sizes, one, out / one["name"] / kind, probed, kind)
+        print(json.dumps({"cell": one["name"], "rs": kind, **rounded(figures)}), flush=True)
+
+
 if __name__ == "__main__":
-    command, rest = sys.argv[1], sys.argv[2:]
+    command, rest = (sys.argv[1], sys.argv[2:]) if len(sys.argv) > 1 else ("", [])
     if command == "samples":
         samples(*rest)
     elif command == "spike":
@@ -134,5 +146,7 @@ if __name__ == "__main__":
         split(*rest)
     elif command == "variants":
         variants(rest[0], rest[1], rest[2:])
+    elif command == "cell":
+        cell(*rest)
     else:
         sys.exit(__doc__)

@@ -47,7 +47,7 @@ def check_reset_leg(sizes):
         assert (parameter(fields, "w"), parameter(fields, "l"), parameter(fields, "nf")) == (w, l, 1), name
 
 
-@pytest.mark.parametrize("name", ["lif-reset-i2", "lif-reset-k3", "lif-reset-k3m", "lif-reset-k3h"])
+@pytest.mark.parametrize("name", ["lif-reset-i2", "lif-reset-k3", "lif-reset-k3m", "lif-reset-k3h", "lif-reset-k3t"])
 def test_candidate_script_names_every_reset_device_once(name):
     sizes = render.sizes_for("lif", ROOT / "designs" / "candidates" / f"{name}.sizes.toml")
     check_reset_leg(sizes)

@@ -22,7 +22,7 @@ def named(netlist, name):
 
 
 # RENDER
-@pytest.mark.parametrize("name", ["lif-reset", "lif-reset-vs", "lif-reset-i2", "lif-reset-k3", "lif-reset-k3m", "lif-reset-k3h"])
+@pytest.mark.parametrize("name", ["lif-reset", "lif-reset-vs", "lif-reset-i2", "lif-reset-k3", "lif-reset-k3m", "lif-reset-k3h", "lif-reset-k3t"])
 def test_candidate_cell_holds_the_reset(tmp_path, name):
     sizes = sizes_module.load(CANDIDATES / f"{name}.sizes.toml")
     path = render.render_cell(sizes, tmp_path, source=f"designs/candidates/{name}.sizes.toml")
