@@ -170,6 +170,33 @@ def test_garbled_ramp_fails(edit, message):
         ndr.split_ramp(*edit(*ramp()), 1.8, 0.005)
 
 
+@pytest.mark.parametrize("offset, passes", [(0.4e-4, True), (0.6e-4, False), (-0.4e-4, True), (-0.6e-4, False)])
+def test_ramp_top_within_a_hundredth_of_a_step(offset, passes):
+    # the top of the ramp must lie within step / 100 (50 uV) of vdd, on either side
+    volts, amps = ramp()
+    top = int(np.argmax(volts))
+    volts = volts.copy()
+    volts[top] += offset
+    if passes:
+        ndr.split_ramp(volts, amps, 1.8, 0.005)
+    else:
+        with pytest.raises(ndr.NdrError, match="not 0 to 1.8 V and back"):
+            ndr.split_ramp(volts, amps, 1.8, 0.005)
+
+
+@pytest.mark.parametrize("end", [0, -1])
+@pytest.mark.parametrize("offset, passes", [(0.4e-4, True), (0.6e-4, False)])
+def test_ramp_ends_within_a_hundredth_of_a_step_of_zero(end, offset, passes):
+    volts, amps = ramp()
+    volts = volts.copy()
+    volts[end] = offset
+    if passes:
+        ndr.split_ramp(volts, amps, 1.8, 0.005)
+    else:
+        with pytest.raises(ndr.NdrError, match="not 0 to 1.8 V and back"):
+            ndr.split_ramp(volts, amps, 1.8, 0.005)
+
+
 def write_ramp(folder, volts, amps, index=1, last=None):
     lines = ["time v(vmem) i(va)"] + [f"{n * 1e-5:.6e} {v:.6e} {-a:.6e}" for n, (v, a) in enumerate(zip(volts, amps))]
     if last is not None:
