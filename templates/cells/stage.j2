@@ -27,12 +27,12 @@ Vrs rsa 0 0.3
 {{ source_resistor(rs, top="rsa", bottom="0", prefix=prefix, inner="rsc", substrate="0") }}
 {%- endmacro %}
 
-{% macro i2_unit(name, drain, bias, stack) -%}
+{% macro i2_unit(name, drain, bias, stack, supply="vdd") -%}
 {% if stack == 1 -%}
-X{{ name }} {{ drain }} ibias vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+X{{ name }} {{ drain }} ibias {{ supply }} {{ supply }} sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
 {% else -%}
 {% for j in range(1, stack + 1) -%}
-X{{ name }}_{{ j }} {{ drain if j == 1 else name | lower ~ "_" ~ (j - 1) }} ibias {{ "vdd" if j == stack else name | lower ~ "_" ~ j }} vdd sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
+X{{ name }}_{{ j }} {{ drain if j == 1 else name | lower ~ "_" ~ (j - 1) }} ibias {{ supply if j == stack else name | lower ~ "_" ~ j }} {{ supply }} sky130_fd_pr__pfet_01v8 w={{ bias.w }} l={{ bias.l }}
 {% endfor -%}
 {% endif -%}
 {%- endmacro %}

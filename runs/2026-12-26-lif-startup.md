@@ -221,7 +221,7 @@ nonfire candidate lif --sizes designs/candidates/lif-reset-k3m.sizes.toml --samp
 | ff_hot | kit | 5 | 0.252 | 0.465 | 1.008 | 0.998 | 0.10 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 56 to 91 | 151 | 0.203 | - |
 | ff_hot | silicon | 5 | 0.257 | 0.467 | 1.008 | 1.023 | 0.16 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 90 to 91 | 150 | 0.204 | - |
 | fs_hot | kit | 5 | 0.292 | 0.271 | 1.020 | 0.985 | 0.08 | 48.1 to 49.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 15 to 84 | 105 | 0.252 | - |
-| fs_hot | silicon | 4 | 0.296 | 0.272 | 1.019 | 1.004 | 0.23 | /tmp/s28/runs/sch-reltol/fs_hot/silicon/window/hold: ngspice reported 'Error: 4.40993e+179, 2 out of range for ^' | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 76 to 85 | 107 | 0.252 | - |
+| fs_hot | silicon | 4 | 0.296 | 0.272 | 1.019 | 1.004 | 0.23 | fs_hot/silicon/window/hold: ngspice reported 'Error: 4.40993e+179, 2 out of range for ^' | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 76 to 85 | 107 | 0.252 | - |
 | sf_85C_1.62V_rhigh_chigh | kit | 5 | 0.217 | 0.249 | 1.018 | 0.866 | 0.10 | 31.2 to 32.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 62 to 77 | 198 | 0.305 | - |
 | sf_85C_1.62V_rhigh_chigh | silicon | 6 | 0.223 | 0.252 | 1.014 | 0.894 | 0.12 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 64 to 77 | 197 | 0.306 | - |
 | sf_85C_1.98V_rhigh_chigh | kit | 6 | 0.211 | 0.408 | 1.009 | 0.850 | 0.07 | 31.2 to 32.7 / 528.0 to 530.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 30 to 88 | 201 | 0.246 | - |
@@ -229,7 +229,7 @@ nonfire candidate lif --sizes designs/candidates/lif-reset-k3m.sizes.toml --samp
 | ss_85C_1.62V_rhigh_chigh | kit | 0 | 0.000 | - | 0.000 | - | - | 35.5 to 36.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | no reset timed: fewer than two spikes, so no reset can be timed | - | 41.831 | - |
 | ss_85C_1.62V_rhigh_chigh | silicon | 5 | 0.251 | 0.266 | 1.018 | 1.028 | 0.34 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 81 to 85 | 162 | 0.289 | - |
 | fs_85C_1.62V_rlow_chigh | kit | 4 | 0.284 | 0.295 | 1.020 | 1.196 | 0.08 | 52.3 to 53.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 16 to 85 | 113 | 0.252 | - |
-| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.288 | 0.298 | 1.019 | 1.225 | 0.24 | /tmp/s28/runs/sch-reltol/fs_85C_1.62V_rlow_chigh/silicon/window/hold: ngspice reported 'Error: 4.40993e+179, 2 out of range for ^' | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 67 to 86 | 115 | 0.252 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.288 | 0.298 | 1.019 | 1.225 | 0.24 | fs_85C_1.62V_rlow_chigh/silicon/window/hold: ngspice reported 'Error: 4.40993e+179, 2 out of range for ^' | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 67 to 86 | 115 | 0.252 | - |
 
 The one sample per corner fired (ff_hot 4 cycles, 0.272 V, 0.491 pJ; ss_cold 5 cycles, 0.25 V, 0.232 pJ).
 
