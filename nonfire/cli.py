@@ -40,7 +40,7 @@ def command_measure(args):
 def command_spike(args):
     from nonfire.lif import spike
     sizes = render.sizes_for(args.block, args.sizes)
-    return spike.run_spike_command(sizes, args.corner, args.workdir)
+    return spike.run_spike_command(sizes, args.corner, args.workdir, args.sizes)
 
 
 def command_ndr(args):

@@ -200,7 +200,7 @@ def test_unknown_corner_exits_2(capsys):
 
 
 def test_failed_corner_exits_non_zero(monkeypatch, tmp_path, capsys):
-    def fails(sizes, corner, folder):
+    def fails(sizes, corner, folder, cell=None):
         if corner["name"] == "tt":
             raise measure.MeasureError("no waveforms")
         return {"spikes": 3, "interval_us": 1.5, "stage_fj": 50.0, "crowbar_fj": 25.0, "crowbar_rise_fj": 20.0}
@@ -215,7 +215,7 @@ def test_failed_corner_exits_non_zero(monkeypatch, tmp_path, capsys):
 def test_failed_hand_figure_exits_non_zero(monkeypatch, tmp_path, capsys):
     def no_devices(sizes, corner, folder):
         raise crowbar.devices_module.DeviceError("the swept input shows no fold")
-    monkeypatch.setattr(crowbar, "simulate", lambda sizes, corner, folder: {
+    monkeypatch.setattr(crowbar, "simulate", lambda sizes, corner, folder, cell=None: {
         "spikes": 3, "interval_us": 1.5, "stage_fj": 50.0, "crowbar_fj": 25.0, "crowbar_rise_fj": 20.0})
     monkeypatch.setattr(crowbar, "hand", no_devices)
     assert crowbar.main(["--corner", "ff_hot", "--workdir", str(tmp_path)]) == 1

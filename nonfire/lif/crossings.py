@@ -190,9 +190,9 @@ def command(args):
     rows = limits()
     workers = workloads.workers_from(args.workers)
     sizes = render.sizes_for(args.block, args.sizes)
-    cell = workloads.cell_for(args.block, args.extracted)
-    listed = cases(corners_module.load(args.block).values())
     workdir = Path(args.workdir)
+    cell = workloads.cell_of(args.block, sizes, args.sizes, args.extracted, workdir / "cell")
+    listed = cases(corners_module.load(args.block).values())
     workdir.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     results = {}

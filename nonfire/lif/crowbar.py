@@ -122,10 +122,11 @@ def hand(sizes, corner, folder):
     return equations.predict(devices_module.run(sizes, corner, folder), sizes)["crowbar_fj"]
 
 
-def run_corners(sizes, chosen, workdir, workers=WORKERS):
-    """Figures per corner name; a corner that fails holds its error instead."""
+def run_corners(sizes, chosen, workdir, workers=WORKERS, cell=None):
+    """Figures per corner name on cell (default cells/NAME.spice); a corner that fails holds its error instead."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {corner["name"]: (pool.submit(simulate, sizes, corner, Path(workdir) / corner["name"] / "crowbar"),
+        jobs = {corner["name"]: (pool.submit(simulate, sizes, corner, Path(workdir) / corner["name"] / "crowbar",
+                                             cell),
                                  pool.submit(hand, sizes, corner, Path(workdir) / corner["name"] / "devices"))
                 for corner in chosen}
         results = {}
@@ -170,7 +171,9 @@ def main(argv=None):
     except (OSError, ValueError, SizesError) as error:
         print(f"crowbar: {error}", file=sys.stderr)
         return 2
-    results = run_corners(sizes, chosen, args.workdir)
+    # a sizes file given by name is simulated as its own cell, never as cells/lif.spice
+    cell = render.render_cell(sizes, Path(args.workdir) / "cell", source=args.sizes) if args.sizes else None
+    results = run_corners(sizes, chosen, args.workdir, cell=cell)
     print(table(results))
     return 1 if any("error" in figures for figures in results.values()) else 0
 

@@ -320,9 +320,9 @@ def command(block, names, workdir, sizes_path=None):
     return 0
 
 
-def threshold_at(sizes, corner, workdir, start):
+def threshold_at(sizes, corner, workdir, start, cell=None):
     with ThreadPoolExecutor(max_workers=2) as pool:
-        bracket = pool.submit(benches.run_threshold, sizes, corner, Path(workdir) / "bisection", start)
+        bracket = pool.submit(benches.run_threshold, sizes, corner, Path(workdir) / "bisection", start, cell=cell)
         found = pool.submit(devices_module.run, sizes, corner, Path(workdir) / "devices")
         return bracket.result(), predict(found.result(), sizes)
 
@@ -332,9 +332,12 @@ def threshold_command(block, start, names, workdir, sizes_path=None):
         raise DeviceError(f"unknown block {block!r}; the equations know lif")
     chosen = corners_module.select(corners_module.load(block), names)
     sizes = render.sizes_for(block, sizes_path)
+    # a sizes file given by name is simulated as its own cell, never as cells/NAME.spice
+    cell = render.render_cell(sizes, Path(workdir) / "cell", source=sizes_path) if sizes_path else None
     figure = "rheobase_na" if start == "rest" else "onset_na"
     with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), spice.cores() // 2))) as pool:
-        jobs = [pool.submit(threshold_at, sizes, corner, Path(workdir) / corner["name"], start) for corner in chosen]
+        jobs = [pool.submit(threshold_at, sizes, corner, Path(workdir) / corner["name"], start, cell)
+                for corner in chosen]
         results = [job.result() for job in jobs]
     label = "rheobase, from vmem = 0" if start == "rest" else "onset, from the operating point"
     lines = [f"| corner | rS Mohm | {label}: bisected nA | hand nA | hand / bisected |", "|---|---|---|---|---|"]

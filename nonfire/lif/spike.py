@@ -1,13 +1,14 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nonfire import corners as corners_module, measure, spice
+from nonfire import corners as corners_module, measure, render, spice
 from nonfire.lif import benches, devices, equations
 
 
-def run_spike_with_hand_interval(sizes, corner, folder):
-    """The spike bench and, where the neuron fires, the interval of the hand equation beside it."""
-    figures = benches.run_spike(sizes, corner, Path(folder) / "spike")
+def run_spike_with_hand_interval(sizes, corner, folder, cell=None):
+    """The spike bench on cell (default cells/NAME.spice) and, where the neuron fires, the interval of the hand
+    equation beside it."""
+    figures = benches.run_spike(sizes, corner, Path(folder) / "spike", cell)
     if "interval_us" in figures and "vrest_v" in figures:
         try:
             found = devices.run(sizes, corner, Path(folder) / "devices")
@@ -22,11 +23,11 @@ def run_spike_with_hand_interval(sizes, corner, folder):
     return figures
 
 
-def run_corners(sizes, chosen, workdir, workers=None):
+def run_corners(sizes, chosen, workdir, workers=None, cell=None):
     workers = workers or max(1, min(len(chosen), spice.cores()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {corner["name"]: pool.submit(run_spike_with_hand_interval, sizes, corner,
-                                            Path(workdir) / corner["name"])
+                                            Path(workdir) / corner["name"], cell)
                 for corner in chosen}
         results = {}
         for name, job in jobs.items():
@@ -55,8 +56,10 @@ def table(results):
     return "\n".join(lines)
 
 
-def run_spike_command(sizes, names, workdir):
+def run_spike_command(sizes, names, workdir, sizes_path=None):
+    """With sizes_path, the runs simulate that file's own cell, rendered into workdir/cell."""
     chosen = corners_module.select(corners_module.load(sizes["block"]), names)
-    results = run_corners(sizes, chosen, workdir)
+    cell = render.render_cell(sizes, Path(workdir) / "cell", source=sizes_path) if sizes_path else None
+    results = run_corners(sizes, chosen, workdir, cell=cell)
     print(table(results))
     return 1 if any("error" in figures for figures in results.values()) else 0

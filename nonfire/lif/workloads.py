@@ -398,6 +398,14 @@ def cell_for(block, extracted):
     return cell
 
 
+def cell_of(block, sizes, sizes_path, extracted, folder):
+    """The netlist a run simulates: the extraction with --extracted, else the given sizes file's own cell rendered
+    into folder, else cells/NAME.spice of the design's sizes."""
+    if extracted or sizes_path is None:
+        return cell_for(block, extracted)
+    return render.render_cell(sizes, folder, source=sizes_path)
+
+
 def workers_from(text):
     try:
         count = int(text)
@@ -415,8 +423,8 @@ def command(args):
     chosen = corners_module.select(corners_module.load(args.block), args.corner)
     workers = workers_from(args.workers)
     sizes = render.sizes_for(args.block, args.sizes)
-    cell = cell_for(args.block, args.extracted)
     workdir = Path(args.workdir)
+    cell = cell_of(args.block, sizes, args.sizes, args.extracted, workdir / "cell")
     workdir.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
 

@@ -62,6 +62,8 @@ nonfire crossings lif [--extracted] [--workers 4]
 make gds                           # build/gds/lif.gds
 ```
 
+`spike`, `threshold`, `bench`, `crossings` and `python3 -m nonfire.lif.crowbar` take `--sizes FILE` as well; the runs then simulate that file's own cell, which the command renders into `WORKDIR/cell/lif.spice` and leaves `cells/` alone (`tests/test_given_sizes.py`). Up to commit ad89c92 they simulated `cells/lif.spice` whatever the file said; no run in `runs/` used them with `--sizes`.
+
 `nonfire spike` prints one row per corner: swing, VTH, cycles from the operating point and from vmem = 0, mean interval and the interval of the hand equation at the bench's VTH and VREST, energy per spike, lowest output peak, the detector current before the fold and its smallest discharge peak, and the rS that the corner gave.
 
 ### Sign-off benches
