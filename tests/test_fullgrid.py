@@ -68,6 +68,19 @@ def test_kick_that_forces_nothing_decides_nothing(tmp_path):
         fullgrid.quiet_report(write_quiet(tmp_path, [5e-6]), kick=True)
 
 
+@pytest.mark.parametrize("vmem, fails", [(1.8 + 0.29, False), (1.8 + 0.31, True), (-0.29, False), (-0.31, True),
+                                         (27.0, True)])
+def test_vmem_beyond_a_rail_decides_nothing(tmp_path, vmem, fails):
+    table = quiet_table([])
+    table["v(vmem)"][len(table["time"]) // 2] = vmem
+    synthetic.write(tmp_path / "quiet.txt", table, QUIET_COLUMNS)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="beyond a rail"):
+            fullgrid.quiet_report(tmp_path, kick=False)
+    else:
+        assert fullgrid.quiet_report(tmp_path, kick=False) == {"spikes": 0}
+
+
 def test_short_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="ends at"):
         fullgrid.quiet_report(write_quiet(tmp_path, [], stop=5e-6), kick=False)

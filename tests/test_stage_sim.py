@@ -50,3 +50,56 @@ def test_energy_against_ngspice_integral(reset_tt):
     assert len(rises) >= 2
     stored = np.interp(rises, table["time"], table["v(energy)"])
     assert (stored[-1] - stored[0]) / (len(rises) - 1) == pytest.approx(figures["energy_pj"], rel=0.05)
+
+
+# THE START-UP HINT
+# At this cell, with the silicon's rS, the reset-k3t deck without the nodeset starts from an operating point with
+# vmem at 70.5 V and never fires (run runs/2026-12-27-lif-stage).
+HINT_SIZES = sizes_module.load(ROOT / "designs" / "candidates" / "lif-reset-k3t.sizes.toml")
+
+
+def without_hint(deck):
+    text = deck.read_text()
+    lines = [line for line in text.splitlines(keepends=True) if line.startswith(".nodeset ")]
+    assert len(lines) == 1
+    deck.write_text(text.replace(lines[0], ""))
+
+
+@pytest.fixture(scope="module")
+def hinted(tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
+    from nonfire.lif import crossings, fullgrid, silicon_rs
+    folder = tmp_path_factory.mktemp("hint")
+    one = crossings.case("ss", 27, 1.98, "low", None)
+    cell = render.render_cell(HINT_SIZES, folder / "cell")
+
+    def bare():
+        run = spice.fresh(folder / "bare")
+        header = run / spice.model_header(one, run)
+        deck, _, _ = silicon_rs.write_deck(run, HINT_SIZES, header, cell, one["temp"], one["vdd"], one["name"],
+                                           reset_probe=True)
+        without_hint(deck)
+        spice.ngspice(deck, run)
+        return stage.read(run)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        with_hint = pool.submit(fullgrid.run_spike, HINT_SIZES, one, folder / "hint", cell, "silicon")
+        without = pool.submit(bare)
+        return with_hint.result(), without.result()
+
+
+def test_start_up_hint_fires_where_the_bare_point_lies_beyond_the_rails(hinted):
+    figures, bare = hinted
+    assert figures["cycles"] >= 3 and figures["swing_v"] >= 0.18
+    assert figures["rail_excess_v"] < 0.3
+    assert stage.rail_excess(bare) > 10
+
+
+def test_start_up_hint_only_in_a_reset_stage_deck():
+    thyristor = benches.signoff_decks(sizes_module.load(ROOT / "designs" / "lif.sizes.toml"))["spike"]
+    assert ".nodeset" not in thyristor
+    assert thyristor == (ROOT / "benches" / "spike.sp").read_text()
+    deck = benches.signoff_decks(HINT_SIZES)["spike"]
+    lines = deck.splitlines()
+    assert lines.count(".nodeset v(vmem)=1.1 v(xdut.ng)=0.5") == 1
+    assert lines.index(".nodeset v(vmem)=1.1 v(xdut.ng)=0.5") > lines.index("Xdut vmem out ibias vdd 0 lif")

@@ -64,6 +64,11 @@ def quiet_report(folder, kick):
     table = measure.read_table(Path(folder) / "quiet.txt", ("time", "v(vmem)", "v(out)", "v(vdd)"))
     if table["time"][-1] < QUIET_STOP * 0.999:
         raise measure.MeasureError(f"{folder}: the run ends at {table['time'][-1] * 1e6:.2f} us")
+    # a run that starts from a point beyond the rails shows no spike and decides nothing
+    excess = stage.rail_excess(table, nodes=("v(vmem)",))
+    if excess > stage.RAIL_LIMIT:
+        raise measure.MeasureError(f"{folder}: vmem goes {excess:.3f} V beyond a rail, over {stage.RAIL_LIMIT} V, "
+                                   "so the run decides nothing")
     if not kick:
         return {"spikes": spikes_after(table, table["time"][0])}
     after = KICK_START + KICK_WIDTH + KICK_SETTLE
