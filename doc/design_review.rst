@@ -320,7 +320,10 @@ extraction (``signoff run signoff/lif.toml``).
        replica VS prints its margin to the critical value.
      - Runs ``runs/2026-12-26-lif-full-grid`` (no cell of the signed-off
        sizes fires at 0 nA) and ``runs/2026-12-26-lif-stage``.
-       ``tests/test_fullgrid.py`` fails a cell with one spike at 0 nA.
+       ``tests/test_fullgrid.py`` fails a cell with one spike at 0 nA, and
+       a run at 0 nA whose vmem goes more than 0.3 V beyond a rail, which
+       shows no spike but decides nothing (from run
+       ``runs/2026-12-27-lif-stage``).
        ``tests/test_fullgrid_sim.py`` counts the forced spike and what
        follows it against ngspice's own ``meas``. The sign-off row
        ``zero_input`` is not built yet. It comes with the layout of the
@@ -361,7 +364,17 @@ extraction (``signoff run signoff/lif.toml``).
        for every candidate). Run ``runs/2026-12-26-lif-startup`` compares
        one mismatch sample of the project with signoff's of the same seed,
        corner and netlist, and judges ``reset-k3m`` again under the
-       settings.
+       settings. In the kit's mode the operating-point solver reports, for
+       the reset stages, points tens of volts beyond vdd at some cells of
+       the full grid, and with ``gminsteps=0`` points with ng below vss at
+       others; the spike deck of a reset stage therefore holds a nodeset
+       near the stage's own point, which mends most such points but not
+       those at ff, 85 C, 1.8 V on the high sheet, where ``gminsteps=0``
+       with the nodeset did, and a single step beyond the rails in one
+       transient needs ``trtol=1`` or a tighter tolerance; those options
+       have not run over the grid yet (run ``runs/2026-12-27-lif-stage``;
+       ``tests/test_stage_sim.py``, ``test_start_up_hint_fires_where_the_bare_point_lies_beyond_the_rails``
+       and ``test_start_up_hint_only_in_a_reset_stage_deck``).
 
 Second review
 -------------

@@ -283,6 +283,48 @@ onset at the fast-nfet cells for the interval's margin at fs, 85 C, and an
 operating-point method for the spike deck, such as ``gminsteps=0``,
 checked over every row of sign-off.
 
+The operating point of the reset stages
+---------------------------------------
+
+Run ``runs/2026-12-27-lif-stage`` ran the full grid of ``reset-k3t`` on
+the schematic. With the kit's settings, as sign-off has them, six of the
+first 290 spike runs start from a point tens of volts above vdd and never
+fire, all at ss with the silicon's rS at 1.98 V. With ``gminsteps=0`` those
+six start inside the rails, but three others of the first 270 miss: two
+start with ng at -0.93 V after source stepping stops on a singular matrix,
+and one steps to about 20 V beyond vdd after its first spike. So neither
+setting of the solver serves every cell, and ``gminsteps=0`` is not the
+operating-point method that the plan asked for.
+
+A nodeset near the stage's own point under 100 nA, ``.nodeset v(vmem)=1.1
+v(xdut.ng)=0.5``, made each of the five decks of those misses start inside
+the rails and fire 5 or 6 cycles, with either setting, and left eight decks
+that had fired at the same point, cycles and swing. ngspice releases a
+nodeset before it solves the point, so the point is still one of the
+circuit's; it is only found from nearer. The spike deck of the reset stages
+holds it from commit fafb2b1, and the signed-off stage's deck is unchanged.
+A run at 0 nA whose vmem leaves the rails now fails as undecided, instead
+of counting no spike.
+
+With the nodeset, the full grid of ``reset-k3t`` on the schematic meets
+rows 1, 2 and 6 and the plan's aims at 806 of its 810 spike runs: at least
+4 cycles, a swing of at least 0.189 V, at most 0.443 pJ, the first spike
+within 0.50 us with no kick, nodes within 0.292 V of the rails, and nothing
+at 0 nA. The first spike at fs, -40 C on the low sheet, which ``reset-k3m``
+missed, comes within 0.41 us. The four runs that miss are the solver's
+again: three at ff, 85 C, 1.8 V, high sheet with the silicon's rS start
+from vmem at 18.9 V despite the nodeset, and one at sf, -40 C, 1.98 V, low
+sheet takes a single time step from inside the rails to 35 V beyond vdd.
+In scratch reruns ``gminsteps=0`` with the nodeset mends the first kind at
+every deck tried, and ``trtol=1`` (or ``reltol=1e-4``, or a 0.5 ns step)
+mends the second; the three together fired both decks.
+
+So the choice is still not made. ``reset-k3t`` meets every aim at every
+cell where the simulator finds the circuit's own point and keeps to it. The
+next steps are the full grid and the binding cells with mismatch under the
+nodeset, ``gminsteps=0`` and ``trtol=1`` together, and, if they pass, the
+same options in sign-off for the chosen stage.
+
 The mirror ratio
 ----------------
 
