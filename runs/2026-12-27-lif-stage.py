@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from nonfire import measure
-from nonfire.lif import stage
+from nonfire.lif import fullgrid, stage
 
 LOWEST = ("cycles", "swing_v")
 FIGURES = ("cycles", "swing_v", "first_spike_us", "rail_excess_v", "energy_pj", "interval_us")
@@ -25,9 +25,9 @@ def misses(figures):
         found.append("cycles")
     if figures.get("swing_v", 0) < 0.18:
         found.append("swing")
-    if figures.get("first_spike_us") is None or figures["first_spike_us"] > 4:
+    if figures.get("first_spike_us") is None or figures["first_spike_us"] > fullgrid.FIRST_SPIKE_US:
         found.append("first spike")
-    if figures.get("rail_excess_v") is None or figures["rail_excess_v"] > 0.3:
+    if figures.get("rail_excess_v") is None or figures["rail_excess_v"] > stage.RAIL_LIMIT:
         found.append("rail")
     return found
 

@@ -1,8 +1,10 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
 from nonfire import ROOT, corners, measure, render, sizes as sizes_module, spice
-from nonfire.lif import benches, stage
+from nonfire.lif import benches, crossings, fullgrid, silicon_rs, stage
 
 SIZES = sizes_module.load(ROOT / "designs" / "candidates" / "lif-reset.sizes.toml")
 CORNERS = corners.load("lif")
@@ -67,8 +69,6 @@ def without_hint(deck):
 
 @pytest.fixture(scope="module")
 def hinted(tmp_path_factory):
-    from concurrent.futures import ThreadPoolExecutor
-    from nonfire.lif import crossings, fullgrid, silicon_rs
     folder = tmp_path_factory.mktemp("hint")
     one = crossings.case("ss", 27, 1.98, "low", None)
     cell = render.render_cell(HINT_SIZES, folder / "cell")
@@ -91,14 +91,13 @@ def hinted(tmp_path_factory):
 def test_start_up_hint_fires_where_the_bare_point_lies_beyond_the_rails(hinted):
     figures, bare = hinted
     assert figures["cycles"] >= 3 and figures["swing_v"] >= 0.18
-    assert figures["rail_excess_v"] < 0.3
+    assert figures["rail_excess_v"] < stage.RAIL_LIMIT
     assert stage.rail_excess(bare) > 10
 
 
 def test_start_up_hint_only_in_a_reset_stage_deck():
     thyristor = benches.signoff_decks(sizes_module.load(ROOT / "designs" / "lif.sizes.toml"))["spike"]
-    assert ".nodeset" not in thyristor
-    assert thyristor == (ROOT / "benches" / "spike.sp").read_text()
+    assert ".nodeset" not in thyristor  # the committed deck equals it: test_render.test_committed_views_are_current
     deck = benches.signoff_decks(HINT_SIZES)["spike"]
     lines = deck.splitlines()
     assert lines.count(".nodeset v(vmem)=1.1 v(xdut.ng)=0.5") == 1
