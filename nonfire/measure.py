@@ -12,6 +12,9 @@ class MeasureError(Exception):
 WINDOW = 5e-6               # figures come from the last 5 us
 SPIKE_FILES = ("spike_op.txt", "spike_zero.txt")
 SPIKE_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)", "i(vdd)", "i(vm5)")
+SPIKE_FILE_COLUMNS = SPIKE_COLUMNS + ("v(xdut.ng)",)   # the spike bench's own files carry ng for the start
+START_NODES = ("v(vmem)", "v(xdut.ng)")
+RAIL_LIMIT = 0.3            # V beyond either rail before a junction conducts
 
 
 def read_table(path, columns, axis="time", direction=1):
@@ -188,6 +191,31 @@ def fold_time(time, vmem, im5):
     return None
 
 
+# START
+def start_excess(table, nodes=START_NODES):
+    """(node, start value, V beyond the nearer rail) of the node whose first sample lies furthest outside.
+
+    The excess is negative while every node starts inside the rails.
+    """
+    vdd = float(table["v(vdd)"][0])
+    found = []
+    for node in nodes:
+        value = float(table[node][0])
+        found.append((max(value - vdd, -value), node, value))
+    excess, node, value = max(found)
+    return node, value, excess
+
+
+def check_start(table, nodes=START_NODES, limit=RAIL_LIMIT):
+    """A run that starts with a node beyond a rail decides nothing: ngspice's solver reported a point that no
+    circuit on the rail holds, so no cycle count or silence read from it stands."""
+    node, value, excess = start_excess(table, nodes)
+    if excess > limit:
+        rail = "vss" if value < 0 else "vdd"
+        raise MeasureError(f"undecided: the run starts with {node} at {value:.3f} V, {excess:.3f} V beyond {rail}, "
+                           f"over the {limit} V limit")
+
+
 def format_figures(figures, prefix=""):
     lines = []
     for name, value in figures.items():
@@ -203,11 +231,20 @@ def format_figures(figures, prefix=""):
 def spike_report(folder, from_zero=False):
     """Figures of the run from the operating point; with from_zero, the cycles of the vmem = 0 run beside them."""
     folder = Path(folder)
-    main_run = spike_figures(read_table(folder / SPIKE_FILES[0], SPIKE_COLUMNS))
+    main_run = started_figures(folder / SPIKE_FILES[0])
     if from_zero:
-        zero_run = spike_figures(read_table(folder / SPIKE_FILES[1], SPIKE_COLUMNS))
-        main_run["cycles_from_zero"] = zero_run["cycles"]
+        main_run["cycles_from_zero"] = started_figures(folder / SPIKE_FILES[1])["cycles"]
     return main_run
+
+
+def started_figures(path):
+    """The spike figures of one file of the spike bench, once its start is inside the rails."""
+    table = read_table(path, SPIKE_FILE_COLUMNS)
+    try:
+        check_start(table)
+    except MeasureError as error:
+        raise MeasureError(f"{Path(path).name}: {error}") from None
+    return spike_figures(table)
 
 
 # SUPPLY

@@ -87,12 +87,15 @@ def study_options(text):
 
 
 def startup_text():
-    """The start-up file of every run: the kit's lines, one thread, and sign-off's options with the study's after."""
-    options = " ".join(part for part in (simulator_options(), extra_options.strip()) if part)
+    """The start-up file of every run: the kit's lines, one thread, and sign-off's options with the study's after.
+
+    The study's options go on a line of their own: where one option line names
+    an option twice, ngspice keeps the first value, so a study could not
+    override sign-off's.
+    """
     lines = ["* written by nonfire.spice: the kit's " + KIT_STARTUP + ", one thread, and signoff/lif.toml's options",
              *kit_startup(), "set num_threads=1"]
-    if options:
-        lines.append(f"option {options}")
+    lines += [f"option {options}" for options in (simulator_options(), extra_options.strip()) if options]
     return "\n".join(lines) + "\n"
 
 

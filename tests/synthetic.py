@@ -1,6 +1,6 @@
 import numpy as np
 
-from nonfire.measure import SPIKE_COLUMNS
+from nonfire.measure import SPIKE_FILE_COLUMNS
 
 
 def neuron(period=0.7e-6, vrest=0.8, vth=1.1, vdd=1.8, peaks=None, supply=1e-6,
@@ -34,6 +34,7 @@ def neuron(period=0.7e-6, vrest=0.8, vth=1.1, vdd=1.8, peaks=None, supply=1e-6,
         "v(vdd)": np.full_like(time, vdd),
         "i(vdd)": np.full_like(time, -supply),
         "i(vm5)": im5,
+        "v(xdut.ng)": np.full_like(time, 0.3),
     }
 
 
@@ -42,10 +43,10 @@ def silent(vdd=1.8, stop=15e-6, step=1e-9, level=1.0):
     flat = np.full_like(time, level)
     return {"time": time, "v(vmem)": flat, "v(out)": np.zeros_like(time),
             "v(vdd)": np.full_like(time, vdd), "i(vdd)": np.full_like(time, -50e-9),
-            "i(vm5)": np.zeros_like(time)}
+            "i(vm5)": np.zeros_like(time), "v(xdut.ng)": np.full_like(time, 0.3)}
 
 
-def write(path, table, columns=SPIKE_COLUMNS):
+def write(path, table, columns=SPIKE_FILE_COLUMNS):
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in zip(*(table[name] for name in columns)):

@@ -8,7 +8,7 @@ from nonfire import ROOT, measure
 from nonfire.lif import crossings, fullgrid
 from tests import synthetic
 
-QUIET_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)")
+QUIET_COLUMNS = fullgrid.QUIET_COLUMNS
 ROWS = crossings.limits()
 
 
@@ -17,7 +17,8 @@ def quiet_table(rises, stop=fullgrid.QUIET_STOP, vdd=1.8, width=40e-9, step=1e-9
     out = np.zeros_like(time)
     for rise in rises:
         out[(time >= rise) & (time < rise + width)] = vdd
-    return {"time": time, "v(vmem)": np.full_like(time, 0.6), "v(out)": out, "v(vdd)": np.full_like(time, vdd)}
+    return {"time": time, "v(vmem)": np.full_like(time, 0.6), "v(out)": out, "v(vdd)": np.full_like(time, vdd),
+            "v(xdut.ng)": np.full_like(time, 0.3)}
 
 
 def write_quiet(folder, rises, **options):
@@ -68,11 +69,12 @@ def test_kick_that_forces_nothing_decides_nothing(tmp_path):
         fullgrid.quiet_report(write_quiet(tmp_path, [5e-6]), kick=True)
 
 
+@pytest.mark.parametrize("node", ["v(vmem)", "v(xdut.ng)"])
 @pytest.mark.parametrize("vmem, fails", [(1.8 + 0.29, False), (1.8 + 0.31, True), (-0.29, False), (-0.31, True),
                                          (27.0, True)])
-def test_vmem_beyond_a_rail_decides_nothing(tmp_path, vmem, fails):
+def test_vmem_beyond_a_rail_decides_nothing(tmp_path, node, vmem, fails):
     table = quiet_table([])
-    table["v(vmem)"][len(table["time"]) // 2] = vmem
+    table[node][len(table["time"]) // 2] = vmem
     synthetic.write(tmp_path / "quiet.txt", table, QUIET_COLUMNS)
     if fails:
         with pytest.raises(measure.MeasureError, match="beyond a rail"):
@@ -89,7 +91,7 @@ def test_short_run_fails(tmp_path):
 def test_missing_and_garbled_waveforms_fail(tmp_path):
     with pytest.raises(measure.MeasureError, match="not found"):
         fullgrid.quiet_report(tmp_path, kick=False)
-    (tmp_path / "quiet.txt").write_text("time v(vmem) v(out) v(vdd)\n0 0.6 0 x\n")
+    (tmp_path / "quiet.txt").write_text("time v(vmem) v(out) v(vdd) v(xdut.ng)\n0 0.6 0 x 0.3\n")
     with pytest.raises(measure.MeasureError, match="unparsed"):
         fullgrid.quiet_report(tmp_path, kick=False)
 

@@ -30,7 +30,7 @@ def rises_by_ngspice(folder, deck_name, level, after_line):
 def test_forced_spike_and_what_follows_against_ngspice(tmp_path):
     corner = CORNERS["tt"]
     found = fullgrid.run_quiet(SIZES, corner, tmp_path / "quiet", CELL, kick=True)
-    table = measure.read_table(tmp_path / "quiet" / "quiet.txt", ("time", "v(vmem)", "v(out)", "v(vdd)"))
+    table = measure.read_table(tmp_path / "quiet" / "quiet.txt", fullgrid.QUIET_COLUMNS)
     level = 0.5 * float(np.mean(table["v(vdd)"]))
     rises = rises_by_ngspice(tmp_path / "quiet", "quiet.sp", level, "tran ")
     after = fullgrid.KICK_START + fullgrid.KICK_WIDTH + fullgrid.KICK_SETTLE

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -217,4 +219,74 @@ def test_report_from_zero_beside_the_operating_point(tmp_path):
 def test_report_from_zero_needs_its_file(tmp_path):
     synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
     with pytest.raises(measure.MeasureError, match="spike_zero.txt"):
+        measure.spike_report(tmp_path, from_zero=True)
+
+
+# A START BEYOND A RAIL
+def started_at(node, value, other=None):
+    table = synthetic.neuron()
+    table[node] = table[node].copy()
+    table[node][0] = value
+    if other:
+        table[other[0]] = table[other[0]].copy()
+        table[other[0]][0] = other[1]
+    return table
+
+
+@pytest.mark.parametrize("node", measure.START_NODES)
+@pytest.mark.parametrize("value, rail", [(1.8 + 0.301, "vdd"), (-0.301, "vss")])
+def test_start_just_past_a_rail_is_undecided(tmp_path, node, value, rail):
+    synthetic.write(tmp_path / "spike_op.txt", started_at(node, value))
+    with pytest.raises(measure.MeasureError, match=rf"undecided: .* starts with {re.escape(node)} at "
+                                                   rf"{value:.3f} V, 0.301 V beyond {rail}"):
+        measure.spike_report(tmp_path)
+
+
+@pytest.mark.parametrize("node", measure.START_NODES)
+@pytest.mark.parametrize("value", [1.8 + 0.299, -0.299])
+def test_start_just_inside_the_limit_is_read(tmp_path, node, value):
+    synthetic.write(tmp_path / "spike_op.txt", started_at(node, value))
+    assert measure.spike_report(tmp_path)["cycles"] == 7
+
+
+def test_undecided_start_is_no_count_of_zero(tmp_path, capsys):
+    # the false point that sign-off's ff_cold run of reset-k3t started from: out low, ng below vss
+    table = synthetic.silent(level=1.211)
+    table["v(xdut.ng)"] = np.full_like(table["time"], -1.28)
+    synthetic.write(tmp_path / "spike_op.txt", table)
+    assert measure.main(["spike", str(tmp_path)]) == 1
+    said = capsys.readouterr()
+    assert "cycles" not in said.out
+    assert "v(xdut.ng) at -1.280 V, 1.280 V beyond vss" in said.err
+
+
+@pytest.mark.parametrize("first, second", [(("v(vmem)", 2.6), ("v(xdut.ng)", -0.5)),
+                                           (("v(xdut.ng)", -0.9), ("v(vmem)", 2.2))])
+def test_the_node_furthest_out_is_named(first, second):
+    table = started_at(*first, other=second)
+    assert measure.start_excess(table)[:2] == first
+    table = started_at(*second, other=first)
+    assert measure.start_excess(table)[:2] == first
+
+
+def test_start_against_the_supply_at_the_pin():
+    table = started_at("v(vmem)", 1.9)
+    table["v(vdd)"] = np.full_like(table["time"], 1.62)
+    assert measure.start_excess(table)[2] == pytest.approx(0.28)
+    measure.check_start(table)
+    table["v(vmem)"][0] = 1.93
+    with pytest.raises(measure.MeasureError, match="undecided"):
+        measure.check_start(table)
+
+
+def test_spike_file_without_ng_fails(tmp_path):
+    synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron(), columns=measure.SPIKE_COLUMNS)
+    with pytest.raises(measure.MeasureError, match=r"missing columns \['v\(xdut.ng\)'\]"):
+        measure.spike_report(tmp_path)
+
+
+def test_run_from_zero_is_held_to_the_same_start(tmp_path):
+    synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
+    synthetic.write(tmp_path / "spike_zero.txt", started_at("v(xdut.ng)", -0.4))
+    with pytest.raises(measure.MeasureError, match="spike_zero.txt: undecided"):
         measure.spike_report(tmp_path, from_zero=True)

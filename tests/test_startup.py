@@ -126,14 +126,17 @@ def test_kit_behaviour_with_spaces_round_the_equals_sign():
 
 
 # SIGN-OFF'S OPTIONS
+SIGNOFF_OPTIONS = "method=gear gminsteps=0 trtol=1"
+
+
 def test_options_are_signoffs():
-    assert spice.simulator_options() == "method=gear"
-    assert spice.startup_text().splitlines()[-1] == "option method=gear"
+    assert spice.simulator_options() == SIGNOFF_OPTIONS
+    assert spice.startup_text().splitlines()[-1] == f"option {SIGNOFF_OPTIONS}"
 
 
 def test_study_options_come_after_signoffs(monkeypatch):
     monkeypatch.setattr(spice, "extra_options", "reltol=1e-4")
-    assert spice.startup_text().splitlines()[-1] == "option method=gear reltol=1e-4"
+    assert spice.startup_text().splitlines()[-2:] == [f"option {SIGNOFF_OPTIONS}", "option reltol=1e-4"]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -157,12 +160,17 @@ def test_settings_without_spice_give_no_options(tmp_path):
     assert spice.simulator_options(path) == ""
 
 
-def test_the_options_reach_the_simulation(tmp_path):
-    # second simulation: the runner's start-up option against the same option written in the deck
+def test_the_options_reach_the_simulation(tmp_path, monkeypatch):
+    # second simulation: the runner's start-up options against the same options written in the deck
     ours = points(spice.ngspice(write(tmp_path / "runner"), tmp_path / "runner"))
+    written = points(bare(write(tmp_path / "written", f".option {SIGNOFF_OPTIONS}")))
     gear = points(bare(write(tmp_path / "gear", ".option method=gear")))
+    assert ours == written != gear
+    # with trtol back at ngspice's 7 the method decides the points of this deck
+    monkeypatch.setattr(spice, "extra_options", "trtol=7")
+    default_trtol = points(spice.ngspice(write(tmp_path / "trtol7"), tmp_path / "trtol7"))
     trap = points(bare(write(tmp_path / "trap", ".option method=trap")))
-    assert ours == gear != trap
+    assert default_trtol == gear != trap
 
 
 def test_a_decks_own_option_overrides_the_startup(tmp_path, monkeypatch):
@@ -187,7 +195,8 @@ def test_garbled_study_options_fail(monkeypatch, text):
 def test_study_options_are_named_in_the_note(monkeypatch):
     monkeypatch.setattr(spice, "extra_options", "")
     assert spice.study_options(" reltol=1e-4  gmin=1e-15 ") == "reltol=1e-4 gmin=1e-15"
-    assert spice.startup_note().endswith("(ngbehavior=hsa) and the options method=gear reltol=1e-4 gmin=1e-15.")
+    assert spice.startup_note().endswith(f"(ngbehavior=hsa) and the options {SIGNOFF_OPTIONS} reltol=1e-4 "
+                                         "gmin=1e-15.")
 
 
 def test_options_of_crossings_go_with_full(tmp_path, monkeypatch, capsys):

@@ -28,6 +28,7 @@ BOUNDING = 3                        # cells per rS and per end of the window tha
 QUIET_STOP = 10e-6
 KICK_A, KICK_START, KICK_WIDTH = 2e-6, 1e-6, 400e-9
 KICK_SETTLE = 300e-9                # a spike that the kick started may rise after it ends
+QUIET_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)", "v(xdut.ng)")
 
 
 class FullGridError(ValueError):
@@ -61,14 +62,14 @@ def spikes_after(table, after):
 
 def quiet_report(folder, kick):
     """{"spikes": output rises after the kick (or in the whole run), "forced": rises during the kick}."""
-    table = measure.read_table(Path(folder) / "quiet.txt", ("time", "v(vmem)", "v(out)", "v(vdd)"))
+    table = measure.read_table(Path(folder) / "quiet.txt", QUIET_COLUMNS)
     if table["time"][-1] < QUIET_STOP * 0.999:
         raise measure.MeasureError(f"{folder}: the run ends at {table['time'][-1] * 1e6:.2f} us")
-    # a run that starts from a point beyond the rails shows no spike and decides nothing
-    excess = stage.rail_excess(table, nodes=("v(vmem)",))
+    # a run that starts from or steps to a point beyond the rails shows no spike and decides nothing
+    excess = stage.rail_excess(table, nodes=measure.START_NODES)
     if excess > stage.RAIL_LIMIT:
-        raise measure.MeasureError(f"{folder}: vmem goes {excess:.3f} V beyond a rail, over {stage.RAIL_LIMIT} V, "
-                                   "so the run decides nothing")
+        raise measure.MeasureError(f"{folder}: vmem or ng goes {excess:.3f} V beyond a rail, over "
+                                   f"{stage.RAIL_LIMIT} V, so the run decides nothing")
     if not kick:
         return {"spikes": spikes_after(table, table["time"][0])}
     after = KICK_START + KICK_WIDTH + KICK_SETTLE

@@ -11,7 +11,7 @@ RESET_COLUMNS = ("time", "v(vmem)", "v(out)", "v(vdd)", "v(xdut.nreset)", "v(xdu
 VS_COLUMN = "v(xdut.vs)"
 # vmem too: ngspice at its default reltol can start or step it far outside the rails, a state no input can cause
 RAIL_NODES = ("v(xdut.nreset)", "v(xdut.ng)", "v(vmem)")
-RAIL_LIMIT = 0.3            # V beyond either rail before a junction conducts
+RAIL_LIMIT = measure.RAIL_LIMIT
 REST_TOLERANCE = 1e-3       # vmem within this of its low counts as at VREST
 GATE_LEAST = 0.3            # of vdd: the lowest gate peak that counts as a reset
 
