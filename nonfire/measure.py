@@ -191,7 +191,7 @@ def fold_time(time, vmem, im5):
     return None
 
 
-# START
+# RAILS
 def start_excess(table, nodes=START_NODES):
     """(node, start value, V beyond the nearer rail) of the node whose first sample lies furthest outside.
 
@@ -206,14 +206,31 @@ def start_excess(table, nodes=START_NODES):
     return node, value, excess
 
 
-def check_start(table, nodes=START_NODES, limit=RAIL_LIMIT):
-    """A run that starts with a node beyond a rail decides nothing: ngspice's solver reported a point that no
-    circuit on the rail holds, so no cycle count or silence read from it stands."""
+def run_excess(table, nodes=START_NODES):
+    """(node, time, value, V beyond the nearer rail) where a node lies furthest outside the rails over the run."""
+    vdd = table["v(vdd)"]
+    found = []
+    for node in nodes:
+        beyond = np.maximum(table[node] - vdd, -table[node])
+        index = int(np.argmax(beyond))
+        found.append((float(beyond[index]), node, index))
+    excess, node, index = max(found)
+    return node, float(table["time"][index]), float(table[node][index]), excess
+
+
+def check_rails(table, nodes=START_NODES, limit=RAIL_LIMIT):
+    """A run with vmem or ng beyond a rail decides nothing: ngspice's solver reported a point, at the start or
+    after one time step, that no circuit on the rail holds, so no cycle count or silence read from it stands."""
     node, value, excess = start_excess(table, nodes)
     if excess > limit:
         rail = "vss" if value < 0 else "vdd"
         raise MeasureError(f"undecided: the run starts with {node} at {value:.3f} V, {excess:.3f} V beyond {rail}, "
                            f"over the {limit} V limit")
+    node, at, value, excess = run_excess(table, nodes)
+    if excess > limit:
+        rail = "vss" if value < 0 else "vdd"
+        raise MeasureError(f"undecided: {node} steps to {value:.3f} V at {at * 1e6:.3f} us, {excess:.3f} V beyond "
+                           f"{rail}, over the {limit} V limit")
 
 
 def format_figures(figures, prefix=""):
@@ -238,10 +255,10 @@ def spike_report(folder, from_zero=False):
 
 
 def started_figures(path):
-    """The spike figures of one file of the spike bench, once its start is inside the rails."""
+    """The spike figures of one file of the spike bench, once vmem and ng are seen to stay inside the rails."""
     table = read_table(path, SPIKE_FILE_COLUMNS)
     try:
-        check_start(table)
+        check_rails(table)
     except MeasureError as error:
         raise MeasureError(f"{Path(path).name}: {error}") from None
     return spike_figures(table)

@@ -273,10 +273,10 @@ def test_start_against_the_supply_at_the_pin():
     table = started_at("v(vmem)", 1.9)
     table["v(vdd)"] = np.full_like(table["time"], 1.62)
     assert measure.start_excess(table)[2] == pytest.approx(0.28)
-    measure.check_start(table)
+    measure.check_rails(table)
     table["v(vmem)"][0] = 1.93
     with pytest.raises(measure.MeasureError, match="undecided"):
-        measure.check_start(table)
+        measure.check_rails(table)
 
 
 def test_spike_file_without_ng_fails(tmp_path):
@@ -290,3 +290,46 @@ def test_run_from_zero_is_held_to_the_same_start(tmp_path):
     synthetic.write(tmp_path / "spike_zero.txt", started_at("v(xdut.ng)", -0.4))
     with pytest.raises(measure.MeasureError, match="spike_zero.txt: undecided"):
         measure.spike_report(tmp_path, from_zero=True)
+
+
+def stepped_to(node, value, at=8.91e-6):
+    table = synthetic.neuron()
+    table[node] = table[node].copy()
+    table[node][int(np.argmin(np.abs(table["time"] - at)))] = value
+    return table
+
+
+@pytest.mark.parametrize("node", measure.START_NODES)
+@pytest.mark.parametrize("value, rail", [(1.8 + 0.301, "vdd"), (-0.301, "vss")])
+def test_one_step_just_past_a_rail_is_undecided(tmp_path, node, value, rail):
+    # the single step of the sf, -40 C, 1.98 V run (runs/2026-12-27-lif-stage), here just past the limit
+    synthetic.write(tmp_path / "spike_op.txt", stepped_to(node, value))
+    with pytest.raises(measure.MeasureError, match=rf"undecided: {re.escape(node)} steps to {value:.3f} V at "
+                                                   rf"8.910 us, 0.301 V beyond {rail}"):
+        measure.spike_report(tmp_path)
+
+
+@pytest.mark.parametrize("node", measure.START_NODES)
+@pytest.mark.parametrize("value", [1.8 + 0.299, -0.299])
+def test_one_step_just_inside_the_limit_is_read(tmp_path, node, value):
+    synthetic.write(tmp_path / "spike_op.txt", stepped_to(node, value))
+    assert measure.spike_report(tmp_path)["cycles"] == 7
+
+
+@pytest.mark.parametrize("first, second", [(("v(vmem)", 9.0), ("v(xdut.ng)", -0.5)),
+                                           (("v(xdut.ng)", -3.0), ("v(vmem)", 2.2))])
+def test_the_furthest_step_is_named(first, second):
+    table = stepped_to(*first, at=3e-6)
+    table[second[0]][int(np.argmin(np.abs(table["time"] - 9e-6)))] = second[1]
+    assert measure.run_excess(table)[0] == first[0]
+    assert measure.run_excess(table)[1] == pytest.approx(3e-6)
+    table = stepped_to(*second, at=3e-6)
+    table[first[0]][int(np.argmin(np.abs(table["time"] - 9e-6)))] = first[1]
+    assert measure.run_excess(table)[:3] == (first[0], pytest.approx(9e-6), first[1])
+
+
+def test_a_false_start_is_named_before_a_later_step():
+    table = started_at("v(xdut.ng)", -0.4)
+    table["v(vmem)"][5000] = 20.0
+    with pytest.raises(measure.MeasureError, match=r"starts with v\(xdut.ng\) at -0.400 V"):
+        measure.check_rails(table)

@@ -1,0 +1,96 @@
+"""The spike bench of a reset stage at the decks whose operating point or time step left the rails, under several
+sets of simulator options, as run for runs/2026-12-27-lif-options.
+
+python3 runs/2026-12-27-lif-options.py SIZES EXTRACTED FOLDER [WORKERS]
+
+SIZES is the candidate's sizes file and EXTRACTED the netlist that signoff extracted from its layout
+(build/signoff/lif/netlists/lif.spice of a clone whose designs/lif.sizes.toml is the candidate). Each set of
+options stands in place of signoff/lif.toml's for its runs. Every run prints where vmem and ng start, how far they
+go beyond a rail over the run, the figures of the spike bench (or why it decided nothing) and its wall time.
+"""
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from nonfire import corners, measure, render, spice
+from nonfire.lif import benches, crossings, silicon_rs
+
+OPTION_SETS = ("method=gear", "method=gear gminsteps=0", "method=gear trtol=1", "method=gear gminsteps=0 trtol=1",
+               "method=gear gminsteps=0 reltol=1e-4")
+SIGNOFF_CORNERS = corners.load("lif")
+
+# (name, corner, rS, netlist): the decks of the fifth review and of the stopped full grids
+CASES = (
+    ("ff_cold, silicon rS, extracted", SIGNOFF_CORNERS["ff_cold"], "silicon", "extracted"),
+    ("tt sample 26, extracted", dict(SIGNOFF_CORNERS["tt"], mismatch_seed=26), "kit", "extracted"),
+    ("ss_cold sample 9106, schematic", dict(SIGNOFF_CORNERS["ss_cold"], mismatch_seed=9106), "kit", "schematic"),
+    ("ff 85 C 1.8 V high sheet, silicon rS, schematic", crossings.case("ff", 85, 1.8, "high", None), "silicon",
+     "schematic"),
+    ("sf -40 C 1.98 V low sheet, low cap, kit rS, schematic", crossings.case("sf", -40, 1.98, "low", "low"), "kit",
+     "schematic"),
+)
+
+
+def run_one(sizes, case, cells, folder):
+    name, corner, kind, netlist = case
+    started = time.monotonic()
+    found = {"case": name}
+    try:
+        if kind == "kit":
+            found.update(benches.run_spike(sizes, corner, folder, cells[netlist], from_zero=False))
+        else:
+            found.update(silicon_rs.run(sizes, corner, folder, cells[netlist]))
+    except measure.MeasureError as error:
+        found["undecided"] = str(error)
+    except RuntimeError as error:
+        return {"case": name, "error": " ".join(str(error).split())[:120], "seconds": time.monotonic() - started}
+    found["seconds"] = time.monotonic() - started
+    table = measure.read_table(Path(folder) / "spike_op.txt", measure.SPIKE_FILE_COLUMNS)
+    vdd = table["v(vdd)"]
+    found.update({"vmem_start": float(table["v(vmem)"][0]), "ng_start": float(table["v(xdut.ng)"][0]),
+                  "beyond": max(float(np.max(np.maximum(table[node] - vdd, -table[node])))
+                                for node in measure.START_NODES)})
+    return found
+
+
+def shown(figures, name, form):
+    value = figures.get(name)
+    return "-" if value is None else form.format(value)
+
+
+def main(sizes_path, extracted, folder, workers=2):
+    sizes = render.sizes_for("lif", sizes_path)
+    folder = Path(folder)
+    cells = {"schematic": render.render_cell(sizes, folder / "cell", source=sizes_path),
+             "extracted": Path(extracted).resolve()}
+    print("| options | case | vmem start V | ng start V | beyond a rail V | cycles | first spike us | energy pJ "
+          "| wall s |")
+    print("|---" * 9 + "|")
+    original = spice.simulator_options
+    try:
+        for number, options in enumerate(OPTION_SETS):
+            spice.simulator_options = lambda path=None, options=options: options
+            with ThreadPoolExecutor(max_workers=int(workers)) as pool:
+                jobs = [pool.submit(run_one, sizes, case, cells, folder / f"set{number}" / f"case{index}")
+                        for index, case in enumerate(CASES)]
+                for job in jobs:
+                    found = job.result()
+                    if "error" in found:
+                        print(f"| {options} | {found['case']} | failed: {found['error']} | | | | | | "
+                              f"{found['seconds']:.1f} |")
+                        continue
+                    cycles = "undecided" if "undecided" in found else str(found["cycles"])
+                    print(f"| {options} | {found['case']} | {found['vmem_start']:.3f} | {found['ng_start']:.3f} "
+                          f"| {found['beyond']:.3f} | {cycles} | {shown(found, 'first_spike_us', '{:.2f}')} "
+                          f"| {shown(found, 'energy_pj', '{:.3f}')} | {found['seconds']:.1f} |", flush=True)
+    finally:
+        spice.simulator_options = original
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (4, 5):
+        sys.exit(__doc__)
+    main(*sys.argv[1:])
