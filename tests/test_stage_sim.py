@@ -1,3 +1,4 @@
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -54,45 +55,58 @@ def test_energy_against_ngspice_integral(reset_tt):
     assert (stored[-1] - stored[0]) / (len(rises) - 1) == pytest.approx(figures["energy_pj"], rel=0.05)
 
 
-# THE START-UP HINT
-# At this cell, with the silicon's rS, the reset-k3t deck without the nodeset starts from an operating point with
-# vmem at 70.5 V and never fires (run runs/2026-12-27-lif-stage).
+# THE OPERATING POINT UNDER SIGN-OFF'S OPTIONS
+# At this cell, with the silicon's rS, the reset-k3t deck with its nodeset started from a point with vmem at
+# 18.9 V under method=gear alone, sign-off's options before commit 37d8df0 (runs runs/2026-12-27-lif-stage and
+# runs/2026-12-27-lif-options).
 HINT_SIZES = sizes_module.load(ROOT / "designs" / "candidates" / "lif-reset-k3t.sizes.toml")
+OPTIONS_BEFORE = "method=gear"
 
 
-def without_hint(deck):
-    text = deck.read_text()
-    lines = [line for line in text.splitlines(keepends=True) if line.startswith(".nodeset ")]
-    assert len(lines) == 1
-    deck.write_text(text.replace(lines[0], ""))
+def run_with_options(deck, folder, options):
+    """The deck in its folder with the runner's start-up file, sign-off's option line replaced by options."""
+    text = spice.startup_text()
+    line = f"option {spice.simulator_options()}\n"
+    assert text.count(line) == 1
+    (folder / spice.STARTUP).write_text(text.replace(line, f"option {options}\n"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=spice.TIME_LIMIT)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and not spice.reported_errors(log)
+    spice.check_behaviour(log, spice.kit_behaviour(spice.kit_startup()))
 
 
 @pytest.fixture(scope="module")
-def hinted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hint")
-    one = crossings.case("ss", 27, 1.98, "low", None)
+def options_cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("options")
+    one = crossings.case("ff", 85, 1.8, "high", None)
     cell = render.render_cell(HINT_SIZES, folder / "cell")
 
-    def bare():
-        run = spice.fresh(folder / "bare")
+    def before():
+        run = spice.fresh(folder / "before")
         header = run / spice.model_header(one, run)
-        deck, _, _ = silicon_rs.write_deck(run, HINT_SIZES, header, cell, one["temp"], one["vdd"], one["name"],
-                                           reset_probe=True)
-        without_hint(deck)
-        spice.ngspice(deck, run)
-        return stage.read(run)
+        deck, _, _ = silicon_rs.write_deck(run, HINT_SIZES, header, cell, one["temp"], one["vdd"], one["name"])
+        run_with_options(deck, run, OPTIONS_BEFORE)
+        return run
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        with_hint = pool.submit(fullgrid.run_spike, HINT_SIZES, one, folder / "hint", cell, "silicon")
-        without = pool.submit(bare)
-        return with_hint.result(), without.result()
+        signoffs = pool.submit(fullgrid.run_spike, HINT_SIZES, one, folder / "signoff", cell, "silicon")
+        earlier = pool.submit(before)
+        return signoffs.result(), earlier.result()
 
 
-def test_start_up_hint_fires_where_the_bare_point_lies_beyond_the_rails(hinted):
-    figures, bare = hinted
+def test_signoff_options_fire_where_the_nodeset_alone_started_beyond_the_rails(options_cell):
+    figures, _ = options_cell
     assert figures["cycles"] >= 3 and figures["swing_v"] >= 0.18
     assert figures["rail_excess_v"] < stage.RAIL_LIMIT
-    assert stage.rail_excess(bare) > 10
+
+
+def test_the_earlier_options_start_beyond_the_rails_and_decide_nothing(options_cell):
+    _, earlier = options_cell
+    table = measure.read_table(earlier / "spike_op.txt", measure.SPIKE_FILE_COLUMNS)
+    assert table["v(vmem)"][0] > table["v(vdd)"][0] + 10
+    with pytest.raises(measure.MeasureError, match=r"undecided: the run starts with v\(\w+(\.ng)?\) at"):
+        measure.spike_report(earlier)
 
 
 def test_start_up_hint_only_in_a_reset_stage_deck():

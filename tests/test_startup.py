@@ -126,7 +126,7 @@ def test_kit_behaviour_with_spaces_round_the_equals_sign():
 
 
 # SIGN-OFF'S OPTIONS
-SIGNOFF_OPTIONS = "method=gear gminsteps=0 trtol=1"
+SIGNOFF_OPTIONS = "method=gear trtol=1 gminfactor=2"
 
 
 def test_options_are_signoffs():
