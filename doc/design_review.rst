@@ -371,10 +371,39 @@ extraction (``signoff run signoff/lif.toml``).
        near the stage's own point, which mends most such points but not
        those at ff, 85 C, 1.8 V on the high sheet, where ``gminsteps=0``
        with the nodeset did, and a single step beyond the rails in one
-       transient needs ``trtol=1`` or a tighter tolerance; those options
-       have not run over the grid yet (run ``runs/2026-12-27-lif-stage``;
-       ``tests/test_stage_sim.py``, ``test_start_up_hint_fires_where_the_bare_point_lies_beyond_the_rails``
-       and ``test_start_up_hint_only_in_a_reset_stage_deck``).
+       transient needs ``trtol=1`` or a tighter tolerance (run
+       ``runs/2026-12-27-lif-stage``; ``tests/test_stage_sim.py``,
+       ``test_start_up_hint_only_in_a_reset_stage_deck``). The options
+       that settle both are R30's.
+   * - R30
+     - The sign-off deck of the reset stage still accepts an operating
+       point that the circuit cannot hold, and a transient can step to one.
+       The nodeset alone does not prevent it.
+     - serious
+     - Sign-off's options, and so every run of the project, are
+       ``method=gear trtol=1 gminfactor=2``: smaller steps of ngspice's
+       dynamic gmin stepping find the circuit's own point, and the tighter
+       truncation-error check keeps the transient off the single step.
+       Source stepping (``gminsteps=0``) was tried first and lost a
+       mismatch sample to an overflow in the xhigh_po body. A spike run
+       whose vmem or ng starts, or steps, more than 0.3 V beyond a rail is
+       read as undecided, with the node and its value, never as a count.
+     - Run ``runs/2026-12-27-lif-options``: the faulty decks under
+       twelve sets of options; a whole sign-off of ``reset-k3t`` under
+       the chosen options (commit 49756ee), in which every row passes and
+       no run starts or steps beyond a rail; and today's design signed off
+       under the old and the new options, with the same verdict and the
+       same cycles in every run. ``tests/test_measure.py`` holds a start
+       and a step just past 0.3 V on each side of each node, one just
+       inside, the node furthest out in both orders, and a file without
+       ng. ``tests/test_fullgrid.py`` holds the run at 0 nA to the same
+       limit for ng as for vmem. ``tests/test_stage_sim.py``
+       (``test_signoff_options_fire_where_the_nodeset_alone_started_beyond_the_rails``
+       and ``test_the_earlier_options_start_beyond_the_rails_and_decide_nothing``)
+       runs ``reset-k3t`` at ff, 85 C, 1.8 V, high sheet with the
+       silicon's rS under sign-off's options and under ``method=gear``
+       alone. ``tests/test_startup.py`` holds that the options reach the
+       runs and that a study's option overrides sign-off's.
 
 Second review
 -------------

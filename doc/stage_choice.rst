@@ -320,10 +320,30 @@ every deck tried, and ``trtol=1`` (or ``reltol=1e-4``, or a 0.5 ns step)
 mends the second; the three together fired both decks.
 
 So the choice is still not made. ``reset-k3t`` meets every aim at every
-cell where the simulator finds the circuit's own point and keeps to it. The
-next steps are the full grid and the binding cells with mismatch under the
-nodeset, ``gminsteps=0`` and ``trtol=1`` together, and, if they pass, the
-same options in sign-off for the chosen stage.
+cell where the simulator finds the circuit's own point and keeps to it.
+
+Sign-off's options
+------------------
+
+Run ``runs/2026-12-27-lif-options`` settled the options on the decks that
+had left the rails. ``gminsteps=0`` with ``trtol=1`` served the five decks
+of the review and the grid, but over a whole sign-off it lost a mismatch
+sample to an overflow in source stepping and left 30 operating points to
+ngspice's transient fallback, which starts an oscillating neuron at some
+phase of its cycle instead of at its DC point. Smaller steps of the
+dynamic gmin stepping (``gminfactor=2``) with ``trtol=1`` found the sane
+point at every deck tried, and they are sign-off's options from commit
+49756ee, so every run of the project has them too. The nodeset stays in the
+reset stage's deck.
+
+Under them a whole sign-off of ``reset-k3t`` passes every row after
+extraction: at least 3 cycles at every corner, over 80 mismatch samples,
+with the silicon's rS and at the kept crossings, a swing of at least
+0.224 V, at most 0.667 pJ, no run beyond a rail, and an area of
+6721 um2 against the stretch row's 500. Today's thyristor design keeps its
+verdict and every cycle count under the same options. The choice still
+waits on the full grid and the binding cells with mismatch on the
+schematic, both under these options.
 
 The mirror ratio
 ----------------
