@@ -222,30 +222,34 @@ def test_report_from_zero_needs_its_file(tmp_path):
         measure.spike_report(tmp_path, from_zero=True)
 
 
-# A START BEYOND A RAIL
-def started_at(node, value, other=None):
-    table = synthetic.neuron()
+# A START OR A STEP BEYOND A RAIL
+def moved(node, value, at=0.0, table=None):
+    """The synthetic neuron with one sample of node, the one nearest the time at, set to value."""
+    table = dict(table or synthetic.neuron())
     table[node] = table[node].copy()
-    table[node][0] = value
-    if other:
-        table[other[0]] = table[other[0]].copy()
-        table[other[0]][0] = other[1]
+    table[node][int(np.argmin(np.abs(table["time"] - at)))] = value
     return table
 
 
+# the single step of the sf, -40 C, 1.98 V run (runs/2026-12-27-lif-stage) came at 8.91 us
+WHERE = [(0.0, "the run starts with {node} at {value:.3f} V"), (8.91e-6, "{node} steps to {value:.3f} V at 8.910 us")]
+
+
+@pytest.mark.parametrize("at, said", WHERE)
 @pytest.mark.parametrize("node", measure.START_NODES)
 @pytest.mark.parametrize("value, rail", [(1.8 + 0.301, "vdd"), (-0.301, "vss")])
-def test_start_just_past_a_rail_is_undecided(tmp_path, node, value, rail):
-    synthetic.write(tmp_path / "spike_op.txt", started_at(node, value))
-    with pytest.raises(measure.MeasureError, match=rf"undecided: .* starts with {re.escape(node)} at "
-                                                   rf"{value:.3f} V, 0.301 V beyond {rail}"):
+def test_just_past_a_rail_is_undecided(tmp_path, at, said, node, value, rail):
+    synthetic.write(tmp_path / "spike_op.txt", moved(node, value, at))
+    with pytest.raises(measure.MeasureError, match=re.escape(f"undecided: {said.format(node=node, value=value)}, "
+                                                             f"0.301 V beyond {rail}")):
         measure.spike_report(tmp_path)
 
 
+@pytest.mark.parametrize("at", [at for at, _ in WHERE])
 @pytest.mark.parametrize("node", measure.START_NODES)
 @pytest.mark.parametrize("value", [1.8 + 0.299, -0.299])
-def test_start_just_inside_the_limit_is_read(tmp_path, node, value):
-    synthetic.write(tmp_path / "spike_op.txt", started_at(node, value))
+def test_just_inside_the_limit_is_read(tmp_path, at, node, value):
+    synthetic.write(tmp_path / "spike_op.txt", moved(node, value, at))
     assert measure.spike_report(tmp_path)["cycles"] == 7
 
 
@@ -262,15 +266,28 @@ def test_undecided_start_is_no_count_of_zero(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, second", [(("v(vmem)", 2.6), ("v(xdut.ng)", -0.5)),
                                            (("v(xdut.ng)", -0.9), ("v(vmem)", 2.2))])
-def test_the_node_furthest_out_is_named(first, second):
-    table = started_at(*first, other=second)
-    assert measure.start_excess(table)[:2] == first
-    table = started_at(*second, other=first)
-    assert measure.start_excess(table)[:2] == first
+def test_the_node_that_starts_furthest_out_is_named(first, second):
+    assert measure.start_excess(moved(*first, table=moved(*second)))[:2] == first
+    assert measure.start_excess(moved(*second, table=moved(*first)))[:2] == first
+
+
+@pytest.mark.parametrize("first, second", [(("v(vmem)", 9.0), ("v(xdut.ng)", -0.5)),
+                                           (("v(xdut.ng)", -3.0), ("v(vmem)", 2.2))])
+def test_the_furthest_step_is_named(first, second):
+    found = measure.run_excess(moved(*first, at=3e-6, table=moved(*second, at=9e-6)))
+    assert found[:3] == (first[0], pytest.approx(3e-6), first[1])
+    found = measure.run_excess(moved(*second, at=3e-6, table=moved(*first, at=9e-6)))
+    assert found[:3] == (first[0], pytest.approx(9e-6), first[1])
+
+
+def test_a_false_start_is_named_before_a_later_step():
+    table = moved("v(vmem)", 20.0, at=5e-6, table=moved("v(xdut.ng)", -0.4))
+    with pytest.raises(measure.MeasureError, match=r"starts with v\(xdut.ng\) at -0.400 V"):
+        measure.check_rails(table)
 
 
 def test_start_against_the_supply_at_the_pin():
-    table = started_at("v(vmem)", 1.9)
+    table = moved("v(vmem)", 1.9)
     table["v(vdd)"] = np.full_like(table["time"], 1.62)
     assert measure.start_excess(table)[2] == pytest.approx(0.28)
     measure.check_rails(table)
@@ -287,49 +304,6 @@ def test_spike_file_without_ng_fails(tmp_path):
 
 def test_run_from_zero_is_held_to_the_same_start(tmp_path):
     synthetic.write(tmp_path / "spike_op.txt", synthetic.neuron())
-    synthetic.write(tmp_path / "spike_zero.txt", started_at("v(xdut.ng)", -0.4))
+    synthetic.write(tmp_path / "spike_zero.txt", moved("v(xdut.ng)", -0.4))
     with pytest.raises(measure.MeasureError, match="spike_zero.txt: undecided"):
         measure.spike_report(tmp_path, from_zero=True)
-
-
-def stepped_to(node, value, at=8.91e-6):
-    table = synthetic.neuron()
-    table[node] = table[node].copy()
-    table[node][int(np.argmin(np.abs(table["time"] - at)))] = value
-    return table
-
-
-@pytest.mark.parametrize("node", measure.START_NODES)
-@pytest.mark.parametrize("value, rail", [(1.8 + 0.301, "vdd"), (-0.301, "vss")])
-def test_one_step_just_past_a_rail_is_undecided(tmp_path, node, value, rail):
-    # the single step of the sf, -40 C, 1.98 V run (runs/2026-12-27-lif-stage), here just past the limit
-    synthetic.write(tmp_path / "spike_op.txt", stepped_to(node, value))
-    with pytest.raises(measure.MeasureError, match=rf"undecided: {re.escape(node)} steps to {value:.3f} V at "
-                                                   rf"8.910 us, 0.301 V beyond {rail}"):
-        measure.spike_report(tmp_path)
-
-
-@pytest.mark.parametrize("node", measure.START_NODES)
-@pytest.mark.parametrize("value", [1.8 + 0.299, -0.299])
-def test_one_step_just_inside_the_limit_is_read(tmp_path, node, value):
-    synthetic.write(tmp_path / "spike_op.txt", stepped_to(node, value))
-    assert measure.spike_report(tmp_path)["cycles"] == 7
-
-
-@pytest.mark.parametrize("first, second", [(("v(vmem)", 9.0), ("v(xdut.ng)", -0.5)),
-                                           (("v(xdut.ng)", -3.0), ("v(vmem)", 2.2))])
-def test_the_furthest_step_is_named(first, second):
-    table = stepped_to(*first, at=3e-6)
-    table[second[0]][int(np.argmin(np.abs(table["time"] - 9e-6)))] = second[1]
-    assert measure.run_excess(table)[0] == first[0]
-    assert measure.run_excess(table)[1] == pytest.approx(3e-6)
-    table = stepped_to(*second, at=3e-6)
-    table[first[0]][int(np.argmin(np.abs(table["time"] - 9e-6)))] = first[1]
-    assert measure.run_excess(table)[:3] == (first[0], pytest.approx(9e-6), first[1])
-
-
-def test_a_false_start_is_named_before_a_later_step():
-    table = started_at("v(xdut.ng)", -0.4)
-    table["v(vmem)"][5000] = 20.0
-    with pytest.raises(measure.MeasureError, match=r"starts with v\(xdut.ng\) at -0.400 V"):
-        measure.check_rails(table)
