@@ -341,9 +341,16 @@ extraction: at least 3 cycles at every corner, over 80 mismatch samples,
 with the silicon's rS and at the kept crossings, a swing of at least
 0.224 V, at most 0.667 pJ, no run beyond a rail, and an area of
 6721 um2 against the stretch row's 500. Today's thyristor design keeps its
-verdict and every cycle count under the same options. The choice still
-waits on the full grid and the binding cells with mismatch on the
-schematic, both under these options.
+verdict and every cycle count under the same options.
+
+On the schematic under the same options (run ``runs/2026-12-27-lif-stage``,
+last section) the binding cells with both rS give at least 4 cycles, a
+swing of at least 0.198 V, an onset of 31.2 to 59.4 nA and a holding
+current of at least 496 nA, the first spike within 0.36 us, and nothing at
+0 nA or half the onset; all 80 mismatch samples at ff_hot and ss_cold give
+at least 4 cycles. The reset's node dips to 0.297 V below vss at sf, 85 C,
+1.62 V on the high sheet, 3 mV inside the rail limit. The choice still
+waits on the full grid under these options.
 
 The mirror ratio
 ----------------

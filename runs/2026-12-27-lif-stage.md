@@ -131,3 +131,41 @@ No setting has yet run the whole grid without a miss, so `reset-k3t` is not chos
 After extraction `reset-k3t`'s binding cells and 80 mismatch draws ran in run `runs/2026-12-27-lif-stage-i2` with the kit's settings and no nodeset; every binding row there started inside the rails (at most 0.176 V beyond them). They were not run again here.
 
 The 2-core CI time was not measured for this work: every core ran the grid until the end of the session. The changes add two simulation tests of about 85 s on two threads to a suite whose 2-core time was 2872 s at commit 39632eb (run `runs/2026-12-26-lif-startup`) and 3120 s at commit d942964, as the closing note of that work gave it; with them it is expected near 3200 s, inside the hour, but that is an estimate.
+
+## The binding cells and mismatch under sign-off's options
+
+Run `runs/2026-12-27-lif-options` then settled sign-off's options at `method=gear trtol=1 gminfactor=2` (commit 49756ee) instead of the `gminsteps=0 trtol=1` named above, which lost a mismatch sample of the whole sign-off to an overflow in source stepping. The second step named above then ran under them, from a clone of commit 49756ee on 6 cores in 1855 s:
+
+```
+nonfire candidate lif --sizes designs/candidates/lif-reset-k3t.sizes.toml --samples 40 --workers 6
+```
+
+The command's tables follow as it printed them.
+
+| cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | kit | 6 | 0.244 | 0.288 | 1.006 | 0.890 | 0.06 | 39.7 to 41.1 / 496.0 to 498.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 44 to 96 | 152 | 0.260 | - |
+| tt | silicon | 6 | 0.244 | 0.289 | 1.006 | 0.890 | 0.06 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 45 to 96 | 169 | 0.260 | - |
+| ss_cold | kit | 6 | 0.230 | 0.211 | 1.018 | 0.813 | 0.12 | 49.5 to 50.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 84 to 92 | 157 | 0.200 | - |
+| ss_cold | silicon | 7 | 0.228 | 0.209 | 1.013 | 0.794 | 0.12 | 43.9 to 45.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 85 to 92 | 164 | 0.200 | - |
+| ff_hot | kit | 5 | 0.238 | 0.423 | 1.004 | 0.939 | 0.06 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | -238 to 101 | 154 | 0.223 | - |
+| ff_hot | silicon | 5 | 0.243 | 0.426 | 1.005 | 0.962 | 0.07 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | -253 to 101 | 154 | 0.221 | - |
+| fs_hot | kit | 5 | 0.279 | 0.256 | 1.006 | 0.932 | 0.30 | 48.1 to 49.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 83 to 96 | 113 | 0.256 | - |
+| fs_hot | silicon | 5 | 0.282 | 0.258 | 1.006 | 0.951 | 0.33 | 52.3 to 53.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 83 to 97 | 132 | 0.256 | - |
+| sf_85C_1.62V_rhigh_chigh | kit | 6 | 0.206 | 0.235 | 1.006 | 0.825 | 0.08 | 31.2 to 32.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 66 to 83 | 182 | 0.295 | - |
+| sf_85C_1.62V_rhigh_chigh | silicon | 5 | 0.211 | 0.238 | 1.008 | 0.850 | 0.09 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 64 to 84 | 198 | 0.297 | - |
+| sf_85C_1.98V_rhigh_chigh | kit | 7 | 0.198 | 0.369 | 1.005 | 0.802 | 0.06 | 31.2 to 32.7 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 44 to 96 | 230 | 0.271 | - |
+| sf_85C_1.98V_rhigh_chigh | silicon | 6 | 0.203 | 0.371 | 1.005 | 0.824 | 0.06 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 45 to 94 | 185 | 0.273 | - |
+| ss_85C_1.62V_rhigh_chigh | kit | 5 | 0.231 | 0.247 | 1.013 | 0.941 | 0.23 | 35.5 to 36.9 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 82 to 97 | 181 | 0.277 | - |
+| ss_85C_1.62V_rhigh_chigh | silicon | 5 | 0.236 | 0.250 | 1.006 | 0.967 | 0.25 | 39.7 to 41.1 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 82 to 96 | 152 | 0.277 | - |
+| fs_85C_1.62V_rlow_chigh | kit | 4 | 0.269 | 0.279 | 1.006 | 1.129 | 0.33 | 52.3 to 53.8 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 85 to 97 | 124 | 0.262 | - |
+| fs_85C_1.62V_rlow_chigh | silicon | 4 | 0.273 | 0.281 | 1.008 | 1.156 | 0.36 | 58.0 to 59.4 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 85 to 97 | 122 | 0.263 | - |
+
+| corner | samples | at least 3 cycles | fewest cycles | smallest swing V | largest energy pJ | samples that miss rows 1, 2, 5 or 6 | failed |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 40 | 40 | 4 | 0.203 | 0.447 | 0 | 0 |
+| ss_cold | 40 | 40 | 5 | 0.208 | 0.222 | 0 | 0 |
+
+At every binding cell, with both rS, `reset-k3t` meets the issue's list on the schematic: at least 4 cycles, a swing of at least 0.198 V, an onset of 31.2 to 59.4 nA, a holding current of at least 496 nA, the first spike within 0.36 us with no kick, and no spike at 0 nA or at half the onset, from the operating point or after one forced spike. All 80 mismatch samples give at least 4 cycles. The reset's node comes closest to the rail limit: at sf, 85 C, 1.62 V, high sheet it dips to 0.297 V below vss with the silicon's rS (0.295 V with the kit's), 3 mV inside the 0.3 V limit, at 1.31 us of the run, while vmem and ng stay at least 0.107 V inside. The reset's gate peaks from 253 ns before to 101 ns after vmem reaches VREST at ff_hot, and 44 to 97 ns after it at the other cells.
+
+The full grid under the chosen options has not run. It took 2.2 hours on 8 cores under the earlier options and did not fit in what was left of this work beside its CI runs. Until it runs, `reset-k3t` is not chosen.
