@@ -159,7 +159,7 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nonfire.crowbar",
+    parser = argparse.ArgumentParser(prog="python3 -m nonfire.lif.crowbar",
                                      description="first-stage supply and crowbar energy per spike of lif")
     parser.add_argument("--corner", default=CORNERS, help="a corner name, a comma list, or all")
     parser.add_argument("--sizes", help="sizes file (default designs/lif.sizes.toml)")
