@@ -125,3 +125,7 @@ The spike deck of a reset stage keeps `.nodeset v(vmem)=1.1 v(xdut.ng)=0.5` (com
 
 - On one `option` line ngspice keeps the first value of an option it is given twice (`option trtol=1 trtol=7` runs at trtol 1), and a later line overrides an earlier one. nonfire wrote a study's `--options` after sign-off's on the same line, so a study could not have overridden one of sign-off's options. From commit 37d8df0 they go on a line of their own, and `tests/test_startup.py` holds that `trtol=7` from a study overrides sign-off's `trtol=1`.
 - `tests/test_stage_sim.py` held that the reset-k3t deck at ss, 27 C, 1.98 V, low sheet without the nodeset starts more than 10 V beyond a rail. Under the options chosen it starts at the sane point, so the test now holds the options instead: at ff, 85 C, 1.8 V, high sheet with the silicon's rS the deck fires under sign-off's options and, under `method=gear` alone, starts beyond the rails and is read as undecided.
+
+## CI time
+
+A clean clone of commit 49756ee (the options chosen, the undecided reading and its tests) passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2534 s: pytest 933 s (825 passed, 7 listed misses), the spec group 1586 s, SIGNOFF OPEN with every failure on the pending list, exit 0. The other six cores ran `nonfire candidate` on `reset-k3t` for most of that time. The commits after it change tests of the reading, documents and one usage line.

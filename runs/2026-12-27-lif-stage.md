@@ -169,3 +169,16 @@ The command's tables follow as it printed them.
 At every binding cell, with both rS, `reset-k3t` meets the issue's list on the schematic: at least 4 cycles, a swing of at least 0.198 V, an onset of 31.2 to 59.4 nA, a holding current of at least 496 nA, the first spike within 0.36 us with no kick, and no spike at 0 nA or at half the onset, from the operating point or after one forced spike. All 80 mismatch samples give at least 4 cycles. The reset's node comes closest to the rail limit: at sf, 85 C, 1.62 V, high sheet it dips to 0.297 V below vss with the silicon's rS (0.295 V with the kit's), 3 mV inside the 0.3 V limit, at 1.31 us of the run, while vmem and ng stay at least 0.107 V inside. The reset's gate peaks from 253 ns before to 101 ns after vmem reaches VREST at ff_hot, and 44 to 97 ns after it at the other cells.
 
 The full grid under the chosen options has not run. It took 2.2 hours on 8 cores under the earlier options and did not fit in what was left of this work beside its CI runs. Until it runs, `reset-k3t` is not chosen.
+
+The crowbar hand figure of the first buffer stage had not been compared with a simulation for a stacked I2 unit. Under sign-off's options, from a clone of commit 0c36e20 on 6 cores in 119 s:
+
+```
+python3 -m nonfire.lif.crowbar --corner ff_hot,tt --sizes designs/candidates/lif-reset-k3t.sizes.toml
+```
+
+| corner | spikes | stage energy per spike fJ | crowbar part fJ | of which at the ndet rise fJ | hand crowbar fJ | hand / crowbar part |
+|---|---|---|---|---|---|---|
+| ff_hot | 5 | 70.94 | 55.99 | 44.69 | 42.26 | 0.7548 |
+| tt | 6 | 33.69 | 22.84 | 20.74 | 17.99 | 0.7879 |
+
+The hand figure, with I2 divided by the stack, lies within the factor of 2 that design review R8 asks of it at both corners, 25 and 21 percent under the simulated crowbar part.
