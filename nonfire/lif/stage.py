@@ -60,8 +60,7 @@ def spike_timing(table, k):
 
 def rail_excess(table, nodes=RAIL_NODES):
     """The furthest any of the nodes goes beyond vss or vdd, in V; negative while all stay inside."""
-    vdd = table["v(vdd)"]
-    return float(max(max(np.max(table[node] - vdd), np.max(-table[node])) for node in nodes))
+    return measure.run_excess(table, nodes)[3]
 
 
 def check_rails(excess, limit=RAIL_LIMIT):
