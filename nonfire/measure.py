@@ -254,14 +254,18 @@ def spike_report(folder, from_zero=False):
     return main_run
 
 
-def started_figures(path):
-    """The spike figures of one file of the spike bench, once vmem and ng are seen to stay inside the rails."""
+def started_table(path):
+    """One waveform file of a bench under a DC input, once vmem and ng are seen to stay inside the rails."""
     table = read_table(path, SPIKE_FILE_COLUMNS)
     try:
         check_rails(table)
     except MeasureError as error:
         raise MeasureError(f"{Path(path).name}: {error}") from None
-    return spike_figures(table)
+    return table
+
+
+def started_figures(path):
+    return spike_figures(started_table(path))
 
 
 # SUPPLY

@@ -1,10 +1,12 @@
 import argparse
 import math
+from pathlib import Path
 
 import pytest
 
 from nonfire import ROOT, corners, spec as spec_module, spice
 from nonfire.lif import search, space
+from tests import synthetic
 
 SPEC = spec_module.load(ROOT / "specs" / "lif.toml")
 TARGETS = SPEC.targets
@@ -174,6 +176,20 @@ def test_missing_waveform_fails_the_candidate(tmp_path, monkeypatch):
     with pytest.raises(search.SearchError, match="waveform file not found"):
         search.evaluate(sizes, [point("spike")], tmp_path, 100e-9)
 
+
+
+def test_false_start_fails_the_candidate(tmp_path, monkeypatch):
+    def started_beyond(deck, folder, limit):
+        table = synthetic.neuron()
+        table["v(xdut.ng)"] = table["v(xdut.ng)"].copy()
+        table["v(xdut.ng)"][0] = -1.1
+        synthetic.write(Path(folder) / "spike_tt_27_180_nominal.txt", table)
+        return "spike_tt_27_180_nominal_rs_ohm = 1e7\nspike_tt_27_180_nominal_i2_unit = 5e-8\n"
+    monkeypatch.setattr(spice, "ngspice", started_beyond)
+    monkeypatch.setattr(spice, "model_header", lambda corner, folder: "models.spice")
+    sizes = space.sizes_from(search_params(), SPEC, PASSIVES["segment_ohm"])
+    with pytest.raises(search.SearchError, match=r"undecided: the run starts with v\(xdut.ng\) at -1.100 V"):
+        search.evaluate(sizes, [point("spike")], tmp_path, 100e-9)
 
 def test_short_bisection_fails():
     text = "probe onset_x 7e-8 0.1\nonset_x_low = 5e-8\nonset_x_high = 6e-8\n"

@@ -114,6 +114,22 @@ def test_missing_or_garbled_dc_file_fails(tmp_path):
         workloads.dc_figures(tmp_path, 1, 100e-9, 200e-15)
 
 
+
+@pytest.mark.parametrize("name", ["dc1_op.txt", "dc1_zero.txt"])
+@pytest.mark.parametrize("ng, fails", [(-0.301, True), (-0.299, False), (1.8 + 0.301, True)])
+def test_dc_run_with_ng_beyond_a_rail_is_undecided(tmp_path, name, ng, fails):
+    synthetic.write(tmp_path / "dc1_op.txt", synthetic.neuron())
+    synthetic.write(tmp_path / "dc1_zero.txt", synthetic.silent())
+    table = synthetic.neuron() if name == "dc1_op.txt" else synthetic.silent()
+    table["v(xdut.ng)"] = table["v(xdut.ng)"].copy()
+    table["v(xdut.ng)"][0] = ng
+    synthetic.write(tmp_path / name, table)
+    if fails:
+        with pytest.raises(measure.MeasureError, match=f"{name}: undecided: the run starts with v\\(xdut.ng\\)"):
+            workloads.dc_figures(tmp_path, 1, 100e-9, 200e-15)
+    else:
+        assert workloads.dc_figures(tmp_path, 1, 100e-9, 200e-15)["cycles"] == 7
+
 # WINDOW
 def decided(onset_top, hold_bottom):
     return {"onset": (onset_top - 1.4e-9, onset_top), "hold": (hold_bottom, hold_bottom + 2e-9), "rs_mohm": 15.8}

@@ -176,8 +176,7 @@ def read_point(point, stdout, folder, sizes, settings=SEARCH):
     figures = {"rs_mohm": spice.echoed(stdout, f"{point.label}_rs_ohm") / 1e6,
                "i2_na": spice.echoed(stdout, f"{point.label}_i2_unit") * sizes["bias"]["i2_units"] * 1e9}
     if point.kind == "spike":
-        table = measure.read_table(Path(folder) / f"{point.label}.txt", measure.SPIKE_COLUMNS)
-        figures.update(measure.spike_figures(table))
+        figures.update(measure.started_figures(Path(folder) / f"{point.label}.txt"))
     elif point.kind == "onset":
         low, high = bisected(stdout, point.label, settings.onset_steps, *settings.onset_range)
         figures["onset_na"] = (low * 1e9, high * 1e9)

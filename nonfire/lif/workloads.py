@@ -90,14 +90,13 @@ def run_rate(table):
 def dc_figures(folder, index, amps, c1_f, from_zero=True):
     """Figures of one DC input from its run from the operating point, and its cycles from vmem = 0."""
     folder = Path(folder)
-    table = measure.read_table(folder / f"dc{index}_op.txt", measure.SPIKE_COLUMNS)
+    table = measure.started_table(folder / f"dc{index}_op.txt")
     figures = measure.spike_figures(table)
     figures.update(run_rate(table))
     if "vrest_v" in figures:
         figures["interval_hand_us"] = c1_f * figures["swing_v"] / amps * 1e6
     if from_zero:
-        zero = measure.read_table(folder / f"dc{index}_zero.txt", measure.SPIKE_COLUMNS)
-        figures["cycles_from_zero"] = measure.spike_figures(zero)["cycles"]
+        figures["cycles_from_zero"] = measure.started_figures(folder / f"dc{index}_zero.txt")["cycles"]
     return figures
 
 

@@ -78,7 +78,7 @@ make gds                           # build/gds/lif.gds
 | spike_silicon_rs | written by `python3 -m nonfire.lif.silicon_rs` around a copy of signoff's netlist | the spike figures with every xhigh_po length times the silicon's temperature factor, and `rs_factor`, `sheet_ohm_sq`, `rs_ohm` (the scaled copy's rS), `rs_kit_ohm` (the netlist's own), `rs_hand_ohm` and `rs_hand_error_pct` |
 | spike_crossings | written by `python3 -m nonfire.lif.crossings CASES`, once | the spike figures of each crossing case kept in sign-off, with the kit's rS and the silicon's, and the worst of each over the cases |
 
-The spike deck writes ng beside vmem. A run that starts with either more than 0.3 V beyond a rail, or steps there later, decides nothing, because no circuit on the rail holds such a point: `python3 -m nonfire.measure spike` then prints no figure, names the node, its value, the time of a later step and the rail on stderr and exits 1, so sign-off fails the bench's rows there, and `nonfire spike`, `crossings`, `candidate` and the full grid report the run as failed instead of as a quiet neuron (`tests/test_measure.py`). The run at 0 nA of the full grid and of `candidate` is held to the same limit over its whole length, for vmem and ng.
+The spike deck writes ng beside vmem. A run that starts with either more than 0.3 V beyond a rail, or steps there later, decides nothing, because no circuit on the rail holds such a point: `python3 -m nonfire.measure spike` then prints no figure, names the node, its value, the time of a later step and the rail on stderr and exits 1, so sign-off fails the bench's rows there, and `nonfire spike`, `crossings`, `candidate` and the full grid report the run as failed instead of as a quiet neuron (`tests/test_measure.py`). The DC workload of `nonfire bench` and the spike points of `nonfire size` write ng too and are read the same way, so such a run fails its row or its candidate (`tests/test_workloads.py`, `tests/test_search.py`). The run at 0 nA of the full grid and of `candidate` is held to the same limit over its whole length, for vmem and ng.
 
 ngspice drops the temperature coefficient of the kit's xhigh_po body, so every simulated rS is the same at -40, 27 and 85 C. `spike_silicon_rs` reads the sheet from the `parameters_res_*.spice` file that signoff's model header includes, takes tc1 and tc2 from the kit's model card, and scales the length of every xhigh_po instance of the netlist by 1 + tc1 (T - 25) + tc2 (T - 25)^2. The factor is 1.182 at -40 C on the high sheet, 0.871 at 85 C on the low sheet and 0.995 at 27 C on the nominal sheet; with the sheet corner that is 0.740 to 1.359 of nominal rS. Two chains of copies of the netlist's own strips, scaled and unscaled, each across 0.3 V, print `rs_ohm` and `rs_kit_ohm`; a project row holds `rs_ohm` to the factor times `rs_kit_ohm` within 2 %, so a dropped scale fails. A netlist with no xhigh_po instance, or one whose length is not a plain number, stops the bench with one line before anything runs. Scaling the length also scales the strips' own capacitance to the substrate, which silicon keeps; at a factor of 0.87 the bench carries 13 % less of it.
 
