@@ -403,7 +403,13 @@ extraction (``signoff run signoff/lif.toml``).
        runs ``reset-k3t`` at ff, 85 C, 1.8 V, high sheet with the
        silicon's rS under sign-off's options and under ``method=gear``
        alone. ``tests/test_startup.py`` holds that the options reach the
-       runs and that a study's option overrides sign-off's.
+       runs and that a study's option overrides sign-off's. Not settled
+       yet: the first 648 runs of the full grid under the chosen options
+       found nine spike runs that still start from a false point (ff,
+       -40 C, 1.98 V, high sheet, silicon rS; ff, 85 C, 1.8 V, low and
+       nominal sheet, kit rS), each read as undecided; gmin factors of
+       1.5, 3 and 5 and source stepping served both decks rerun, so no
+       single factor is shown to serve every cell (same run).
 
 Second review
 -------------

@@ -349,8 +349,18 @@ swing of at least 0.198 V, an onset of 31.2 to 59.4 nA and a holding
 current of at least 496 nA, the first spike within 0.36 us, and nothing at
 0 nA or half the onset; all 80 mismatch samples at ff_hot and ss_cold give
 at least 4 cycles. The reset's node dips to 0.297 V below vss at sf, 85 C,
-1.62 V on the high sheet, 3 mV inside the rail limit. The choice still
-waits on the full grid under these options.
+1.62 V on the high sheet, 3 mV inside the rail limit.
+
+The first 648 runs of the full grid under these options (the ff and sf
+cells, run ``runs/2026-12-27-lif-options``) show two things. Nine spike
+runs at ff still start from a false point, which the grid now reports as
+failed, so the operating-point method is not settled for every cell; a
+second solve by another method where the point lies beyond a rail is the
+next step. And twelve runs at sf, 85 C, 1.62 and 1.8 V on the low and
+nominal cap fire 6 or 7 cycles but take the reset's gate up to 0.305 V
+below vss, past the 0.3 V limit. That is the circuit's undershoot, seen
+more sharply with ``trtol=1``, and the stage needs margin there before it
+can be chosen.
 
 The mirror ratio
 ----------------

@@ -2,7 +2,7 @@
 
 The fifth review (design review R30) found that the sign-off deck of the reset stage still accepted operating points that no circuit on the rail holds. A whole sign-off of `reset-k3t` at commit 39300d5 lost ff_cold with the silicon's rS to a start with ng at -1.28 V, and tt sample 26 of the sigma(VTH) row to an overflow. A schematic draw with seed 9106 at ss_cold started with ng at -1.10 V. This run settles the options on those decks and on the two that the full grid of run `runs/2026-12-27-lif-stage` lost. It then runs the whole sign-off of `reset-k3t` and of today's thyristor design under the options chosen.
 
-The options chosen are `method=gear trtol=1 gminfactor=2`, in `[spice]` of `signoff/lif.toml` from commit 49756ee, so every run of sign-off and of nonfire has them. Every ngspice run here read the kit's start-up file (compatibility mode `hsa`) and one thread, as nonfire's runner writes it.
+The options chosen are `method=gear trtol=1 gminfactor=2`, in `[spice]` of `signoff/lif.toml` from commit 49756ee, so every run of sign-off and of nonfire has them. They serve every deck of the study and of the candidate's whole sign-off, but not every cell of the full grid: its first 648 runs found nine spike runs that still start from a false point, which the reading now reports as undecided (last sections). Every ngspice run here read the kit's start-up file (compatibility mode `hsa`) and one thread, as nonfire's runner writes it.
 
 ## Commands
 
@@ -126,6 +126,33 @@ The spike deck of a reset stage keeps `.nodeset v(vmem)=1.1 v(xdut.ng)=0.5` (com
 - On one `option` line ngspice keeps the first value of an option it is given twice (`option trtol=1 trtol=7` runs at trtol 1), and a later line overrides an earlier one. nonfire wrote a study's `--options` after sign-off's on the same line, so a study could not have overridden one of sign-off's options. From commit 37d8df0 they go on a line of their own, and `tests/test_startup.py` holds that `trtol=7` from a study overrides sign-off's `trtol=1`.
 - `tests/test_stage_sim.py` held that the reset-k3t deck at ss, 27 C, 1.98 V, low sheet without the nodeset starts more than 10 V beyond a rail. Under the options chosen it starts at the sane point, so the test now holds the options instead: at ff, 85 C, 1.8 V, high sheet with the silicon's rS the deck fires under sign-off's options and, under `method=gear` alone, starts beyond the rails and is read as undecided.
 
+## The first part of the full grid under the options chosen
+
+The full grid of `reset-k3t` on the schematic was started from a clone of commit 3581895 on 6 cores and stopped after 653 of its 1620 runs (3045 s), when every ff and sf cell had run:
+
+```
+nonfire crossings lif --full --processes ff,sf,ss,fs,tt --sizes designs/candidates/lif-reset-k3t.sizes.toml --workers 6
+python3 runs/2026-12-27-lif-stage.py read FOLDER 3
+```
+
+All 324 runs at 0 nA of the ff and sf cells read no spike, and none left the rails. Of the 325 spike runs read (the ff and sf cells and the first ss cell), 304 meet 3 cycles, a swing of 0.18 V, the first spike within 4 us and the rail limit. The other 21 miss:
+
+- Nine are undecided starts, all found by dynamic gmin stepping: ff, -40 C, 1.98 V, high sheet with the silicon's rS at every cap (ng at 10.607 V), and ff, 85 C, 1.8 V, low and nominal sheet with the kit's rS at every cap (ng at -1.414 and -1.371 V). The full grid reports each as failed, with the node and its value.
+- Twelve fire 6 or 7 cycles but pass the 0.3 V rail limit by 0.05 to 4.6 mV, all at sf, 85 C, 1.62 and 1.8 V on the low and nominal cap. The node is the reset's own gate (0.3046 V below vss at 1.8 V, high sheet, low cap, silicon rS), while ng goes 0.114 V below vss in the same run and vmem stays inside. This is the circuit's undershoot, not the solver's. `nonfire candidate` had found the same node 0.297 V below vss at sf, 85 C, 1.62 V, high sheet, high cap.
+
+Over the 316 runs read, the worst figures are 4 cycles, a swing of 0.188 V, 0.437 pJ, an interval of 1.054 us and the first spike within 0.42 us.
+
+One deck of each kind of false start ran again under other options, with `runs/2026-12-27-lif-options-rerun.py`:
+
+| deck | `gminfactor=2` | `gminfactor=1.5` | `gminfactor=3` | `gminfactor=5` | `gminsteps=0` |
+|---|---|---|---|---|---|
+| ff, 85 C, 1.8 V, low sheet, nominal cap, kit rS | ng -1.414 V at the start: undecided | 5 cycles | 5 cycles | 5 cycles | 5 cycles (source stepping) |
+| ff, -40 C, 1.98 V, high sheet, nominal cap, silicon rS | ng 10.607 V at the start: undecided | 6 cycles (true gmin stepping after dynamic failed) | 6 cycles | 6 cycles | 6 cycles (source stepping) |
+
+Every set had `method=gear trtol=1`. Each other set starts both decks at the same point (vmem 0.925 V, ng 0.435 V; vmem 1.145 V, ng 0.548 V). So the false points of dynamic gmin stepping depend on its exact sequence of steps, and no single factor has been shown to serve every cell. Source stepping served these two decks, but it overflowed on ss_cold sample 9 of the sign-off. The reset stage needs an operating-point method that does not rest on one solver path, for example a second solve by source stepping for a run whose point lies beyond a rail. That method, and the whole grid under it, are left to issue 19. Until then the reading keeps every such run from counting as a quiet neuron.
+
 ## CI time
 
-A clean clone of commit 49756ee (the options chosen, the undecided reading and its tests) passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2534 s: pytest 933 s (825 passed, 7 listed misses), the spec group 1586 s, SIGNOFF OPEN with every failure on the pending list, exit 0. The other six cores ran `nonfire candidate` on `reset-k3t` for most of that time. The commits after it change tests of the reading, documents and one usage line.
+A clean clone of commit 49756ee (the options chosen, the undecided reading and its tests) passed `taskset -c 0,1 bash .ci/run` with an empty HOME in 2534 s: pytest 933 s (825 passed, 7 listed misses), the spec group 1586 s, SIGNOFF OPEN with every failure on the pending list, exit 0. The other six cores ran `nonfire candidate` on `reset-k3t` for most of that time.
+
+A clean clone of commit 3581895 (the DC and search decks also write ng) passed the same way in 2813 s: pytest 1009 s (832 passed, 7 listed misses), the spec group 1795 s, SIGNOFF OPEN, exit 0, while the other six cores ran the full grid above.
