@@ -138,7 +138,7 @@ python3 runs/2026-12-27-lif-stage.py read FOLDER 3
 All 324 runs at 0 nA of the ff and sf cells read no spike, and none left the rails. Of the 325 spike runs read (the ff and sf cells and the first ss cell), 304 meet 3 cycles, a swing of 0.18 V, the first spike within 4 us and the rail limit. The other 21 miss:
 
 - Nine are undecided starts, all found by dynamic gmin stepping: ff, -40 C, 1.98 V, high sheet with the silicon's rS at every cap (ng at 10.607 V), and ff, 85 C, 1.8 V, low and nominal sheet with the kit's rS at every cap (ng at -1.414 and -1.371 V). The full grid reports each as failed, with the node and its value.
-- Twelve fire 6 or 7 cycles but pass the 0.3 V rail limit by 0.05 to 4.6 mV, all at sf, 85 C, 1.62 and 1.8 V on the low and nominal cap. The node is the reset's own gate (0.3046 V below vss at 1.8 V, high sheet, low cap, silicon rS), while ng goes 0.114 V below vss in the same run and vmem stays inside. This is the circuit's undershoot, not the solver's. `nonfire candidate` had found the same node 0.297 V below vss at sf, 85 C, 1.62 V, high sheet, high cap.
+- Twelve fire 6 or 7 cycles but pass the 0.3 V rail limit by 0.05 to 4.6 mV, all at sf, 85 C, 1.62 and 1.8 V on the low and nominal cap. The node is the reset's own gate (0.3046 V below vss at 1.8 V, high sheet, low cap, silicon rS), while ng goes 0.114 V below vss in the same run and vmem stays inside. This is the circuit's undershoot, not the solver's. `nonfire candidate` had found the same node 0.297 V below vss at sf, 85 C, 1.62 V, high sheet, high cap. The deck at 1.8 V, high sheet, low cap, silicon rS, run again with the rerun script from the same start, takes the gate to 0.3046 V below vss with `trtol=1` (8655 time points) and to 0.290 V with trtol at ngspice's 7 (`method=gear gminfactor=2`, 7819 points; 0.292 V with `method=gear` alone), so the tighter step resolves more of the undershoot that the earlier grids read as within 0.292 V.
 
 Over the 316 runs read, the worst figures are 4 cycles, a swing of 0.188 V, 0.437 pJ, an interval of 1.054 us and the first spike within 0.42 us.
 
