@@ -218,19 +218,17 @@ def run_excess(table, nodes=START_NODES):
     return node, float(table["time"][index]), float(table[node][index]), excess
 
 
-def check_rails(table, nodes=START_NODES, limit=RAIL_LIMIT):
+def check_inside_rails(table, nodes=START_NODES, limit=RAIL_LIMIT):
     """A run with vmem or ng beyond a rail decides nothing: ngspice's solver reported a point, at the start or
     after one time step, that no circuit on the rail holds, so no cycle count or silence read from it stands."""
     node, value, excess = start_excess(table, nodes)
+    where = f"the run starts with {node} at {value:.3f} V"
+    if excess <= limit:
+        node, at, value, excess = run_excess(table, nodes)
+        where = f"{node} steps to {value:.3f} V at {at * 1e6:.3f} us"
     if excess > limit:
-        rail = "vss" if value < 0 else "vdd"
-        raise MeasureError(f"undecided: the run starts with {node} at {value:.3f} V, {excess:.3f} V beyond {rail}, "
+        raise MeasureError(f"undecided: {where}, {excess:.3f} V beyond {'vss' if value < 0 else 'vdd'}, "
                            f"over the {limit} V limit")
-    node, at, value, excess = run_excess(table, nodes)
-    if excess > limit:
-        rail = "vss" if value < 0 else "vdd"
-        raise MeasureError(f"undecided: {node} steps to {value:.3f} V at {at * 1e6:.3f} us, {excess:.3f} V beyond "
-                           f"{rail}, over the {limit} V limit")
 
 
 def format_figures(figures, prefix=""):
@@ -258,7 +256,7 @@ def started_table(path):
     """One waveform file of a bench under a DC input, once vmem and ng are seen to stay inside the rails."""
     table = read_table(path, SPIKE_FILE_COLUMNS)
     try:
-        check_rails(table)
+        check_inside_rails(table)
     except MeasureError as error:
         raise MeasureError(f"{Path(path).name}: {error}") from None
     return table

@@ -283,17 +283,17 @@ def test_the_furthest_step_is_named(first, second):
 def test_a_false_start_is_named_before_a_later_step():
     table = moved("v(vmem)", 20.0, at=5e-6, table=moved("v(xdut.ng)", -0.4))
     with pytest.raises(measure.MeasureError, match=r"starts with v\(xdut.ng\) at -0.400 V"):
-        measure.check_rails(table)
+        measure.check_inside_rails(table)
 
 
 def test_start_against_the_supply_at_the_pin():
     table = moved("v(vmem)", 1.9)
     table["v(vdd)"] = np.full_like(table["time"], 1.62)
     assert measure.start_excess(table)[2] == pytest.approx(0.28)
-    measure.check_rails(table)
+    measure.check_inside_rails(table)
     table["v(vmem)"][0] = 1.93
     with pytest.raises(measure.MeasureError, match="undecided"):
-        measure.check_rails(table)
+        measure.check_inside_rails(table)
 
 
 def test_spike_file_without_ng_fails(tmp_path):
