@@ -2,17 +2,20 @@ from pathlib import Path
 
 import jinja2
 
-from nonfire import ROOT, sizes as sizes_module
+from nonfire import ROOT, measure, sizes as sizes_module
 
 TEMPLATES = ROOT / "templates"
 
 
 def environment():
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(TEMPLATES)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+    # the decks' start check and the reading share one limit
+    env.globals["rail_limit"] = measure.RAIL_LIMIT
+    return env
 
 
 def render(template, **values):
