@@ -1,4 +1,3 @@
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -56,57 +55,101 @@ def test_energy_against_ngspice_integral(reset_tt):
 
 
 # THE OPERATING POINT UNDER SIGN-OFF'S OPTIONS
-# At this cell, with the silicon's rS, the reset-k3t deck with its nodeset started from a point with vmem at
-# 18.9 V under method=gear alone, sign-off's options before commit 37d8df0 (runs runs/2026-12-27-lif-stage and
-# runs/2026-12-27-lif-options).
+# At ff, 85 C, 1.8 V, high sheet with the silicon's rS, the reset-k3t deck started from a point with vmem at 18.9 V
+# under method=gear alone (runs runs/2026-12-27-lif-stage and runs/2026-12-27-lif-options); sign-off's options find
+# the circuit's point there. At ff, 85 C, 1.8 V, low sheet, nominal cap with the kit's rS, sign-off's options
+# themselves report a point with ng at -1.414 V (run runs/2026-12-27-lif-options), which the deck's start check
+# solves again by source stepping.
 HINT_SIZES = sizes_module.load(ROOT / "designs" / "candidates" / "lif-reset-k3t.sizes.toml")
-OPTIONS_BEFORE = "method=gear"
+START_CHECK = "start_check:"
 
 
-def run_with_options(deck, folder, options):
-    """The deck in its folder with the runner's start-up file, sign-off's option line replaced by options."""
-    text = spice.startup_text()
-    line = f"option {spice.simulator_options()}\n"
-    assert text.count(line) == 1
-    (folder / spice.STARTUP).write_text(text.replace(line, f"option {options}\n"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=spice.TIME_LIMIT)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and not spice.reported_errors(log)
-    spice.check_behaviour(log, spice.kit_behaviour(spice.kit_startup()))
+def without_start_check(deck):
+    """The deck with its start check cut out: the lines from `* START CHECK` to the `end` of its `if`."""
+    lines = deck.read_text().splitlines(keepends=True)
+    first = lines.index("* START CHECK\n")
+    last = lines.index("end\n", first)
+    deck.write_text("".join(lines[:first] + lines[last + 1:]))
 
 
 @pytest.fixture(scope="module")
 def options_cell(tmp_path_factory):
     folder = tmp_path_factory.mktemp("options")
-    one = crossings.case("ff", 85, 1.8, "high", None)
+    high = crossings.case("ff", 85, 1.8, "high", None)
+    low = crossings.case("ff", 85, 1.8, "low", None)
     cell = render.render_cell(HINT_SIZES, folder / "cell")
 
-    def before():
-        run = spice.fresh(folder / "before")
-        header = run / spice.model_header(one, run)
-        deck, _, _ = silicon_rs.write_deck(run, HINT_SIZES, header, cell, one["temp"], one["vdd"], one["name"])
-        run_with_options(deck, run, OPTIONS_BEFORE)
+    def unchecked():
+        run = spice.fresh(folder / "unchecked")
+        deck = benches.spike_deck(HINT_SIZES, low, run, cell, reset_probe=True)
+        without_start_check(deck)
+        spice.ngspice(deck, run)
         return run
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        signoffs = pool.submit(fullgrid.run_spike, HINT_SIZES, one, folder / "signoff", cell, "silicon")
-        earlier = pool.submit(before)
-        return signoffs.result(), earlier.result()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(fullgrid.run_spike, HINT_SIZES, high, folder / "high", cell, "silicon"),
+                pool.submit(fullgrid.run_spike, HINT_SIZES, low, folder / "low", cell, "kit"),
+                pool.submit(unchecked)]
+        return folder, [job.result() for job in jobs]
 
 
 def test_signoff_options_fire_where_the_nodeset_alone_started_beyond_the_rails(options_cell):
-    figures, _ = options_cell
+    folder, (figures, _, _) = options_cell
+    assert figures["cycles"] >= 3 and figures["swing_v"] >= 0.18
+    assert figures["rail_excess_v"] < stage.RAIL_LIMIT
+    assert START_CHECK not in (folder / "high" / "ngspice.log").read_text()
+
+
+def test_the_start_check_solves_a_false_point_of_signoff_options_again(options_cell):
+    folder, (_, figures, _) = options_cell
+    assert START_CHECK in (folder / "low" / "ngspice.log").read_text()
     assert figures["cycles"] >= 3 and figures["swing_v"] >= 0.18
     assert figures["rail_excess_v"] < stage.RAIL_LIMIT
 
 
-def test_the_earlier_options_start_beyond_the_rails_and_decide_nothing(options_cell):
-    _, earlier = options_cell
-    table = measure.read_table(earlier / "spike_op.txt", measure.SPIKE_FILE_COLUMNS)
-    assert table["v(vmem)"][0] > table["v(vdd)"][0] + 10
-    with pytest.raises(measure.MeasureError, match=r"undecided: the run starts with v\(\w+(\.ng)?\) at"):
-        measure.spike_report(earlier)
+def test_without_the_start_check_the_same_deck_decides_nothing(options_cell):
+    _, (_, _, unchecked) = options_cell
+    table = measure.read_table(unchecked / "spike_op.txt", measure.SPIKE_FILE_COLUMNS)
+    assert table["v(xdut.ng)"][0] < -1
+    with pytest.raises(measure.MeasureError, match=r"undecided: the run starts with v\(xdut\.ng\) at"):
+        measure.spike_report(unchecked)
+
+
+# THE START CHECK'S LIMIT
+# A deck of two sources whose levels stand 10 mV inside or outside the limit on each side of the rails.
+CHECK_DECK = """* start check at the limit
+{% from "benches/start.j2" import start_check -%}
+Vdd vdd 0 1.8
+Va a 0 {{ a }}
+Vb b 0 {{ b }}
+Ra a 0 1k
+Rb b 0 1k
+.control
+{{ start_check(nodes) }}
+op
+.endc
+.end
+"""
+
+
+def check_fires(folder, a, b, nodes=("a", "b")):
+    deck = spice.fresh(folder) / "check.sp"
+    deck.write_text(render.environment().from_string(CHECK_DECK).render(a=a, b=b, nodes=list(nodes)))
+    return START_CHECK in spice.ngspice(deck, deck.parent)
+
+
+@pytest.mark.parametrize("a, b, fires", [
+    (1.8 + 0.29, 0.9, False), (1.8 + 0.31, 0.9, True), (-0.29, 0.9, False), (-0.31, 0.9, True),
+    (0.9, 1.8 + 0.29, False), (0.9, 1.8 + 0.31, True), (0.9, -0.29, False), (0.9, -0.31, True),
+])
+def test_start_check_at_the_limit_on_each_side(tmp_path, a, b, fires):
+    assert measure.RAIL_LIMIT == 0.3
+    assert check_fires(tmp_path, a, b) is fires
+
+
+def test_start_check_of_a_node_the_deck_lacks_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        check_fires(tmp_path, 0.9, 0.9, nodes=("a", "nosuch"))
 
 
 def test_start_up_hint_only_in_a_reset_stage_deck():
@@ -116,3 +159,19 @@ def test_start_up_hint_only_in_a_reset_stage_deck():
     lines = deck.splitlines()
     assert lines.count(".nodeset v(vmem)=1.1 v(xdut.ng)=0.5") == 1
     assert lines.index(".nodeset v(vmem)=1.1 v(xdut.ng)=0.5") > lines.index("Xdut vmem out ibias vdd 0 lif")
+
+
+def test_start_check_only_in_a_reset_stage_deck_and_before_its_first_transient():
+    thyristor = benches.signoff_decks(sizes_module.load(ROOT / "designs" / "lif.sizes.toml"))["spike"]
+    assert "* START CHECK" not in thyristor and "\nop\n" not in thyristor
+    lines = benches.signoff_decks(HINT_SIZES)["spike"].splitlines()
+    assert lines.count("* START CHECK") == 1 and lines.count("option gminsteps=0") == 1
+    assert lines.index("let start_nodes = v(vmem) + v(xdut.ng)") < lines.index("option gminsteps=0")
+    assert lines.index("option gminsteps=0") < lines.index("tran 2n 15u")
+    quiet = {name: render.render("benches/quiet.sp.j2", corner=CORNERS["tt"], header="models.spice", cell="lif.spice",
+                                 input="0", input_na="0", kick="", kick_start="1n", kick_width="1n", stop="10u",
+                                 **sizes)
+             for name, sizes in (("thyristor", sizes_module.load(ROOT / "designs" / "lif.sizes.toml")),
+                                 ("reset", HINT_SIZES))}
+    assert "* START CHECK" not in quiet["thyristor"]
+    assert quiet["reset"].splitlines().count("* START CHECK") == 1
