@@ -266,7 +266,10 @@ extraction (``signoff run signoff/lif.toml``).
        ``runs/2026-12-26-lif-stage``). ``tests/test_stage.py`` times
        synthetic waveforms with the reset before and after VREST, in both
        orders. ``tests/test_stage_sim.py`` holds the reset of the ``reset``
-       candidate at tt within 100 ns after VREST.
+       candidate at tt within 100 ns after VREST. Over the full grid of
+       the chosen ``reset-k3s`` on the schematic the reset arrives within
+       119 ns of VREST at every spike run (run
+       ``runs/2026-12-27-lif-stage-k3s``).
    * - R25
      - The energy target of 0.7 pJ after extraction at the binding cells is
        nearly spent, and the schematic reads 1.4 to 1.5 times low.
@@ -284,6 +287,11 @@ extraction (``signoff run signoff/lif.toml``).
        ff_hot, inside the budget. The sixth attempt, ``reset-k3m``, draws
        at most 0.623 pJ at the binding cells and 0.649 pJ over 40 samples
        at ff_hot after extraction (same run).
+       The chosen ``reset-k3s`` after extraction draws at most 0.673 pJ
+       at the binding cells; over 40 mismatch samples at ff_hot five pass
+       the budget, at 0.710 to 0.722 pJ, and its whole sign-off
+       at most 0.673 pJ against the specification's 1 pJ (run
+       ``runs/2026-12-27-lif-stage-k3s``).
        ``tests/test_stage_sim.py`` holds the ``reset`` candidate's energy at
        tt to ngspice's own integral of the supply power within 5 percent.
        ``tests/test_layout_reset.py`` holds the reset leg's devices and the
@@ -309,7 +317,11 @@ extraction (``signoff run signoff/lif.toml``).
        leaves the operating point at 4.14 to 5.61 us at six rows of fs,
        -40 C, low sheet with the kit's rS. ``nonfire size --candidate``
        holds the first spike to 4 us and the onset to at least 30 nA at the
-       hard cells of the candidate's full grid.
+       hard cells of the candidate's full grid. After
+       extraction ``reset-k3s``'s onset lies at 34.1 to 65.0 nA at the
+       binding cells and its first spike within 1.48 us; on the schematic
+       its full grid leaves the operating point within 0.674 us at every
+       cell (run ``runs/2026-12-27-lif-stage-k3s``).
    * - R28
      - With a reset on ng, a stage with no off state fires without input,
        and no row at 100 nA sees it.
@@ -325,7 +337,12 @@ extraction (``signoff run signoff/lif.toml``).
        shows no spike but decides nothing (from run
        ``runs/2026-12-27-lif-stage``).
        ``tests/test_fullgrid_sim.py`` counts the forced spike and what
-       follows it against ngspice's own ``meas``. The sign-off row
+       follows it against ngspice's own ``meas``. No run at 0 nA of the
+       chosen ``reset-k3s``'s full grid fires or leaves the rails, and at
+       its binding cells nothing fires at 0 nA or at half the onset,
+       from the operating point or after a forced spike, on the
+       schematic or after extraction
+       (run ``runs/2026-12-27-lif-stage-k3s``). The sign-off row
        ``zero_input`` is not built yet. It comes with the layout of the
        chosen stage.
    * - R27
@@ -409,7 +426,34 @@ extraction (``signoff run signoff/lif.toml``).
        -40 C, 1.98 V, high sheet, silicon rS; ff, 85 C, 1.8 V, low and
        nominal sheet, kit rS), each read as undecided; gmin factors of
        1.5, 3 and 5 and source stepping served both decks rerun, so no
-       single factor is shown to serve every cell (same run).
+       single factor is shown to serve every cell (same run). That step is
+       R31's.
+   * - R31
+     - Under sign-off's options some cells of the full grid still start
+       from a false operating point, and the reset's own gate node dips
+       up to 0.305 V below vss at sf, 85 C as a spike starts, past the
+       plan's 0.3 V rail limit.
+     - serious
+     - The spike and quiet decks of a reset stage solve the operating
+       point once before the transient; where vmem or ng lies more than
+       0.3 V beyond a rail, the transient solves it again by source
+       stepping, and the reading still refuses a run that starts or steps
+       beyond the rails (``templates/benches/start.j2``). The dip is drawn
+       by the charge units as their source rises at the start of a spike;
+       ``reset-k3s`` is ``reset-k3t`` with the charge switch MCS at
+       0.42/1.0 instead of 0.42/0.5, which lets the source rise more
+       slowly and keeps the gate 0.254 V below vss at the deepest cell.
+     - Run ``runs/2026-12-27-lif-stage-k3s``: the dip with one part of
+       the reset edited at a time and with three lengths of MCS, the full
+       grid of ``reset-k3s`` (all 810 spike runs meet the rows, 18 of them
+       after the second solve, and no node goes further than 0.254 V
+       beyond a rail), and a whole sign-off of
+       ``reset-k3s`` in which two runs used the second solve and fired.
+       ``tests/test_stage_sim.py`` holds the check's limit 10 mV inside and
+       outside it on each side of each rail, a node the deck lacks, which
+       stops the run, and ``reset-k3t`` at ff, 85 C, 1.8 V, low sheet with
+       the kit's rS, where sign-off's options find ng at -1.414 V: the
+       deck fires with the check, and without it the run is undecided.
 
 Second review
 -------------

@@ -138,9 +138,9 @@ Each evaluation runs one ngspice deck per process corner, side by side, one thre
 
 `nonfire candidate lif --sizes FILE` runs the rest of a candidate's checks on the schematic. At eight binding cells (tt, ss_cold, ff_hot, fs_hot, sf at 85 C and 1.62 and 1.98 V on the high sheet, ss at 85 C, 1.62 V on the high sheet, and fs at 85 C, 1.62 V, low sheet, high cap), each with both rS, it runs the spike bench, the DC window, and 10 us at 0 nA and at half the onset, each from the operating point and after one forced spike (2 uA for 400 ns). For a stage with a reset it prints the reset's arrival after vmem reaches VREST, M3's current at VREST and how far the reset's node, ng and vmem go beyond a rail, and for a replica VS its margin to the critical VS. At ff_hot and ss_cold it runs the spike bench over 40 mismatch samples (seeds 1 to 40, drawn as signoff draws them). `--netlist` runs all of it on a given netlist of the candidate, such as its extraction, in place of the rendered schematic. The netlist must hold `lif` with the ports vmem, out, ibias, vdd and vss (the port list may go on over `+` lines). The reset's timing reads M3's current from an instance named `XM3_1`. An extraction numbers its devices, so for a stage with a reset `--netlist` and `crossings --full --extracted` run a copy, written to the work folder, in which the first pfet with drain and gate on nd and source and body on vmem takes that name; a netlist with no such pfet stops the command with exit 2.
 
-Every ngspice run of nonfire, inside sign-off and outside it, starts from a `.spiceinit` that the runner (`nonfire/spice.py`) writes into the run's folder: the command lines of the kit's own start-up file (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`, which sets the compatibility mode `hsa`), one thread, and the options of `[spice]` in `signoff/lif.toml` (`method=gear trtol=1 gminfactor=2`), so the project simulates as sign-off does and no template carries an option of its own. With `method=gear` alone the kit's mode reported operating points of the reset stage with ng near -1.2 V or vmem tens of volts above vdd, from its dynamic gmin stepping at the default factor of 10, and took single time steps there. Smaller gmin steps and `trtol=1` kept every deck of the study and of a whole sign-off of `reset-k3t` on the circuit's own points; source stepping (`gminsteps=0`) served the study's decks too, but lost a mismatch sample of sign-off to an overflow in the xhigh_po body, so it was left out. The first 648 runs of the full grid under these options still found nine spike runs that start from a false point (ff, -40 C, 1.98 V, high sheet with the silicon's rS and ff, 85 C, 1.8 V, low and nominal sheet), which the reading reports as undecided, so the operating-point method of the reset stage is not settled for every cell yet (run `runs/2026-12-27-lif-options`). A run whose log does not name the kit's compatibility mode fails. The mode changes the mismatch draw of a seed, so runs made before this (commit 250d6da) outside sign-off judged other samples than sign-off's (run `runs/2026-12-26-lif-startup`). `--options` of `candidate` and `crossings --full` adds ngspice options after sign-off's for a study, such as `reltol=1e-4`, on an `option` line of their own, because where one line names an option twice ngspice keeps the first value; the report names them. The reset's own vectors (its node, ng and M3's current by instance name) are written only by the study's decks. The sign-off spike deck holds no vector of an instance name, because sign-off's extraction numbers its devices.
+Every ngspice run of nonfire, inside sign-off and outside it, starts from a `.spiceinit` that the runner (`nonfire/spice.py`) writes into the run's folder: the command lines of the kit's own start-up file (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`, which sets the compatibility mode `hsa`), one thread, and the options of `[spice]` in `signoff/lif.toml` (`method=gear trtol=1 gminfactor=2`), so the project simulates as sign-off does and no template carries an option of its own, except the start check of the reset stages' decks below. With `method=gear` alone the kit's mode reported operating points of the reset stage with ng near -1.2 V or vmem tens of volts above vdd, from its dynamic gmin stepping at the default factor of 10, and took single time steps there. Smaller gmin steps and `trtol=1` kept every deck of the study and of a whole sign-off of `reset-k3t` on the circuit's own points; source stepping (`gminsteps=0`) served the study's decks too, but lost a mismatch sample of sign-off to an overflow in the xhigh_po body, so it was left out. The first 648 runs of the full grid under these options still found nine spike runs that start from a false point (ff, -40 C, 1.98 V, high sheet with the silicon's rS and ff, 85 C, 1.8 V, low and nominal sheet), which the reading reports as undecided (run `runs/2026-12-27-lif-options`). So the spike and quiet decks of a `reset` or `reset_vs` stage solve the operating point once before the transient (the start check, `templates/benches/start.j2`): where vmem or ng lies more than 0.3 V beyond a rail, the deck sets `option gminsteps=0` and the transient solves the point again by source stepping, and a `let` line of the check stops the run with an error where the deck lacks one of its nodes. The reading still refuses a run that starts or steps beyond the rails. Over the full grid of `reset-k3s` the second solve served 18 spike runs and every one of them fired, and in a whole sign-off of `reset-k3s` it served two runs (run `runs/2026-12-27-lif-stage-k3s`). A run whose log does not name the kit's compatibility mode fails. The mode changes the mismatch draw of a seed, so runs made before this (commit 250d6da) outside sign-off judged other samples than sign-off's (run `runs/2026-12-26-lif-startup`). `--options` of `candidate` and `crossings --full` adds ngspice options after sign-off's for a study, such as `reltol=1e-4`, on an `option` line of their own, because where one line names an option twice ngspice keeps the first value; the report names them. The reset's own vectors (its node, ng and M3's current by instance name) are written only by the study's decks. The sign-off spike deck holds no vector of an instance name, because sign-off's extraction numbers its devices.
 
-Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. `lif-reset-i2` is the `reset` stage with the detector at one bias unit and no hysteresis unit, `lif-reset-k3` is `lif-reset-i2` with k = 3, rS of 63 strips and M1 at 0.76/10, and `lif-reset-k3m` is `lif-reset-k3` with M4 and M5 at 0.84/1.0 (four times the area, for their mismatch), three charge units, M1 at 0.76/9 and 56 strips. `lif-reset-k3h` is `lif-reset-k3m` with its I2 unit made of two bias units in series (`i2_stack = 2` in `[stage]`), about half a unit, and the second inverter's pfet at 0.42 um and the output inverter at 1.0/0.5 um, and `lif-reset-k3t` is `lif-reset-k3h` with two I2 units of three bias units in series, about two thirds of a unit. `nonfire layout lif --sizes FILE --out FILE` draws the `reset` stage as well; with no hysteresis unit it puts the I2 units beside the first buffer stage, so that ndet stays short, and draws a unit of bias units in series as one device of that many fingers whose inner diffusions join nothing else. The spike deck of a `reset` or `reset_vs` stage starts its operating point from a nodeset near the stage's own point under 100 nA (vmem 1.1 V, ng 0.5 V), because from zero the kit's solver reports points tens of volts beyond vdd at some cells of the full grid, and `gminsteps=0` others with ng below vss; the nodeset mended the first at the ss cells but not at ff, 85 C, 1.8 V on the high sheet, and one run stepped beyond the rails during its transient (run `runs/2026-12-27-lif-stage`). Sign-off's options `trtol=1 gminfactor=2` settle both at every deck of the study, and a whole sign-off of `reset-k3t` under them passes every row with no run beyond a rail, but nine cells of the full grid still start beyond a rail (run `runs/2026-12-27-lif-options`). The nodeset stays; under those options three decks tried without it started from the same point. The signed-off stage's deck has no nodeset. The first three use a mirror ratio of 2 and the last four a ratio of 3, not the 10:1 of the specification's description, because the reset ends the high state and a small k keeps the onset low. `doc/stage_choice.rst` gives the reasons and where the choice stands, from runs `runs/2026-12-26-lif-full-grid`, `runs/2026-12-26-lif-stage`, `runs/2026-12-27-lif-stage-i2`, `runs/2026-12-27-lif-stage` and `runs/2026-12-27-lif-options`.
+Candidate firing stages are `[stage]` kinds of the sizes file (`reset` and `reset_vs`, under `designs/candidates/`), which `nonfire render` and every bench draw unchanged. `lif-reset-i2` is the `reset` stage with the detector at one bias unit and no hysteresis unit, `lif-reset-k3` is `lif-reset-i2` with k = 3, rS of 63 strips and M1 at 0.76/10, and `lif-reset-k3m` is `lif-reset-k3` with M4 and M5 at 0.84/1.0 (four times the area, for their mismatch), three charge units, M1 at 0.76/9 and 56 strips. `lif-reset-k3h` is `lif-reset-k3m` with its I2 unit made of two bias units in series (`i2_stack = 2` in `[stage]`), about half a unit, and the second inverter's pfet at 0.42 um and the output inverter at 1.0/0.5 um, and `lif-reset-k3t` is `lif-reset-k3h` with two I2 units of three bias units in series, about two thirds of a unit. `lif-reset-k3s` is `lif-reset-k3t` with the charge switch MCS at 0.42/1.0 um (`switch_l` of `[stage]`) instead of 0.42/0.5, so that the charge units' source rises more slowly as a spike starts and draws the reset's gate less far below vss (0.254 V against 0.305 V at the deepest cell of the grid, run `runs/2026-12-27-lif-stage-k3s`). `nonfire layout lif --sizes FILE --out FILE` draws the `reset` stage as well; with no hysteresis unit it puts the I2 units beside the first buffer stage, so that ndet stays short, and draws a unit of bias units in series as one device of that many fingers whose inner diffusions join nothing else. The spike deck of a `reset` or `reset_vs` stage starts its operating point from a nodeset near the stage's own point under 100 nA (vmem 1.1 V, ng 0.5 V), because from zero the kit's solver reports points tens of volts beyond vdd at some cells of the full grid, and `gminsteps=0` others with ng below vss; the nodeset mended the first at the ss cells but not at ff, 85 C, 1.8 V on the high sheet, and one run stepped beyond the rails during its transient (run `runs/2026-12-27-lif-stage`). Sign-off's options `trtol=1 gminfactor=2` settle both at every deck of the study, and a whole sign-off of `reset-k3t` under them passes every row with no run beyond a rail, but nine cells of the full grid still started beyond a rail (run `runs/2026-12-27-lif-options`), which the start check above mends. The nodeset stays; under those options three decks tried without it started from the same point. The signed-off stage's deck has no nodeset. The first three use a mirror ratio of 2 and the last five a ratio of 3, not the 10:1 of the specification's description, because the reset ends the high state and a small k keeps the onset low. `doc/stage_choice.rst` chooses `lif-reset-k3s` and gives the reasons, from runs `runs/2026-12-26-lif-full-grid`, `runs/2026-12-26-lif-stage`, `runs/2026-12-27-lif-stage-i2`, `runs/2026-12-27-lif-stage`, `runs/2026-12-27-lif-options` and `runs/2026-12-27-lif-stage-k3s`. `designs/lif.sizes.toml` keeps the signed-off thyristor stage until the chosen stage is laid out and signed off.
 
 `nonfire grid lif` runs the spike bench and both bisections at every cell of the specification's grid (five processes, three temperatures, three supplies, and the low and high sheet at -40 and 85 C), with the kit's own sheet and cap files in one deck per process and sheet. A figure that misses its target is bold and says `miss`.
 

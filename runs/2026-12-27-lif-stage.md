@@ -182,3 +182,7 @@ python3 -m nonfire.lif.crowbar --corner ff_hot,tt --sizes designs/candidates/lif
 | tt | 6 | 33.69 | 22.84 | 20.74 | 17.99 | 0.7879 |
 
 The hand figure, with I2 divided by the stack, lies within the factor of 2 that design review R8 asks of it at both corners, 25 and 21 percent under the simulated crowbar part.
+
+## Afterwards
+
+The next run, `runs/2026-12-27-lif-stage-k3s`, finds the cause of the reset gate's dip, takes `reset-k3s` (`reset-k3t` with the charge switch at 0.42/1.0 um), adds the start check to the reset stages' decks, and gives `reset-k3s`'s full grid, binding cells, mismatch and extraction; `doc/stage_choice.rst` chooses it.
