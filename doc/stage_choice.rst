@@ -387,8 +387,8 @@ ndet, so that the source rises before MCL lets nreset go, leaves
 and a wider MCS deepens it (0.364 V). The units draw nreset down as
 their source rises at the start of a spike, once MCL has let it go.
 Gating MCS by ndet would cost 0.07 pJ at ff_hot on the schematic
-(0.423 to 0.493 pJ), because the units then run against MCL while ndet
-rises after each spike. A longer MCS lets the source rise more slowly:
+(0.423 to 0.493 pJ); by reasoning, not by a measured current, the units
+then run against MCL while ndet rises after each spike. A longer MCS lets the source rise more slowly:
 at 0.42/1.0 the dip is at most 0.253 V at the six cells of sf and fs,
 85 C run for it, and at 0.42/1.5 at most 0.223 V, for about 1 and 2
 percent more interval at fs, 85 C and 0.008 and 0.015 pJ more at

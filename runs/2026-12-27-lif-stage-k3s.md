@@ -36,9 +36,9 @@ python3 -m nonfire.cli crossings lif --full --sizes designs/candidates/lif-reset
 | MCS at 0.42/1.5 | sf_85C_1.8V_rhigh_clow silicon | 6 | -0.2242 | -0.1153 | 0.2858 | 0.731 | 0.229 |
 | MCS at 0.42/1.5 | ff_85C_1.98V_rhigh_chigh kit | 6 | -0.1633 | -0.1208 | 0.4381 | 0.958 | 0.243 |
 
-Tying the units' source to vdd, so that their channel is formed before the spike, nearly removes the dip, and so does gating MCS by ndet, which turns the units on before n2 falls and MCL lets nreset go. A shorter MCL and a wider MR barely move it, and a wider MCS, which raises the source faster, deepens it at sf. So the charge units draw nreset below vss as their source rises at the start of a spike, after MCL has let it go. Gating MCS by ndet costs 0.07 pJ at ff_hot on the schematic, because after each spike the units then run against MCL until ndet has risen, and that is a sixth of the energy row's margin after extraction; tying the source to vdd runs them against MCL all the time and breaks the stage.
+Tying the units' source to vdd, so that their channel is formed before the spike, nearly removes the dip, and so does gating MCS by ndet, which turns the units on before n2 falls and MCL lets nreset go. A shorter MCL and a wider MR barely move it, and a wider MCS, which raises the source faster, deepens it at sf. So the charge units draw nreset below vss as their source rises at the start of a spike, after MCL has let it go. Gating MCS by ndet costs 0.07 pJ at ff_hot on the schematic (0.423 to 0.493 pJ), twice the 0.033 pJ that `reset-k3t`'s sign-off left under the plan's 0.7 pJ after extraction; by reasoning, not by a measured current, the units then run against MCL after each spike until ndet has risen. Tying the source to vdd runs them against MCL all the time and breaks the stage (0.61 pJ at ff_hot, a swing of 0.145 V at sf).
 
-A longer MCS lets the source rise more slowly, at no cost but a slightly later reset. The second step runs `reset-k3t` with MCS at 0.42/0.5 (as drawn), 0.42/1.0 and 0.42/1.5 um at the cells of sf, 85 C on the low cap where the grid's dip passed the limit, at the high cap, and at the two cells of fs, 85 C, 1.62 V on the low sheet whose interval is the longest:
+A longer MCS lets the source rise more slowly, at the cost of a slightly later reset and a little energy. The second step runs `reset-k3t` with MCS at 0.42/0.5 (as drawn), 0.42/1.0 and 0.42/1.5 um at the cells of sf, 85 C on the low cap where the grid's dip passed the limit, at the high cap, and at the two cells of fs, 85 C, 1.62 V on the low sheet whose interval is the longest:
 
 | MCS W/L um | cell, rS | cycles | nreset least V | energy pJ | interval us | first spike us | swing V |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ A longer MCS lets the source rise more slowly, at no cost but a slightly later r
 | 0.42/1.5 | fs_85C_1.62V_rlow_cnom kit | 4 | -0.1805 | 0.2749 | 1.049 | 0.205 | 0.279 |
 | 0.42/1.5 | fs_85C_1.62V_rlow_chigh kit | 4 | -0.1825 | 0.2867 | 1.150 | 0.194 | 0.274 |
 
-At 0.42/1.0 the dip is at most 0.253 V at these cells, and at 0.42/1.5 at most 0.223 V. The interval at fs, 85 C grows by about 1 and 2 percent (1.129 to 1.140 and 1.150 us at the high cap), and the energy at ff_hot by 0.008 and 0.015 pJ (netlist table, MCS at 0.42/1.5, and the grid below). `reset-k3s` (designs/candidates/lif-reset-k3s.sizes.toml) takes 0.42/1.0: the plan's list asks for margin at the rail limit, and the interval at fs, 85 C, which after extraction stood at 1.511 us for `reset-k3t` against about 1.5 us for 3 cycles at every phase, has the least to give.
+At 0.42/1.0 the dip is at most 0.253 V at these cells, and at 0.42/1.5 at most 0.223 V. The interval at fs, 85 C grows by about 1 and 2 percent (1.129 to 1.140 and 1.150 us at the high cap), and the energy at ff_hot by 0.008 and 0.015 pJ (0.4234 pJ as drawn; 0.431 pJ for MCS at 0.42/1.0 in the grid below, 0.4381 pJ at 0.42/1.5 in the netlist table). `reset-k3s` (designs/candidates/lif-reset-k3s.sizes.toml) takes 0.42/1.0: the plan's list asks for margin at the rail limit, and the interval at fs, 85 C, which after extraction stood at 1.511 us for `reset-k3t` against about 1.5 us for 3 cycles at every phase, has the least to give.
 
 ## The start check
 
@@ -97,7 +97,7 @@ The ripple bench at sf_cold stopped on its own reading: the active run's file ho
 
 - Every one of the 810 spike runs (405 cells with the kit's rS and 405 with the silicon's) meets rows 1, 2, 5 and 6, the first spike within 4 us and the 0.3 V rail limit: at least 4 cycles (ff, 27 C, 1.62 V, low sheet, high cap, and tt at the same supply and sheet), a swing of at least 0.191 V (sf, -40 C, 1.98 V, high sheet, high cap, silicon rS), at most 0.453 pJ (fs, 85 C, 1.98 V, low sheet, high cap), an output peak of at least 1.003 of vdd, an interval of at most 1.167 us (fs, 85 C, 1.62 V, low sheet, high cap, silicon rS), the first spike within 0.674 us with no kick (ff, -40 C, 1.62 V, high sheet, high cap, silicon rS), the reset within 119 ns of VREST, and no node further than 0.254 V beyond a rail (nreset at sf, 85 C, 1.8 V, high sheet, low cap, silicon rS, where `reset-k3t` went to 0.3046 V).
 - None of the 810 runs at 0 nA fires, and none leaves the rails.
-- 18 spike runs used the start check's second solve (their logs print the check's line), six cells at each of the three caps: ff, -40 C, 1.62 V, high sheet; fs, -40 C, 1.8 V, high sheet; sf, -40 C, 1.8 V, nominal sheet and sf, 85 C, 1.62 V, high sheet with the silicon's rS; fs, -40 C, 1.62 V and 1.8 V, nominal sheet with the kit's. Each of them fired and meets every check. No run at 0 nA used it. The nine runs where `reset-k3t`'s first solve had failed (ff, -40 C, 1.98 V, high sheet and ff, 85 C, 1.8 V, low and nominal sheet) found the circuit's point at the first solve for `reset-k3s`: which decks the dynamic gmin stepping misleads moves with the sizes, so no set of options was going to be shown right for every cell in advance.
+- 18 spike runs used the start check's second solve (their logs print the check's line), six cells of the grid, each at all three caps: ff, -40 C, 1.62 V, high sheet; fs, -40 C, 1.8 V, high sheet; sf, -40 C, 1.8 V, nominal sheet and sf, 85 C, 1.62 V, high sheet with the silicon's rS; fs, -40 C, 1.62 V and 1.8 V, nominal sheet with the kit's. Each of them fired and meets every check. No run at 0 nA used it. The nine runs where `reset-k3t`'s first solve had failed (ff, -40 C, 1.98 V, high sheet and ff, 85 C, 1.8 V, low and nominal sheet) found the circuit's point at the first solve for `reset-k3s`: which decks the dynamic gmin stepping misleads moves with the sizes, so no set of options was going to be shown right for every cell in advance.
 - The DC window at the twelve bounding cells (the last first spikes and the longest intervals) did not run: each onset bisection passed ngspice's time limit of 600 s, with 14 ngspice processes on 8 cores (the grid's, and two runs of `nonfire candidate` below). Those rows print the time-out as their failure. The onset and holding current at the binding cells come from `nonfire candidate` below; at the grid's bounding cells they were not run again.
 
 ## Binding cells and mismatch on the schematic
