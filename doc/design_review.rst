@@ -415,11 +415,12 @@ extraction (``signoff run signoff/lif.toml``).
        inside, the node furthest out in both orders, and a file without
        ng. ``tests/test_fullgrid.py`` holds the run at 0 nA to the same
        limit for ng as for vmem. ``tests/test_stage_sim.py``
-       (``test_signoff_options_fire_where_the_nodeset_alone_started_beyond_the_rails``
-       and ``test_the_earlier_options_start_beyond_the_rails_and_decide_nothing``)
+       (``test_signoff_options_fire_where_the_nodeset_alone_started_beyond_the_rails``)
        runs ``reset-k3t`` at ff, 85 C, 1.8 V, high sheet with the
-       silicon's rS under sign-off's options and under ``method=gear``
-       alone. ``tests/test_startup.py`` holds that the options reach the
+       silicon's rS under sign-off's options; its former twin under
+       ``method=gear`` alone gave way to R31's tests, which run a false
+       point of sign-off's own options. ``tests/test_startup.py`` holds
+       that the options reach the
        runs and that a study's option overrides sign-off's. Not settled
        yet: the first 648 runs of the full grid under the chosen options
        found nine spike runs that still start from a false point (ff,
