@@ -102,16 +102,16 @@ The ripple bench at sf_cold stopped on its own reading: the active run's file ho
 
 ## Binding cells and mismatch on the schematic
 
-`nonfire candidate lif --sizes designs/candidates/lif-reset-k3s.sizes.toml --samples 40 --workers 4`, from the clone of commit b5f0c26, 3955 s, side by side with the extracted run below and the grid's last part:
+`nonfire candidate lif --sizes designs/candidates/lif-reset-k3s.sizes.toml --samples 40 --workers 4`, from the clone of commit b5f0c26, 3955 s, side by side with the extracted run below and the grid's last part (its scratch folder is written WORKDIR):
 
 ### Binding cells
 
 | cell | rS | cycles | swing_v | energy_pj | out_peak_ratio | interval_us | first_spike_us | onset / hold nA | spikes at 0 nA | at 0 nA after a forced spike | at half the onset | at half the onset after a forced spike | reset after VREST ns | M3 at VREST nA | beyond a rail V | VS margin V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | kit | 6 | 0.246 | 0.293 | 1.004 | 0.897 | 0.24 | /work/s19/cand-sch/tt/kit/window/onset: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 84 to 99 | 163 | 0.211 | - |
-| tt | silicon | 6 | 0.246 | 0.293 | 1.005 | 0.898 | 0.07 | /work/s19/cand-sch/tt/silicon/window/hold: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 67 to 96 | 156 | 0.210 | - |
-| ss_cold | kit | 6 | 0.231 | 0.214 | 1.016 | 0.820 | 0.44 | /work/s19/cand-sch/ss_cold/kit/window/hold: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 86 to 94 | 142 | 0.158 | - |
-| ss_cold | silicon | 6 | 0.229 | 0.212 | 1.015 | 0.801 | 0.44 | /work/s19/cand-sch/ss_cold/silicon/window/onset: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 85 to 94 | 144 | 0.157 | - |
+| tt | kit | 6 | 0.246 | 0.293 | 1.004 | 0.897 | 0.24 | WORKDIR/tt/kit/window/onset: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 84 to 99 | 163 | 0.211 | - |
+| tt | silicon | 6 | 0.246 | 0.293 | 1.005 | 0.898 | 0.07 | WORKDIR/tt/silicon/window/hold: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 67 to 96 | 156 | 0.210 | - |
+| ss_cold | kit | 6 | 0.231 | 0.214 | 1.016 | 0.820 | 0.44 | WORKDIR/ss_cold/kit/window/hold: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 86 to 94 | 142 | 0.158 | - |
+| ss_cold | silicon | 6 | 0.229 | 0.212 | 1.015 | 0.801 | 0.44 | WORKDIR/ss_cold/silicon/window/onset: ngspice ran past 600 s | 0 | 0 (forced 1) | failed: no onset, so no half of it | failed: no onset, so no half of it | 85 to 94 | 144 | 0.157 | - |
 | ff_hot | kit | 5 | 0.241 | 0.431 | 1.005 | 0.948 | 0.06 | 34.1 to 35.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | -245 to 102 | 162 | 0.186 | - |
 | ff_hot | silicon | 5 | 0.245 | 0.433 | 1.004 | 0.972 | 0.07 | 36.9 to 38.3 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | -259 to 101 | 162 | 0.189 | - |
 | fs_hot | kit | 5 | 0.282 | 0.260 | 1.005 | 0.941 | 0.29 | 48.1 to 49.5 / above 560.0 | 0 | 0 (forced 1) | 0 | 0 (forced 1) | 83 to 97 | 117 | 0.199 | - |
