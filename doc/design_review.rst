@@ -267,8 +267,8 @@ extraction (``signoff run signoff/lif.toml``).
        synthetic waveforms with the reset before and after VREST, in both
        orders. ``tests/test_stage_sim.py`` holds the reset of the ``reset``
        candidate at tt within 100 ns after VREST. Over the full grid of
-       the chosen ``reset-k3s`` on the schematic the reset arrives within
-       119 ns of VREST at every spike run (run
+       the chosen ``reset-k3s`` on the schematic the reset arrives at
+       most 119 ns after VREST at every spike run (run
        ``runs/2026-12-27-lif-stage-k3s``).
    * - R25
      - The energy target of 0.7 pJ after extraction at the binding cells is
