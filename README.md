@@ -94,7 +94,7 @@ The run from vmem = 0 is no longer part of the sign-off spike deck, which keeps 
 
 - DC inputs: 15 us from the DC operating point, as the spike bench, and from vmem = 0. The rate and interval, VTH, VREST, the cycles in the last 5 us from each start, and the hand interval C1 (VTH - VREST) / I_in with C1 measured on a copy of the capacitor at the corner.
 - Pulse trains: 100 pulses of 20 ns at the `@` rate from the operating point with no DC input. The pulses to the first spike, the spikes per 100 pulses and the highest vmem.
-- Ripple: the ripple bench of sign-off with the inverter bank scaled to the ripple asked (twelve inverters per 100 mV) at the `@` frequency.
+- Ripple: the ripple bench of sign-off with the inverter bank scaled to the ripple asked (twelve inverters per 100 mV asked; twelve give 143 to 225 mV peak to peak at the pin over the seven sign-off corners, run `runs/2026-12-25-lif-bench`) at the `@` frequency.
 - The DC window: the onset and the holding current, bisected from the operating point with a 2 nA kick to 1.4 and 2 nA. The plot sweeps the rate across the window at tt and at the corners with the highest onset and the lowest holding current.
 
 The reference design's figures (8, 4 and 3 pulses to fire at 750 nA, 1 uA and 1.25 uA; 140, 260 and 330 kHz at 65, 95 and 130 nA) are printed beside ours. They come from another process node and are there for comparison only, never as limits. Values take the SPICE suffixes (n, u, m, k, meg). A garbled list, a value that is not positive, an unknown corner or block exits with status 2 and one line on stderr, and writes nothing.
